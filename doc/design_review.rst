@@ -1,0 +1,294 @@
+.. ------------------------------------------------------------------
+.. design_review.rst   Design review findings, fixes and test status
+.. ------------------------------------------------------------------
+
+=====================
+Ogtop design review
+=====================
+
+The design review of the Ogtop architecture found ten failing cases in the
+plan, and one more was found while the plan was written. Each changed the plan.
+The table of section 1 gives each fix, the test or run that must show that it
+holds, and the state of that test or run at step 1 of the build order (the
+Ogtop architecture, section 11). Step 1 contains the rule table, the generator,
+inv_1, nand2_1, tap_1, fill_1, the LEF views and the drawn checks in CI. Every
+test or run not yet built is a row of signoff/pending.
+
+Section numbers in parentheses refer to the Ogtop architecture. Equation 6.1 is
+that of the thesis A Multi-Objective Optimisation Approach to the Sizing of
+Resource-Efficient Integrated Circuits, which the study follows.
+
+
+1 Findings
+==========
+
+The findings of section 1 of the design review of the Ogtop architecture are
+listed in the following table, worst first, followed by the floor of its
+section 2 as row S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 15 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - ngspice draws mismatch in netlist order, so points batched in one deck
+       get judged values that depend on their slot, lose common random
+       numbers and make the cache depend on their neighbours. With
+       ``.option seed=7`` a diode-connected 0.42 um nfet drew 6.39 uA first in
+       a deck and 14.9 uA second. Eight points in one deck also cost 19.8 s a
+       point against 13.4 s alone.
+     - high
+     - Points are not batched. One resident ngspice per worker holds one
+       topology at one corner and moves between points with ``alterparam``
+       and ``reset``, which keeps the draws. (7.3)
+     - Test: a point gives identical figures when it is evaluated first and
+       after other points.
+     - Not built yet (step 6). A row of signoff/pending.
+   * - 2
+     - Extraction misses judged on two independent 8-sample mean + 3 sigma
+       estimates are decided by noise. Over eight groups of 8 samples, the NM
+       of an inverter spread from 493 to 597 mV against a 10 mV tolerance, and
+       the P_stat of an off nfet by a factor of 6.6 against 5%.
+     - high
+     - Misses are decided on nominal runs without mismatch at each corner,
+       and the judged values are reported beside them. (7.5)
+     - Run: the extraction loop reports nominal pre- and post-layout values
+       for every thinned front point.
+     - Not built yet (step 7). A row of signoff/pending.
+   * - 3
+     - The first-release block contains no buffer and no tie cell, and
+       OpenROAD stops in repair_design with RSZ-0022 (no buffers found).
+     - high
+     - The first-release flow runs without port buffering, tie repair,
+       repair_design and timing repair, with inv_1 as the driver cell. Each
+       skipped step stays a row of signoff/pending until buf_2 and the tie
+       cell exist. (5)
+     - Run: ``make block`` in CI with the first-release cells only, and the
+       routed check of signoff.
+     - Not built yet (step 4). Rows of signoff/pending.
+   * - 4
+     - The box sampler cannot reach its own depth in 1500 evaluations. Four
+       widths at eps = 0.1 um need 16 bisections, and about 4096 boxes
+       survive the last level with four objectives (about 650,000 at a
+       resolution of L/64). A continuation step with threefold boxes adds 80
+       neighbours per box in four dimensions.
+     - high
+     - The a22oi topologies search three widths and the chain six. The number
+       of evaluations is forecast from equation 6.1 before the run, and a run
+       over its budget is refused with the largest eps that fits. Continuation
+       tests face neighbours within the same budget. The report gives the
+       depth reached beside the depth required. (7.1, 7.4)
+     - Test: the forecast and the recomputed depth on a case just past a
+       power of two, and a refused run over budget.
+     - Not built yet (step 5). A row of signoff/pending.
+   * - 5
+     - The time budget of the study did not close. 24,000 evaluations in two
+       hours on eight cores leave 2.4 s each, while one a22oi evaluation took
+       13.4 s (8 copies, four inv_1 loads, 1 ps step, 2 mV sweep, 16 static
+       states).
+     - high
+     - Searches run at ss only, and the tt front is taken from the kept
+       points, which leaves about 9600 evaluations. Benches use a capacitor
+       load, a measured time step and a refined sweep. One evaluation must
+       cost at most 4 core-seconds, and the study prints its forecast. (7.4, 9)
+     - Run: the smoke run prints the measured cost of one evaluation, and the
+       log of the default study gives its wall time.
+     - Not built yet (steps 6 and 7). A row of signoff/pending.
+   * - 6
+     - A fault that removes only the poly-spacing rule leaves every central
+       cell unchanged and is not caught, because some row contacts nearly
+       every gap and the contacted pitch binds (nand2_1 needs 0.36 um in the n
+       row and 0.43 um in the p row).
+     - medium
+     - The gate-spacing constraint is the whole family that sets the gap
+       between gate columns (poly spacing, contacted pitch, diffusion break,
+       and the jog pitch between fingers of unequal width). The fault removes
+       that family, and the generator still writes the layout. (3.2, 6)
+     - Fault entry with ``fails = "drc"``, and a check in the build of the
+       fault that the drawing differs from the clean one.
+     - Exists. tests/faults/drop_gate_spacing.patch removes the family from
+       ogtop/layout/place.py. Its ``[[fault]]`` entry in signoff/ogtop.toml
+       rebuilds the cells with ``make cells-changed`` and expects drc to fail, and
+       the build prints whether each rebuilt drawing differs from the clean
+       one.
+   * - 7
+     - Folding into equal fingers can give fingers below the 0.42 um model
+       floor. An nfet of 0.80 um folds into two fingers of 0.40 um, and
+       ngspice stops with "could not find a valid modelname".
+     - medium
+     - Every finger is at least 0.42 um wide. The generator refuses a width
+       between the largest finger of its row half and twice the floor with a
+       clear error, and each topology fixes its finger counts and searches
+       finger widths. (3.1, 7.1)
+     - Test: a width just past the fold point is refused, and one at twice
+       the floor is drawn.
+     - Exists. tests/test_fold.py refuses an nfet of 0.75 um (the largest n
+       finger is 0.745 um) and draws one of 0.84 um as two fingers of
+       0.42 um.
+   * - 8
+     - The reversed-dominance fault with ``command = pytest`` runs the whole
+       suite, smoke study included, on the clean and the patched copy. This
+       adds about 20 minutes to CI, and a crash of the patched smoke run would
+       pass for a catch.
+     - medium
+     - The fault runs only the Pareto test file, with ``says`` set to the
+       failing assertion. (6)
+     - Fault entry in signoff/ogtop.toml.
+     - Not built yet (step 5). A row of signoff/pending.
+   * - 9
+     - The extraction loop over whole fronts (hundreds of points per topology
+       and corner, about 16 s each) took more than one of the two hours of
+       the study by itself.
+     - medium
+     - Each front is thinned to at most 12 points per topology and corner by
+       SPEA clustering before layout. (7.5)
+     - Run: the report lists the thinned points and the time of the loop.
+     - Not built yet (step 7). A row of signoff/pending.
+   * - 10
+     - Characterisation at a 1 ps step over a 12 ns window costs 0.91 s a
+       transient. The library of step 8 needs about 4100 transients, about
+       33 minutes on two cores against a line of 15 minutes.
+     - medium
+     - Window and time step scale with slew and load. Only the slowest side
+       state runs on the full grid unless the arc carries a ``when`` for each
+       state. (4.3)
+     - Run: CI prints the characterisation time, and a22oi_1 at ss is timed
+       against its line.
+     - Not built yet (step 3). A row of signoff/pending.
+   * - S2
+     - The kit's DRC allows an nfet of 0.36 um under areaid.sc, but the
+       combined models have no nfet_01v8 bin below 0.42 um, so a 0.36 um nfet
+       cannot be simulated. The design review checked this with ngspice at 0.36,
+       0.37, 0.39 and 0.42 um.
+     - not rated
+     - 0.42 um is the floor of every nfet in the library and the study, held
+       in the rule table with its reason. The 0.36 um bound stays open as a
+       row of signoff/pending. (2.1)
+     - Rule table entry (``nfet_min_width_um`` with ``min_width_reason`` in
+       rules/row.toml), and the pending row.
+     - The floor is in the rule table and the generator refuses narrower
+       devices. The 0.36 um bound stays open.
+
+Note that the gate contact pads on the gate track also keep gates apart, through
+a pad-clearance constraint that the planted fault of finding 6 leaves in place.
+It holds gates at least 0.36 um apart when their pads face away from each other.
+With the gate-spacing family removed, the p-row gates of nand2_1 close to
+0.36 um where the contacted gap needs 0.43 um, and the drawing breaks licon.11.
+inv_1 has one gate and is drawn as before, so the fault is caught through
+nand2_1.
+
+
+2 Cases from a second reading of the plan
+=========================================
+
+The project issue "Cases from a second review of the plan" raised three more
+cases. All three concern the study, which is not built yet, so none of them was
+simulated. They are listed in the following table with the rule that the study
+must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 35 15
+
+   * - No.
+     - Failing case
+     - Rule for the study
+     - Status
+   * - R1
+     - Rival topologies are ranked on 8-sample estimates whose error exceeds
+       their likely difference. With 8 samples the standard error of
+       mean + 3 sigma is about 0.88 sigma (0.35 sigma from the mean and
+       0.80 sigma from the 3 sigma term). Between two topologies, which share
+       no random numbers, it is about 1.24 sigma, or 6% of t_pd when sigma is
+       5% of t_pd.
+     - Keep 8 samples for the search. Compare topologies on the extracted
+       front points, simulated again at ss with at least 200 fresh draws, and
+       give confidence intervals.
+     - Not built yet. A row of signoff/pending.
+   * - R2
+     - Fronts are decided before extraction and not recomputed, while the
+       kit's cell exists only as an extracted netlist. For example, a22oi_out
+       at 100 ps and a22oi_rail at 104 ps become 109 ps and 106 ps when
+       extraction adds 9% and 2%. Both stay within the 10% tolerance, but
+       their order reverses.
+     - After extraction, recompute dominance over all topologies and the
+       kit's cell from extracted mean + 3 sigma values at ss, and draw the
+       reported fronts and the conclusion from that. Label pre-layout fronts
+       as search results.
+     - Not built yet. A row of signoff/pending.
+   * - R3
+     - Area counted in sites flatters Ogtop against the kit's hd cell,
+       because an Ogtop site covers 28% more than an hd site. The sizes are
+       given in section 3.
+     - Report area in um2 (cell width times row height) for every front point
+       and the kit's cell, with the site count only as an extra column.
+     - Not built yet. A row of signoff/pending.
+
+
+3 Site area against the kit's hd cell
+=====================================
+
+The sizes behind case R3 are given in the following table. The kit's values were
+read from the LEF files of the hd platform under $FLOW_HOME.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Entry
+     - Source
+     - Size (um)
+   * - SITE ogtop_site
+     - rules/row.toml, lef/site.lef
+     - 0.48 by 3.33
+   * - SITE unithd
+     - platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+     - 0.46 by 2.72
+   * - MACRO sky130_fd_sc_hd__a22oi_1
+     - platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef
+     - 2.76 by 2.72 (6 sites)
+
+An Ogtop site covers 1.598 um2 and an hd site 1.251 um2, a ratio of 1.28. The
+following table compares the hd a22oi_1 with Ogtop cells of 6 and 8 sites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 14 14 14
+
+   * - Cell
+     - Sites
+     - Width (um)
+     - Area (um2)
+     - Sites against hd
+     - Area against hd
+   * - sky130_fd_sc_hd__a22oi_1
+     - 6
+     - 2.76
+     - 7.507
+     - 1.00
+     - 1.00
+   * - Ogtop cell of 6 sites
+     - 6
+     - 2.88
+     - 9.590
+     - 1.00
+     - 1.28
+   * - Ogtop cell of 8 sites
+     - 8
+     - 3.84
+     - 12.787
+     - 1.33
+     - 1.70
+
+Counted in sites, the 8-site cell seems 33% larger than the hd cell, while its
+area is 70% larger. A 6-site cell seems equal in sites and is 28% larger in area.
+
+The second reading gave the hd a22oi_1 as 9 sites and 11.3 um2. The kit's LEF
+gives 6 sites and 7.5 um2, so that figure was wrong, but the case holds, because
+it rests on the ratio of the site areas.

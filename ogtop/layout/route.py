@@ -1,0 +1,284 @@
+# ------------------------------------------------------------------
+# route.py          CP-SAT routing of a cell's nets on li1
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from ortools.sat.python import cp_model
+
+from .place import GROUND, POWER
+from .plan import Shape
+
+SUPPLIES = (GROUND, POWER)
+
+
+@dataclass
+class Routed:
+    shapes: list  # li1 and licon Shapes of terminals and routes, fillers included
+    pins: dict  # net: (x, y) of the met1 track crossing that its label marks
+    length: int  # grid segments used
+    cost: int  # licons left out
+
+
+def separation(a, b):
+    """(dx, dy) between two boxes, each 0 where they overlap along that axis."""
+    dx = max(0, a[0] - b[2], b[0] - a[2])
+    dy = max(0, a[1] - b[3], b[1] - a[3])
+    return dx, dy
+
+
+def near(a, b, space):
+    dx, dy = separation(a, b)
+    return dx * dx + dy * dy < space * space
+
+
+def touching(a, b):
+    return separation(a, b) == (0, 0)
+
+
+def overlap(a, b, axis):
+    """Length shared by two boxes along an axis, negative for a gap."""
+    return min(a[axis + 2], b[axis + 2]) - max(a[axis], b[axis])
+
+
+def contains(a, b, axis):
+    return (a[axis] <= b[axis] and b[axis + 2] <= a[axis + 2]) or (b[axis] <= a[axis] and a[axis + 2] <= b[axis + 2])
+
+
+def bridge(a, b, space, width):
+    """How two li1 shapes of one net may stand together.
+
+    None where they need nothing (apart, or joined without a neck), a filler box where a gap narrower than the
+    spacing must be closed, and False where they would leave a neck or a notch that no filler mends.
+    """
+    dx, dy = separation(a, b)
+    if dx * dx + dy * dy >= space * space:
+        return None
+    if (dx, dy) == (0, 0):
+        if contains(a, b, 0) or contains(a, b, 1):
+            return None
+        shared_x, shared_y = overlap(a, b, 0), overlap(a, b, 1)
+        return None if shared_x * shared_x + shared_y * shared_y >= width * width else False
+    if dx == 0 and overlap(a, b, 0) >= width:
+        low, high = (a[3], b[1]) if a[3] <= b[1] else (b[3], a[1])
+        return (max(a[0], b[0]), low, min(a[2], b[2]), high)
+    if dy == 0 and overlap(a, b, 1) >= width:
+        low, high = (a[2], b[0]) if a[2] <= b[0] else (b[2], a[0])
+        return (low, max(a[1], b[1]), high, min(a[3], b[3]))
+    return False
+
+
+class Router:
+    """Li1 on a grid of contact, pad and met1 track columns and li1 track rows, with a choice of drawing for each terminal."""
+
+    def __init__(self, plan, ports, rules):
+        self.plan, self.rules = plan, rules
+        self.space, self.width, half = rules.nm("li.3"), rules.nm("li.1"), rules.nm("li.1") // 2
+        width, step = plan.width, rules.nm("li.1") + rules.nm("li.3")
+        wide = rules.nm("licon.1") // 2 + rules.nm("li.5") + rules.nm("li.3") + half
+        tracks = set(rules.met1_x_tracks(width))
+        xs = set(tracks) | {2 * half, width - 2 * half}
+        for terminal in plan.terminals:
+            xs |= {terminal.x, terminal.x - step, terminal.x + step, terminal.x - wide, terminal.x + wide}
+        low, high = 2 * half, width - 2 * half
+        self.columns = sorted(x for x in xs if low <= x <= high and x % rules.grid == 0)
+        self.rows = [rules.li1_y(track) for track in rules.tracks["route_tracks"]]
+        met1_rows = set(rules.met1_y_tracks())
+        self.crossings = {(c, r) for c, x in enumerate(self.columns) if x in tracks
+                          for r, y in enumerate(self.rows) if y in met1_rows}
+        self.items = {}
+        for c, x in enumerate(self.columns):
+            for r, y in enumerate(self.rows):
+                self.items[("node", c, r)] = (x - half, y - half, x + half, y + half)
+                if c + 1 < len(self.columns):
+                    self.items[("h", c, r)] = (x - half, y - half, self.columns[c + 1] + half, y + half)
+                if r + 1 < len(self.rows):
+                    self.items[("v", c, r)] = (x - half, y - half, x + half, self.rows[r + 1] + half)
+        nets = {terminal.net for terminal in plan.terminals}
+        self.ports = {net for net in ports if net in nets and net not in SUPPLIES}
+        count = {net: sum(terminal.net == net for terminal in plan.terminals) for net in nets}
+        self.nets = sorted(net for net in nets if net not in SUPPLIES and count[net] + (net in self.ports) >= 2)
+        if missing := sorted(set(ports) - nets - {*SUPPLIES, "VPB", "VNB"}):
+            raise ValueError(f"{plan.name}: ports {', '.join(missing)} reach no device")
+
+    @staticmethod
+    def pairs(boxes, space):
+        """Pairs of keys whose boxes lie closer than space, found by a sweep along x."""
+        keys = sorted(boxes, key=lambda key: boxes[key][0])
+        for index, one in enumerate(keys):
+            reach = boxes[one][2] + space
+            for other in keys[index + 1:]:
+                if boxes[other][0] >= reach:
+                    break
+                if near(boxes[one], boxes[other], space):
+                    yield one, other
+
+    @staticmethod
+    def ends(key):
+        kind, c, r = key
+        if kind == "h":
+            return [("node", c, r), ("node", c + 1, r)]
+        if kind == "v":
+            return [("node", c, r), ("node", c, r + 1)]
+        return []
+
+    def allowed(self, box, net):
+        """Whether li1 of net may lie at box beside the rails."""
+        for shape in self.plan.fixed:
+            if near(box, shape.box, self.space) and (shape.net != net or bridge(box, shape.box, self.space, self.width) is False):
+                return False
+        return True
+
+    def solve(self):
+        """Li1 shapes joining every net, or None where the placement cannot be routed."""
+        m = cp_model.CpModel()
+        space = self.space
+        terminals = self.plan.terminals
+        choose = {}
+        for t, terminal in enumerate(terminals):
+            for v, variant in enumerate(terminal.variants):
+                if self.allowed(variant.li, terminal.net):
+                    choose[t, v] = m.NewBoolVar(f"t{t}v{v}")
+            options = [choose[t, v] for v in range(len(terminal.variants)) if (t, v) in choose]
+            if not options:
+                return None
+            m.AddExactlyOne(options)
+        use = {}
+        for key, box in self.items.items():
+            for net in self.nets:
+                if self.allowed(box, net):
+                    use[key, net] = m.NewBoolVar(f"{key}_{net}")
+        for key in self.items:
+            m.AddAtMostOne(use[key, net] for net in self.nets if (key, net) in use)
+            for end in self.ends(key):
+                for net in self.nets:
+                    if (key, net) in use:
+                        if (end, net) in use:
+                            m.AddImplication(use[key, net], use[end, net])
+                        else:
+                            m.Add(use[key, net] == 0)
+
+        for one, other in self.pairs(self.items, space):
+            clash = bridge(self.items[one], self.items[other], space, self.width) is False
+            for net in self.nets:
+                if (one, net) in use:
+                    rivals = [use[other, rival] for rival in self.nets if (rival != net or clash) and (other, rival) in use]
+                    if rivals:
+                        m.Add(use[one, net] + sum(rivals) <= 1)
+        drawn = {("variant", t, v): terminals[t].variants[v].li for t, v in choose}
+        for one, other in self.pairs(self.items | drawn, space):
+            if one[0] == other[0] == "variant":
+                (_, t, v), (_, s, w) = one, other
+                net, rival = terminals[t].net, terminals[s].net
+                if s != t and (net != rival or bridge(drawn[one], drawn[other], space, self.width) is False):
+                    m.Add(choose[t, v] + choose[s, w] <= 1)
+            elif "variant" in (one[0], other[0]):
+                (_, t, v), key = (one, other) if one[0] == "variant" else (other, one)
+                net, clash = terminals[t].net, bridge(drawn["variant", t, v], self.items[key], space, self.width) is False
+                for rival in self.nets:
+                    if (key, rival) in use and (rival != net or clash):
+                        m.Add(choose[t, v] + use[key, rival] <= 1)
+
+        for net in self.nets:
+            if not self._flow(m, use, choose, net):
+                return None
+        # Most placements do not route, and propagation alone proves it faster than presolve does.
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 1
+        solver.parameters.cp_model_presolve = False
+        status = solver.Solve(m)
+        if status == cp_model.INFEASIBLE:
+            return None
+        if status != cp_model.OPTIMAL:
+            raise RuntimeError(f"{self.plan.name}: the routing model ended with {solver.StatusName(status)}")
+        every = list(use.values()) + list(choose.values())
+        for lit in every:
+            m.AddHint(lit, solver.Value(lit))
+        m.Minimize(sum(use.values()) + 4 * sum(terminals[t].variants[v].cost * lit for (t, v), lit in choose.items()))
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = 1
+        solver.parameters.linearization_level = 2
+        status = solver.Solve(m)
+        if status != cp_model.OPTIMAL:
+            raise RuntimeError(f"{self.plan.name}: the routing model ended with {solver.StatusName(status)}")
+        used = [(key, net) for (key, net), lit in use.items() if solver.Value(lit)]
+        picked = {t: v for (t, v), lit in choose.items() if solver.Value(lit)}
+        return self._shapes(used, picked)
+
+    def _flow(self, m, use, choose, net):
+        """One unit of flow from the first terminal to every other, and to a met1 track crossing for a port."""
+        own = [t for t, terminal in enumerate(self.plan.terminals) if terminal.net == net]
+        sinks = len(own) - 1 + (net in self.ports)
+        flows, balance = [], {}
+
+        def arc(tail, head, *gates):
+            flow = m.NewIntVar(0, sinks, f"f{tail}{head}{net}")
+            for gate in gates:
+                m.Add(flow <= sinks * gate)
+            flows.append((tail, head, flow))
+
+        for key in self.items:
+            if key[0] != "node" and (key, net) in use:
+                a, b = self.ends(key)
+                arc(a, b, use[key, net])
+                arc(b, a, use[key, net])
+        for t in own:
+            variants = self.plan.terminals[t].variants
+            for key, box in self.items.items():
+                if key[0] != "node" or (key, net) not in use:
+                    continue
+                reaching = [choose[t, v] for v, variant in enumerate(variants) if (t, v) in choose and touching(box, variant.li)]
+                if reaching:
+                    arc(("terminal", t), key, use[key, net], sum(reaching))
+                    arc(key, ("terminal", t), use[key, net], sum(reaching))
+        if net in self.ports:
+            for c, r in self.crossings:
+                if (("node", c, r), net) in use:
+                    arc(("node", c, r), "pin", use[("node", c, r), net])
+        for tail, head, flow in flows:
+            balance.setdefault(tail, []).append(-flow)
+            balance.setdefault(head, []).append(flow)
+        for point, parts in balance.items():
+            if point == ("terminal", own[0]):
+                need = -sinks
+            elif point == "pin" or point[0] == "terminal":
+                need = 1
+            else:
+                need = 0
+            m.Add(sum(parts) == need)
+        reached = all(("terminal", t) in balance for t in own)
+        return reached and (net not in self.ports or "pin" in balance)
+
+    def _shapes(self, used, picked):
+        terminals = self.plan.terminals
+        shapes = [Shape("li1", self.items[key], net) for key, net in used]
+        cost = 0
+        for t, v in sorted(picked.items()):
+            variant = terminals[t].variants[v]
+            shapes.append(Shape("li1", variant.li, terminals[t].net))
+            shapes += [Shape("licon", cut, terminals[t].net) for cut in variant.cuts]
+            cost += variant.cost
+        pins = {}
+        for net in sorted(self.ports):
+            spots = sorted((r, c) for key, owner in used if owner == net and key[0] == "node"
+                           for c, r in [key[1:]] if (c, r) in self.crossings)
+            if not spots:
+                raise RuntimeError(f"{self.plan.name}: {net} reached no met1 track crossing")
+            r, c = spots[0]
+            pins[net] = (self.columns[c], self.rows[r])
+        by_net = {}
+        for shape in shapes + self.plan.fixed:
+            if shape.layer == "li1":
+                by_net.setdefault(shape.net, []).append(shape.box)
+        fillers = []
+        for net, boxes in by_net.items():
+            for index, one in enumerate(boxes):
+                for other in boxes[index + 1:]:
+                    gap = bridge(one, other, self.space, self.width)
+                    if gap:
+                        fillers.append(Shape("li1", gap, net))
+                    elif gap is False:
+                        raise RuntimeError(f"{self.plan.name}: two li1 shapes of {net} face each other across a corner, "
+                                           f"closer than li.3")
+        return Routed(shapes + fillers, pins, len(used), cost)

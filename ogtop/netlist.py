@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------
+# netlist.py        Reader of sized SPICE cell netlists
+# ------------------------------------------------------------------
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width_um: float
+    length_um: float
+
+
+@dataclass(frozen=True)
+class Subckt:
+    name: str
+    ports: tuple
+    devices: tuple
+    path: Path
+
+
+def number(word, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", word.lower())
+    if not match:
+        raise NetlistError(f"{where}: '{word}' is not a number")
+    return float(match[1]) * SCALES[match[2]]
+
+
+def microns(word, where):
+    """A size as the kit's netlists write it: plain microns, or metres with a unit suffix."""
+    value = number(word, where)
+    if value <= 0:
+        raise NetlistError(f"{where}: size {word} is not positive")
+    return value * 1e6 if value < 1e-3 else value
+
+
+def _lines(text):
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line has nothing to continue")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line.lstrip()[1:])
+        else:
+            joined.append((len(joined) + 1, line.strip()))
+    return joined
+
+
+def read(path, models, name=None):
+    """The subcircuit NAME (or the only one) of a cell netlist. models maps a kit device name to 'n' or 'p'."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: no such netlist") from None
+    found, current = {}, None
+    for number_, line in _lines(text):
+        where = f"{path}: line {number_}"
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current or len(words) < 2:
+                raise NetlistError(f"{where}: '.subckt' needs a name and may not nest")
+            ports = [word for word in words[2:] if "=" not in word]
+            if len(set(ports)) != len(ports):
+                raise NetlistError(f"{where}: a port is named twice")
+            current = {"name": words[1], "ports": ports, "devices": []}
+        elif head == ".ends":
+            if not current:
+                raise NetlistError(f"{where}: '.ends' with no '.subckt'")
+            found[current["name"]] = Subckt(current["name"], tuple(current["ports"]), tuple(current["devices"]), path)
+            current = None
+        elif head[0] in "xm":
+            if not current:
+                raise NetlistError(f"{where}: a device outside any '.subckt'")
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if len(nodes) != 5:
+                raise NetlistError(f"{where}: a transistor needs drain, gate, source, body and model")
+            model = nodes[4]
+            if model not in models:
+                raise NetlistError(f"{where}: unknown device model {model}; the library draws {', '.join(sorted(models))}")
+            if set(values) - {"w", "l"} or not {"w", "l"} <= set(values):
+                raise NetlistError(f"{where}: give w and l, and nothing else (the generator folds wide devices itself)")
+            current["devices"].append(Device(words[0], models[model], *nodes[:4], microns(values["w"], where),
+                                             microns(values["l"], where)))
+        elif head.startswith("."):
+            raise NetlistError(f"{where}: '{words[0]}' is not read in a cell netlist")
+        else:
+            raise NetlistError(f"{where}: cannot read '{line}'")
+    if current:
+        raise NetlistError(f"{path}: '.subckt {current['name']}' has no '.ends'")
+    if not found:
+        raise NetlistError(f"{path}: no '.subckt'")
+    if name is None:
+        if len(found) != 1:
+            raise NetlistError(f"{path}: {len(found)} subcircuits; name the one wanted")
+        return next(iter(found.values()))
+    if name not in found:
+        raise NetlistError(f"{path}: no '.subckt {name}'")
+    return found[name]

@@ -1,0 +1,175 @@
+# ------------------------------------------------------------------
+# rules.py          Loader of the row rule table
+# ------------------------------------------------------------------
+import ast
+import math
+import operator
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+
+TABLE = ROOT / "rules" / "row.toml"
+NM = 1000
+
+
+class RuleError(Exception):
+    pass
+
+
+ROW_KEYS = {"height_um": float, "site": str, "site_width_um": float, "grid_um": float, "rail_layer": str,
+            "rail_width_um": float, "pin_layer": str, "tap_spacing_um": float, "tap_reach_um": float}
+TRACK_KEYS = {"met1_count": int, "met1_x_offset_um": float, "met1_x_pitch_um": float, "met1_y_offset_um": float,
+              "met1_y_pitch_um": float, "li1_x_offset_um": float, "li1_x_pitch_um": float, "li1_y_offset_um": float,
+              "li1_y_pitch_um": float, "gate_track": int, "route_tracks": list}
+DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
+               "nfet_drawable_um": float, "min_width_reason": str}
+KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
+             "licon.8", "licon.8a", "licon.11", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6", "ct.1",
+             "ct.2", "m1.1", "m1.4", "m1.5", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.1",
+             "nsd.2", "nsd.5a", "nsd.10b", "nwell.1"]
+DERIVED = ["poly_pitch", "contacted_pitch", "contacted_end", "break_pitch", "jog_pitch", "edge_margin", "pad_width",
+           "pad_height", "pad_shift", "gate_y", "rail_li_half", "ndiff_bottom", "ndiff_top", "pdiff_bottom",
+           "pdiff_top", "nfet_max_finger", "pfet_max_finger", "nwell_bottom", "nwell_side", "poly_bottom", "poly_top",
+           "npc_bottom", "npc_top", "ncontact_li_top", "pcontact_li_bottom", "licon_pitch", "implant_edge",
+           "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top"]
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+@dataclass(frozen=True)
+class Rules:
+    """The rule table. Lengths are kept in nm, so every value is an integer on the drawing grid."""
+
+    row: dict
+    tracks: dict
+    devices: dict
+    kit: dict
+    derived: dict
+    path: Path
+
+    def nm(self, name):
+        """A kit rule or derived length in nm."""
+        value = self.kit.get(name, self.derived.get(name))
+        if value is None:
+            raise RuleError(f"{self.path}: no rule or derived entry {name}")
+        return round(value * NM)
+
+    @property
+    def height(self):
+        return round(self.row["height_um"] * NM)
+
+    @property
+    def site(self):
+        return round(self.row["site_width_um"] * NM)
+
+    @property
+    def grid(self):
+        return round(self.row["grid_um"] * NM)
+
+    def li1_y(self, track):
+        return round((self.tracks["li1_y_offset_um"] + track * self.tracks["li1_y_pitch_um"]) * NM)
+
+    def met1_x_tracks(self, width):
+        offset, pitch = (round(self.tracks[key] * NM) for key in ("met1_x_offset_um", "met1_x_pitch_um"))
+        return list(range(offset, width, pitch))
+
+    def met1_y_tracks(self):
+        offset, pitch = (round(self.tracks[key] * NM) for key in ("met1_y_offset_um", "met1_y_pitch_um"))
+        return [offset + n * pitch for n in range(self.tracks["met1_count"])]
+
+
+def _section(table, name, keys, path):
+    part = table.get(name)
+    if not isinstance(part, dict):
+        raise RuleError(f"{path}: no [{name}] table")
+    found = {}
+    for key, kind in keys.items():
+        if key not in part:
+            raise RuleError(f"{path}: [{name}] has no {key}")
+        value = part[key]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a {kind.__name__}")
+        if kind is float and not (math.isfinite(value) and value >= 0):
+            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a length")
+        found[key] = value
+    if unknown := sorted(set(part) - set(keys)):
+        raise RuleError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")
+    return found
+
+
+def evaluate(formula, names):
+    """Plain arithmetic over rule names, with max and min."""
+    words = {}
+
+    def hold(match):
+        word = match.group(0)
+        if word in ("max", "min"):
+            return word
+        if word not in names:
+            raise RuleError(f"unknown name {word} in '{formula}'")
+        key = f"_{len(words)}"
+        words[key] = names[word]
+        return key
+
+    text = re.sub(r"[A-Za-z][\w.]*[\w]|[A-Za-z]", hold, formula)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in words:
+            return words[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in ("max", "min") and node.args:
+            return {"max": max, "min": min}[node.func.id](walk(arg) for arg in node.args)
+        raise RuleError(f"'{formula}' is not plain arithmetic")
+
+    try:
+        return walk(ast.parse(text, mode="eval"))
+    except SyntaxError:
+        raise RuleError(f"'{formula}' is not plain arithmetic") from None
+
+
+def load(path=TABLE):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RuleError(f"{path}: no such rule table") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: {error}") from None
+    row = _section(table, "row", ROW_KEYS, path)
+    tracks = _section(table, "tracks", TRACK_KEYS, path)
+    devices = _section(table, "devices", DEVICE_KEYS, path)
+    kit = _section(table, "kit", dict.fromkeys(KIT_RULES, float), path)
+    names = {key.removesuffix("_um"): value for key, value in (row | tracks).items() if isinstance(value, (int, float))}
+    names["height"] = row["height_um"]
+    names |= kit
+    derived = {}
+    entries = table.get("derived")
+    if not isinstance(entries, dict):
+        raise RuleError(f"{path}: no [derived] tables")
+    if unknown := sorted(set(entries) - set(DERIVED)):
+        raise RuleError(f"{path}: unknown derived entries {', '.join(unknown)}")
+    for name in DERIVED:
+        entry = entries.get(name)
+        if not isinstance(entry, dict) or set(entry) != {"value", "from"}:
+            raise RuleError(f"{path}: [derived.{name}] needs exactly value and from")
+        value, formula = entry["value"], entry["from"]
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not isinstance(formula, str):
+            raise RuleError(f"{path}: [derived.{name}] value must be a number and from a formula")
+        computed = evaluate(formula, names)
+        if abs(computed - value) > 1e-9:
+            raise RuleError(f"{path}: [derived.{name}] value {value} differs from {formula} = {computed:.6g}")
+        names[name] = derived[name] = float(value)
+    grid = row["grid_um"]
+    for name, value in {**row, **tracks, **kit, **derived}.items():
+        if isinstance(value, float) and name not in ("li.6", "nsd.10b") and abs(value / grid - round(value / grid)) > 1e-6:
+            raise RuleError(f"{path}: {name} = {value} is off the {grid} um grid")
+    return Rules(row, tracks, devices, kit, derived, path)

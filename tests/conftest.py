@@ -1,0 +1,24 @@
+# ------------------------------------------------------------------
+# conftest.py       Shared fixtures of the Ogtop tests
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from ogtop import rules as rule_table
+from ogtop.layout.cell import generate
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def rules():
+    return rule_table.load()
+
+
+@pytest.fixture(scope="session")
+def drawn(rules):
+    """The library's cells, drawn once for the session."""
+    names = ["ogtop__inv_1", "ogtop__nand2_1", "ogtop__tap_1", "ogtop__fill_1"]
+    return {name: generate(name, ROOT / "cells" / f"{name}.spice", rules) for name in names}

@@ -1,0 +1,94 @@
+# ------------------------------------------------------------------
+# test_cells.py     Drawn cells: widths, pins and placement choices
+# ------------------------------------------------------------------
+import pytest
+
+from ogtop import netlist
+from ogtop.layout.cell import LayoutError, generate, models
+from ogtop.layout.fold import Finger, fold
+from ogtop.layout.place import Model, internal_nets, pitch
+from ogtop.netlist import NetlistError
+
+from conftest import CASES, ROOT
+
+
+@pytest.mark.parametrize("name, sites", [("ogtop__inv_1", 2), ("ogtop__nand2_1", 3), ("ogtop__tap_1", 1), ("ogtop__fill_1", 1)])
+def test_width_in_sites(drawn, rules, name, sites):
+    assert drawn[name].width == sites * rules.site
+    assert drawn[name].height == rules.height
+
+
+@pytest.mark.parametrize("name", ["ogtop__inv_1", "ogtop__nand2_1"])
+def test_every_pin_covers_a_met1_track_crossing(drawn, rules, name):
+    """The block's router lands an mcon on the crossing, so the pin's li1 must cover a whole mcon there."""
+    cell, half = drawn[name], rules.nm("ct.1") // 2
+    crossings = {(x, y) for x in rules.met1_x_tracks(cell.width) for y in rules.met1_y_tracks()}
+    labels = {text: (x, y) for text, layer, x, y in cell.labels if layer == "li1"}
+    assert set(labels) == cell.inputs | cell.outputs
+    for net, (x, y) in labels.items():
+        assert (x, y) in crossings
+        cut = (x - half, y - half, x + half, y + half)
+        li = [shape.box for shape in cell.shapes if shape.layer == "li1" and shape.net == net]
+        covered = [box for box in li if box[0] <= cut[0] and box[1] <= cut[1] and cut[2] <= box[2] and cut[3] <= box[3]]
+        assert covered, f"{name}: {net} does not cover the mcon at ({x}, {y})"
+
+
+def test_gate_area_by_hand(drawn):
+    # each input of nand2_1 drives an nfet of 0.74 um and a pfet of 1.12 um, both 0.15 um long
+    assert drawn["ogtop__nand2_1"].gate_area["A"] == pytest.approx((0.74 + 1.12) * 0.15)
+    assert drawn["ogtop__nand2_1"].inputs == {"A", "B"} and drawn["ogtop__nand2_1"].outputs == {"Y"}
+
+
+def test_internal_node_is_found():
+    fingers = [Finger("XMN0", "n", "A", "Y", "n0", 740), Finger("XMN1", "n", "B", "n0", "VGND", 740)]
+    assert internal_nets(fingers, {"A", "B", "Y", "VGND"}) == {"n0"}
+
+
+@pytest.mark.parametrize("left, right", [(740, 500), (500, 740)])
+def test_pitch_picks_the_greater_rule(rules, left, right):
+    wide, narrow = Finger("M0", "n", "A", "Y", "n0", left), Finger("M1", "n", "B", "n0", "VGND", right)
+    assert pitch(rules, wide, narrow, "n0", "n0", {"n0"}) == rules.nm("jog_pitch")
+    assert pitch(rules, wide, narrow, "n0", "n0", set()) == max(rules.nm("contacted_pitch"), rules.nm("jog_pitch"))
+    assert pitch(rules, wide, narrow, "n0", "n1", set()) == rules.nm("break_pitch")
+
+
+def test_equal_fingers_take_the_poly_or_contacted_pitch(rules):
+    one, other = Finger("M0", "n", "A", "Y", "n0", 740), Finger("M1", "n", "B", "n0", "VGND", 740)
+    assert pitch(rules, one, other, "n0", "n0", {"n0"}) == rules.nm("poly_pitch")
+    assert pitch(rules, one, other, "n0", "n0", set()) == rules.nm("contacted_pitch")
+
+
+def test_least_width_whatever_the_finger_order(rules):
+    circuit = netlist.read(ROOT / "cells" / "ogtop__nand2_1.spice", models(rules))
+    fingers = [finger for device in circuit.devices for finger in fold(device, rules)]
+    forward = Model(fingers, circuit.ports, rules).solve()
+    backward = Model(fingers[::-1], circuit.ports, rules).solve()
+    assert forward.sites == backward.sites == 3
+
+
+def test_a_break_costs_a_wider_placement(rules):
+    """Two nfets on different nets cannot share a diffusion, so the least placement grows by the break."""
+    shared = [Finger("M0", "n", "A", "Y", "VGND", 740), Finger("M1", "n", "B", "Y", "VGND", 740)]
+    apart = [Finger("M0", "n", "A", "Y", "VGND", 740), Finger("M1", "n", "B", "Z", "W", 740)]
+    ports = {"A", "B", "Y", "Z", "W", "VGND"}
+    assert Model(shared, ports, rules).solve().width < Model(apart, ports, rules).solve().width
+
+
+def test_same_drawing_twice(drawn, rules):
+    again = generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules)
+    assert sorted(again.shapes, key=repr) == sorted(drawn["ogtop__inv_1"].shapes, key=repr)
+
+
+def test_missing_netlist_fails(rules, tmp_path):
+    with pytest.raises(NetlistError, match="no such netlist"):
+        generate("ogtop__nokit_1", tmp_path / "ogtop__nokit_1.spice", rules)
+
+
+def test_garbled_netlist_fails(rules):
+    with pytest.raises(NetlistError):
+        generate("bad", CASES / "netlists" / "short_line.spice", rules)
+
+
+def test_cell_without_rails_fails(rules):
+    with pytest.raises(LayoutError, match="lacks the supply ports"):
+        generate("bare", CASES / "netlists" / "no_rails.spice", rules)

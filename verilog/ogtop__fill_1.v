@@ -1,0 +1,14 @@
+// ------------------------------------------------------------------
+// ogtop__fill_1.v  Model of the filler, which has no logic
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module ogtop__fill_1 (
+`ifdef USE_POWER_PINS
+    inout VGND,
+    inout VNB,
+    inout VPB,
+    inout VPWR
+`endif
+);
+endmodule

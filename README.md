@@ -1,0 +1,44 @@
+# Ogtop
+
+Ogtop is a small SKY130 standard-cell library with a study of how the function
+Y = !(A1&A2 | B1&B2) should be built in a 3.33 um, 9-track row. The cells are
+drawn by a constraint-solved generator from their netlists, and are signed off
+by the installed command `signoff`.
+
+## 1 Cells
+
+The library holds the following cells. Widths are in sites of 0.48 um, from the
+layout run of `make cells`, with the kit's high-speed (hs) width beside them.
+
+| Cell | Function | Sites | hs sites |
+|---|---|---|---|
+| ogtop__inv_1 | Y = !A | 2 | 3 |
+| ogtop__nand2_1 | Y = !(A & B) | 3 | 3 |
+| ogtop__tap_1 | ties the n well to VPWR and the substrate to VGND | 1 | 1 |
+| ogtop__fill_1 | rails and wells | 1 | 1 |
+
+Every cell sits in one row template, whose numbers are in rules/row.toml. The
+nfet and pfet floor is 0.42 um, because the kit's combined ngspice models have
+no nfet_01v8 bin below it. Cells, faults and study parts that are not built yet
+are listed in signoff/pending.
+
+## 2 Set-up and use
+
+These tools must be on PATH: `signoff` (the project's sign-off), Magic, Netgen,
+KLayout, OpenROAD and ngspice, with the kit in $PDK_ROOT and OpenROAD-flow-scripts
+in $FLOW_HOME. Python 3.11 and `make` are needed as well. Both commands below
+create the Python environment in .venv on their first run.
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: draws every cell and runs `signoff run signoff/ogtop.toml` |
+| `make check` | the tests and sign-off, each stage timed; this is what CI runs (.ci/run) |
+
+Other targets are `make cells` (GDS and LEF in build/), `make views` (copies the
+built LEF into lef/) and `make test` (pytest alone).
+
+## 3 Sign-off
+
+Only SIGNOFF PASS, the last line of `signoff run`, is signed off. A run that
+ends in SIGNOFF OPEN passes CI only because everything that failed is a row of
+signoff/pending, with its reason. SIGNOFF FAIL and SIGNOFF ERROR fail CI.
