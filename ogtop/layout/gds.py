@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # gds.py            GDS writer with the kit's layer numbers
 # ------------------------------------------------------------------
+import datetime
+
 import gdstk
 
 # layer: (GDS layer, datatype)
@@ -11,6 +13,9 @@ LAYERS = {
 }
 LABELS = {"nwell": (64, 5), "pwell": (64, 59), "li1": (67, 5), "met1": (68, 5)}
 PINS = {"li1": (67, 16), "met1": (68, 16)}
+
+# A fixed date keeps the files equal from one build to the next
+STAMP = datetime.datetime(2000, 1, 1)
 
 
 def merged(boxes):
@@ -36,4 +41,4 @@ def write(cell, path):
         number, datatype = LABELS[layer]
         top.add(gdstk.Label(text, (x * scale, y * scale), layer=number, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path), timestamp=__import__("datetime").datetime(2000, 1, 1))
+    library.write_gds(str(path), timestamp=STAMP)
