@@ -32,7 +32,6 @@ class Cell:
     inputs: set = field(default_factory=set)
     outputs: set = field(default_factory=set)
     gate_area: dict = field(default_factory=dict)
-    diff_area: dict = field(default_factory=dict)
     stats: dict = field(default_factory=dict)
 
     def layers(self):

@@ -30,8 +30,6 @@ def macro(cell, rules):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in cell.gate_area:
             lines.append(f"    ANTENNAGATEAREA {cell.gate_area[port]:.4f} ;")
-        if port in cell.diff_area:
-            lines.append(f"    ANTENNADIFFAREA {cell.diff_area[port]:.4f} ;")
         if pins.get(port):
             lines += ["    PORT"]
             for layer, boxes in sorted(pins[port].items()):
