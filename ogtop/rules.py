@@ -49,6 +49,10 @@ class Rules:
     derived: dict
     path: Path
 
+    def row_nm(self, key):
+        """A length of [row] in nm."""
+        return round(self.row[key] * NM)
+
     def nm(self, name):
         """A kit rule or derived length in nm."""
         value = self.kit.get(name, self.derived.get(name))

@@ -8,11 +8,10 @@ from .. import netlist
 from ..rules import NM
 from . import plan as planning
 from .fold import fold
-from .place import GROUND, POWER, Model
+from .place import GROUND, POWER, WELL_PORTS, Model
 from .plan import Shape
 from .route import Router
 
-WELL_PORTS = ("VPB", "VNB")
 TRIES = 200
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 GROUND, POWER = "VGND", "VPWR"
+WELL_PORTS = ("VPB", "VNB")
 SHIFTS = (-1, 0, 1)
 
 

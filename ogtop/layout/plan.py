@@ -31,7 +31,6 @@ class Variant:
 @dataclass
 class Terminal:
     net: str
-    kind: str  # "contact" or "pad"
     x: int
     variants: list
 
@@ -48,7 +47,7 @@ class Plan:
 
 def rails(rules, width):
     """Supply rails on met1 with li1 beneath and one mcon per site."""
-    height, half_rail, half_li = rules.height, round(rules.row["rail_width_um"] * 1000) // 2, rules.nm("rail_li_half")
+    height, half_rail, half_li = rules.height, rules.row_nm("rail_width_um") // 2, rules.nm("rail_li_half")
     half_cut, site = rules.nm("ct.1") // 2, rules.site
     shapes = []
     for net, y in ((GROUND, 0), (POWER, height)):
@@ -125,7 +124,7 @@ def build(name, placement, ports, rules):
                 high = height + rules.nm("rail_li_half")
             for low, high in sorted({(a, b) for a in to_rows(low, -1) for b in to_rows(high, 1)}, key=lambda ends: ends[1] - ends[0]):
                 variants.append(Variant((x - half_li, low, x + half_li, high), tuple(kept), len(cuts) - count))
-        plan.terminals.append(Terminal(net, "contact", x, variants))
+        plan.terminals.append(Terminal(net, x, variants))
 
     rows_y = [rules.li1_y(track) for track in rules.tracks["route_tracks"]]
 
@@ -183,7 +182,7 @@ def build(name, placement, ports, rules):
         wide = (centre - half_cut - reach, gate_y - half_li, centre + half_cut + reach, gate_y + half_li)
         if net in (GROUND, POWER):
             raise PlanError(f"{name}: a gate on {net} is not drawn; use a tie cell")
-        plan.terminals.append(Terminal(net, "pad", centre, [Variant(tall, (cut,)), Variant(wide, (cut,))]))
+        plan.terminals.append(Terminal(net, centre, [Variant(tall, (cut,)), Variant(wide, (cut,))]))
     if placement.columns:
         shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, rules.nm("npc_top"))))
     return plan

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
-from .place import GROUND, POWER
+from .place import GROUND, POWER, WELL_PORTS
 from .plan import Shape
 
 SUPPLIES = (GROUND, POWER)
@@ -97,7 +97,7 @@ class Router:
         self.ports = {net for net in ports if net in nets and net not in SUPPLIES}
         count = {net: sum(terminal.net == net for terminal in plan.terminals) for net in nets}
         self.nets = sorted(net for net in nets if net not in SUPPLIES and count[net] + (net in self.ports) >= 2)
-        if missing := sorted(set(ports) - nets - {*SUPPLIES, "VPB", "VNB"}):
+        if missing := sorted(set(ports) - nets - {*SUPPLIES, *WELL_PORTS}):
             raise ValueError(f"{plan.name}: ports {', '.join(missing)} reach no device")
 
     @staticmethod
