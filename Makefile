@@ -10,17 +10,20 @@ PY      := $(VENV)/bin/python
 CELLS   := $(sort $(wildcard cells/*.spice))
 CONFIG  := signoff/ogtop.toml
 
-.PHONY: all env cells views test signoff check clean
+.PHONY: all env cells views test signoff check clean cells-changed
 
 # main job: draw the library and sign it off
 all: signoff
 
-# Python environment
+# Python environment, with ogtop on its path
+# A path file stands for pip's editable install, whose build would need the
+# wheel package, which the project does not import.
 env: $(VENV)/ready
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check $$($(PYTHON) -c 'import tomllib; t = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(" ".join(t["dependencies"] + t["optional-dependencies"]["test"]))')
+	echo "$(CURDIR)" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/ogtop.pth"
 	touch $@
 
 # layouts and abstracts
@@ -40,10 +43,10 @@ signoff: cells
 
 # rebuild for a planted fault, and say which drawings changed
 cells-changed: env
-	rm -rf build/before && mkdir -p build/before build/gds
-	cp build/gds/*.gds build/before/ 2>/dev/null || true
+	rm -rf build/before && mkdir -p build/before
+	cp build/gds/*.gds build/before/
 	$(MAKE) cells
-	$(PY) -m ogtop.layout.compare build/before build/gds
+	$(PY) -m ogtop.layout.compare build/before build/gds --expect-change
 
 # CI: every stage timed against its budget
 check:

@@ -114,9 +114,10 @@ section 2 as row S2.
        fault that the drawing differs from the clean one.
      - Exists. tests/faults/drop_gate_spacing.patch removes the family from
        ogtop/layout/place.py. Its ``[[fault]]`` entry in signoff/ogtop.toml
-       rebuilds the cells with ``make cells-changed`` and expects drc to fail, and
-       the build prints whether each rebuilt drawing differs from the clean
-       one.
+       rebuilds the cells with ``make cells-changed`` and expects drc to fail.
+       That build prints whether each rebuilt drawing differs from the clean
+       one, by exact geometry and top cell name, and fails when none differs
+       or one is gone.
    * - 7
      - Folding into equal fingers can give fingers below the 0.42 um model
        floor. An nfet of 0.80 um folds into two fingers of 0.40 um, and

@@ -5,10 +5,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import OgtopError
+
 SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 
 
-class NetlistError(Exception):
+class NetlistError(OgtopError):
     pass
 
 
@@ -22,6 +24,7 @@ class Device:
     body: str
     width_um: float
     length_um: float
+    line: int = 0  # file line of the device card
 
 
 @dataclass(frozen=True)
@@ -30,6 +33,9 @@ class Subckt:
     ports: tuple
     devices: tuple
     path: Path
+
+    def where(self, device):
+        return f"{self.path}: line {device.line}"
 
 
 def number(word, where):
@@ -47,19 +53,32 @@ def microns(word, where):
     return value * 1e6 if value < 1e-3 else value
 
 
-def _lines(text):
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+def _cards(text, path):
+    """Each card as its words with their file lines, continuation lines joined to the card they continue."""
+    cards = []
+    for number_, raw in enumerate(text.splitlines(), start=1):
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
             continue
-        if line.lstrip().startswith("+"):
-            if not joined:
-                raise NetlistError("a continuation line has nothing to continue")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line.lstrip()[1:])
+        continued = line.startswith("+")
+        words = [(number_, word) for word in re.sub(r"\s*=\s*", "=", line.removeprefix("+")).split()]
+        if continued:
+            if not cards:
+                raise NetlistError(f"{path}: line {number_}: a continuation line has nothing to continue")
+            cards[-1] += words
         else:
-            joined.append((len(joined) + 1, line.strip()))
-    return joined
+            cards.append(words)
+    return cards
+
+
+def _parameters(words, path):
+    values = {}
+    for number_, word in words:
+        key, value = word.lower().split("=", 1)
+        if key in values:
+            raise NetlistError(f"{path}: line {number_}: {key} is given twice")
+        values[key] = (number_, value)
+    return values
 
 
 def read(path, models, name=None):
@@ -69,14 +88,20 @@ def read(path, models, name=None):
         text = path.read_text()
     except FileNotFoundError:
         raise NetlistError(f"{path}: no such netlist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot be read ({error})") from None
     found, current = {}, None
-    for number_, line in _lines(text):
+    for card in _cards(text, path):
+        number_ = card[0][0]
         where = f"{path}: line {number_}"
-        words = re.sub(r"\s*=\s*", "=", line).split()
+        words = [word for _, word in card]
+        line = " ".join(words)
         head = words[0].lower()
         if head == ".subckt":
             if current or len(words) < 2:
                 raise NetlistError(f"{where}: '.subckt' needs a name and may not nest")
+            if words[1] in found:
+                raise NetlistError(f"{where}: a second '.subckt {words[1]}'")
             ports = [word for word in words[2:] if "=" not in word]
             if len(set(ports)) != len(ports):
                 raise NetlistError(f"{where}: a port is named twice")
@@ -84,22 +109,26 @@ def read(path, models, name=None):
         elif head == ".ends":
             if not current:
                 raise NetlistError(f"{where}: '.ends' with no '.subckt'")
+            if len(words) > 1 and words[1] != current["name"]:
+                raise NetlistError(f"{where}: '.ends {words[1]}' closes '.subckt {current['name']}'")
             found[current["name"]] = Subckt(current["name"], tuple(current["ports"]), tuple(current["devices"]), path)
             current = None
         elif head[0] in "xm":
             if not current:
                 raise NetlistError(f"{where}: a device outside any '.subckt'")
             nodes = [word for word in words[1:] if "=" not in word]
-            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            values = _parameters([item for item in card[1:] if "=" in item[1]], path)
             if len(nodes) != 5:
                 raise NetlistError(f"{where}: a transistor needs drain, gate, source, body and model")
             model = nodes[4]
             if model not in models:
                 raise NetlistError(f"{where}: unknown device model {model}; the library draws {', '.join(sorted(models))}")
-            if set(values) - {"w", "l"} or not {"w", "l"} <= set(values):
+            if set(values) != {"w", "l"}:
                 raise NetlistError(f"{where}: give w and l, and nothing else (the generator folds wide devices itself)")
-            current["devices"].append(Device(words[0], models[model], *nodes[:4], microns(values["w"], where),
-                                             microns(values["l"], where)))
+            if any(device.name == words[0] for device in current["devices"]):
+                raise NetlistError(f"{where}: a second device named {words[0]}")
+            sizes = [microns(values[key][1], f"{path}: line {values[key][0]}") for key in ("w", "l")]
+            current["devices"].append(Device(words[0], models[model], *nodes[:4], *sizes, number_))
         elif head.startswith("."):
             raise NetlistError(f"{where}: '{words[0]}' is not read in a cell netlist")
         else:

@@ -10,20 +10,22 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT
+from .errors import OgtopError
 
 TABLE = ROOT / "rules" / "row.toml"
 NM = 1000
 
 
-class RuleError(Exception):
+class RuleError(OgtopError):
     pass
 
 
 ROW_KEYS = {"height_um": float, "site": str, "site_width_um": float, "grid_um": float, "rail_layer": str,
             "rail_width_um": float, "pin_layer": str, "tap_spacing_um": float, "tap_reach_um": float}
 TRACK_KEYS = {"met1_count": int, "met1_x_offset_um": float, "met1_x_pitch_um": float, "met1_y_offset_um": float,
-              "met1_y_pitch_um": float, "li1_x_offset_um": float, "li1_x_pitch_um": float, "li1_y_offset_um": float,
-              "li1_y_pitch_um": float, "gate_track": int, "route_tracks": list}
+              "met1_y_pitch_um": float, "li1_y_offset_um": float, "li1_y_pitch_um": float, "gate_track": int,
+              "route_tracks": list}
+OFFSETS = {"met1_x_offset_um", "met1_y_offset_um", "li1_y_offset_um"}
 DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
                "nfet_drawable_um": float, "min_width_reason": str}
 KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
@@ -35,7 +37,18 @@ DERIVED = ["poly_pitch", "contacted_pitch", "contacted_end", "break_pitch", "jog
            "pdiff_top", "nfet_max_finger", "pfet_max_finger", "nwell_bottom", "nwell_side", "poly_bottom", "poly_top",
            "npc_bottom", "npc_top", "ncontact_li_top", "pcontact_li_bottom", "licon_pitch", "implant_edge",
            "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top"]
+CHECKS = ["rail_width", "rail_mcon_enclosure", "rail_mcon_end", "rail_mcon_spacing", "nwell_width", "npc_width",
+          "ntap_enclosure", "ptap_spacing", "tap_area", "tap_reach", "nfet_floor"]
+
+# The generator draws no other layer for these, so another name is refused
+LAYER_CHOICES = {"rail_layer": {"met1": "the rails are met1 over li1, with an mcon in every site"},
+                 "pin_layer": {"li1": "the in-cell router draws li1 only"}}
+
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+# Float sums such as 0.48 - 0.17 miss an equal bound by about 1e-17, far below the 0.005 um grid
+TOLERANCE = 1e-9
+COMPARISONS = {">=": lambda low, high: low >= high - TOLERANCE, "<=": lambda low, high: low <= high + TOLERANCE,
+               ">": lambda low, high: low > high + TOLERANCE, "<": lambda low, high: low < high - TOLERANCE}
 
 
 @dataclass(frozen=True)
@@ -97,7 +110,7 @@ def _section(table, name, keys, path):
             value = float(value)
         if not isinstance(value, kind) or isinstance(value, bool):
             raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a {kind.__name__}")
-        if kind is float and not (math.isfinite(value) and value >= 0):
+        if kind is float and not (math.isfinite(value) and (value > 0 or key in OFFSETS and value == 0)):
             raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a length")
         found[key] = value
     if unknown := sorted(set(part) - set(keys)):
@@ -119,25 +132,69 @@ def evaluate(formula, names):
         words[key] = names[word]
         return key
 
-    text = re.sub(r"[A-Za-z][\w.]*[\w]|[A-Za-z]", hold, formula)
+    text = re.sub(r"[A-Za-z][\w.]*[\w]|[A-Za-z]", hold, formula.strip())
 
     def walk(node):
         if isinstance(node, ast.Expression):
             return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
             return node.value
         if isinstance(node, ast.Name) and node.id in words:
             return words[node.id]
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in ("max", "min") and node.args:
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -walk(node.operand)
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in ("max", "min") and node.args \
+                and not node.keywords:
             return {"max": max, "min": min}[node.func.id](walk(arg) for arg in node.args)
         raise RuleError(f"'{formula}' is not plain arithmetic")
 
     try:
-        return walk(ast.parse(text, mode="eval"))
+        tree = ast.parse(text, mode="eval")
     except SyntaxError:
         raise RuleError(f"'{formula}' is not plain arithmetic") from None
+    try:
+        return walk(tree)
+    except ZeroDivisionError:
+        raise RuleError(f"'{formula}' divides by zero") from None
+
+
+def holds(condition, names):
+    """(whether it holds, left value, right value) of 'FORMULA >= FORMULA' and the like."""
+    parts = re.split(r"(>=|<=|>|<)", condition)
+    if len(parts) != 3:
+        raise RuleError(f"'{condition}' is not one comparison")
+    left, sign, right = parts
+    low, high = evaluate(left, names), evaluate(right, names)
+    return COMPARISONS[sign](low, high), low, high
+
+
+def _tracks(tracks, row, path):
+    """Track counts and indices are whole and every track lies inside the row."""
+    height = row["height_um"]
+    if tracks["met1_count"] < 1:
+        raise RuleError(f"{path}: [tracks] met1_count = {tracks['met1_count']} is not a count of tracks")
+    last = tracks["met1_y_offset_um"] + (tracks["met1_count"] - 1) * tracks["met1_y_pitch_um"]
+    if last >= height:
+        raise RuleError(f"{path}: [tracks] met1 track {tracks['met1_count'] - 1} at {last:g} um lies outside the "
+                        f"{height:g} um row")
+    indices = tracks["route_tracks"]
+    for index in [tracks["gate_track"], *indices]:
+        if not isinstance(index, int) or isinstance(index, bool):
+            raise RuleError(f"{path}: [tracks] li1 track {index!r} is not a whole number")
+        y = tracks["li1_y_offset_um"] + index * tracks["li1_y_pitch_um"]
+        if not 0 < y < height:
+            raise RuleError(f"{path}: [tracks] li1 track {index} at {y:g} um lies outside the {height:g} um row")
+    if len(set(indices)) != len(indices) or indices != sorted(indices):
+        raise RuleError(f"{path}: [tracks] route_tracks {indices} must rise and name each track once")
+
+
+def _layers(row, path):
+    for key, choices in LAYER_CHOICES.items():
+        if row[key] not in choices:
+            told = "; ".join(f"{name}: {reason}" for name, reason in choices.items())
+            raise RuleError(f"{path}: [row] {key} = {row[key]!r} cannot be drawn ({told})")
 
 
 def load(path=TABLE):
@@ -146,13 +203,21 @@ def load(path=TABLE):
         table = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise RuleError(f"{path}: no such rule table") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"{path}: cannot be read ({error})") from None
     except tomllib.TOMLDecodeError as error:
         raise RuleError(f"{path}: {error}") from None
+    if unknown := sorted(set(table) - {"row", "tracks", "devices", "kit", "derived", "checks"}):
+        raise RuleError(f"{path}: unknown tables {', '.join(unknown)}")
     row = _section(table, "row", ROW_KEYS, path)
     tracks = _section(table, "tracks", TRACK_KEYS, path)
     devices = _section(table, "devices", DEVICE_KEYS, path)
     kit = _section(table, "kit", dict.fromkeys(KIT_RULES, float), path)
-    names = {key.removesuffix("_um"): value for key, value in (row | tracks).items() if isinstance(value, (int, float))}
+    _layers(row, path)
+    _tracks(tracks, row, path)
+    numbers = {key: value for key, value in (row | tracks | devices).items()
+               if isinstance(value, (int, float)) and not isinstance(value, bool)}
+    names = {key.removesuffix("_um"): value for key, value in numbers.items()}
     names["height"] = row["height_um"]
     names |= kit
     derived = {}
@@ -168,12 +233,36 @@ def load(path=TABLE):
         value, formula = entry["value"], entry["from"]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not isinstance(formula, str):
             raise RuleError(f"{path}: [derived.{name}] value must be a number and from a formula")
-        computed = evaluate(formula, names)
-        if abs(computed - value) > 1e-9:
+        try:
+            computed = evaluate(formula, names)
+        except RuleError as error:
+            raise RuleError(f"{path}: [derived.{name}] {error}") from None
+        if abs(computed - value) > TOLERANCE:
             raise RuleError(f"{path}: [derived.{name}] value {value} differs from {formula} = {computed:.6g}")
         names[name] = derived[name] = float(value)
+    _checks(table.get("checks"), names, path)
     grid = row["grid_um"]
-    for name, value in {**row, **tracks, **kit, **derived}.items():
+    for name, value in {**row, **tracks, **devices, **kit, **derived}.items():
         if isinstance(value, float) and name not in ("li.6", "nsd.10b") and abs(value / grid - round(value / grid)) > 1e-6:
             raise RuleError(f"{path}: {name} = {value} is off the {grid} um grid")
     return Rules(row, tracks, devices, kit, derived, path)
+
+
+def _checks(entries, names, path):
+    """Each check of the template against a kit rule must hold."""
+    if not isinstance(entries, dict):
+        raise RuleError(f"{path}: no [checks] tables")
+    if unknown := sorted(set(entries) - set(CHECKS)):
+        raise RuleError(f"{path}: unknown checks {', '.join(unknown)}")
+    for name in CHECKS:
+        entry = entries.get(name)
+        if not isinstance(entry, dict) or set(entry) != {"rule", "holds"} or not all(
+                isinstance(text, str) for text in entry.values()):
+            raise RuleError(f"{path}: [checks.{name}] needs exactly rule and holds, as text")
+        try:
+            held, left, right = holds(entry["holds"], names)
+        except RuleError as error:
+            raise RuleError(f"{path}: [checks.{name}] {error}") from None
+        if not held:
+            raise RuleError(f"{path}: [checks.{name}] {entry['holds']} fails ({left:.6g} against {right:.6g}), "
+                            f"so the row breaks {entry['rule']}")

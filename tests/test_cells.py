@@ -1,15 +1,21 @@
 # ------------------------------------------------------------------
 # test_cells.py     Drawn cells: widths, pins and placement choices
 # ------------------------------------------------------------------
+from types import SimpleNamespace
+
 import pytest
 
 from ogtop import netlist
+from ogtop import rules as rule_table
+from ogtop.layout import solver
 from ogtop.layout.cell import LayoutError, generate, models
 from ogtop.layout.fold import Finger, fold
-from ogtop.layout.place import Model, internal_nets, pitch
+from ogtop.layout.place import Model, PlaceError, internal_nets, pitch
 from ogtop.netlist import NetlistError
 
 from conftest import CASES, ROOT
+
+GOOD = CASES / "generator" / "good"
 
 
 @pytest.mark.parametrize("name, sites", [("ogtop__inv_1", 2), ("ogtop__nand2_1", 3), ("ogtop__tap_1", 1), ("ogtop__fill_1", 1)])
@@ -33,7 +39,7 @@ def test_every_pin_covers_a_met1_track_crossing(drawn, rules, name):
         assert covered, f"{name}: {net} does not cover the mcon at ({x}, {y})"
 
 
-def test_gate_area_by_hand(drawn):
+def test_gate_area_is_width_times_length(drawn):
     # each input of nand2_1 drives an nfet of 0.74 um and a pfet of 1.12 um, both 0.15 um long
     assert drawn["ogtop__nand2_1"].gate_area["A"] == pytest.approx((0.74 + 1.12) * 0.15)
     assert drawn["ogtop__nand2_1"].inputs == {"A", "B"} and drawn["ogtop__nand2_1"].outputs == {"Y"}
@@ -44,12 +50,30 @@ def test_internal_node_is_found():
     assert internal_nets(fingers, {"A", "B", "Y", "VGND"}) == {"n0"}
 
 
+def test_a_node_of_three_terminals_is_not_internal():
+    """A shared diffusion can serve two terminals only, so the third needs a contact on the net."""
+    fingers = [Finger("XMN0", "n", "A", "Y", "n0", 740), Finger("XMN1", "n", "B", "n0", "VGND", 740),
+               Finger("XMN2", "n", "C", "n0", "VGND", 740)]
+    assert internal_nets(fingers, {"A", "B", "C", "Y", "VGND"}) == set()
+
+
 @pytest.mark.parametrize("left, right", [(740, 500), (500, 740)])
 def test_pitch_picks_the_greater_rule(rules, left, right):
     wide, narrow = Finger("M0", "n", "A", "Y", "n0", left), Finger("M1", "n", "B", "n0", "VGND", right)
     assert pitch(rules, wide, narrow, "n0", "n0", {"n0"}) == rules.nm("jog_pitch")
     assert pitch(rules, wide, narrow, "n0", "n0", set()) == max(rules.nm("contacted_pitch"), rules.nm("jog_pitch"))
     assert pitch(rules, wide, narrow, "n0", "n1", set()) == rules.nm("break_pitch")
+
+
+@pytest.mark.parametrize("jog, contacted", [(400, 500), (500, 400)])
+@pytest.mark.parametrize("widths", [(740, 500), (500, 740)])
+def test_pitch_takes_the_jog_or_contacted_pitch_whichever_is_greater(jog, contacted, widths):
+    """The present table has the jog pitch above the contacted pitch, so a stand-in table tries the other order."""
+    lengths = {"break_pitch": 900, "poly_pitch": 360, "contacted_pitch": contacted, "jog_pitch": jog}
+    stand_in = SimpleNamespace(nm=lengths.__getitem__)
+    left, right = Finger("M0", "n", "A", "Y", "n0", widths[0]), Finger("M1", "n", "B", "n0", "VGND", widths[1])
+    assert pitch(stand_in, left, right, "n0", "n0", set()) == max(jog, contacted)
+    assert pitch(stand_in, left, right, "n0", "n0", {"n0"}) == max(jog, 360)
 
 
 def test_equal_fingers_take_the_poly_or_contacted_pitch(rules):
@@ -85,10 +109,45 @@ def test_missing_netlist_fails(rules, tmp_path):
 
 
 def test_garbled_netlist_fails(rules):
-    with pytest.raises(NetlistError):
+    with pytest.raises(NetlistError, match="line 3: a transistor needs drain"):
         generate("bad", CASES / "netlists" / "short_line.spice", rules)
 
 
 def test_cell_without_rails_fails(rules):
-    with pytest.raises(LayoutError, match="lacks the supply ports"):
-        generate("bare", CASES / "netlists" / "no_rails.spice", rules)
+    with pytest.raises(LayoutError, match="ogtop__bare_1 lacks the supply ports VGND, VPWR, VPB, VNB"):
+        generate("ogtop__bare_1", CASES / "netlists" / "no_rails.spice", rules)
+
+
+@pytest.mark.parametrize("name", ["ogtop__inv_1", "ogtop__nand2_1"])
+def test_library_widths_are_proven(drawn, name):
+    assert drawn[name].stats["width"] == "proven" and drawn[name].stats["undecided"] == 0
+
+
+@pytest.mark.parametrize("name, sites, taps", [("ogtop__fill_4", 4, 0), ("ogtop__tap_2", 2, 4)])
+def test_tap_and_fill_are_as_wide_as_their_names_say(rules, name, sites, taps):
+    cell = generate(name, GOOD / f"{name}.spice", rules)
+    assert cell.width == sites * rules.site
+    assert len(cell.layers().get("tap", [])) == taps
+
+
+def test_li1_under_the_least_area_is_refused(rules, tmp_path):
+    """nand2_1's smallest li1 piece (its A pin) covers about 0.060 um2, so 0.0650 um2 refuses it."""
+    text = rule_table.TABLE.read_text()
+    assert '"li.6"       = 0.0561' in text
+    table = tmp_path / "row.toml"
+    table.write_text(text.replace('"li.6"       = 0.0561', '"li.6"       = 0.0650', 1))
+    with pytest.raises(LayoutError, match=r"ogtop__nand2_1: li1 of A at .* covers 0\.0\d+ um2, under li\.6 \(0\.065 um2\)"):
+        generate("ogtop__nand2_1", ROOT / "cells" / "ogtop__nand2_1.spice", rule_table.load(table))
+
+
+def test_a_placement_solve_at_its_limit_is_not_a_proof(rules, monkeypatch):
+    monkeypatch.setattr(solver, "LIMIT", 1e-9)
+    with pytest.raises(PlaceError, match="ogtop__inv_1: the placement solve reached its limit .* not proven"):
+        generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules)
+
+
+def test_a_routing_solve_at_its_limit_is_not_routed(rules, monkeypatch):
+    """The placement solves of inv_1 take under 1e-4 of deterministic time and its routing solves over 1e-2."""
+    monkeypatch.setattr(solver, "LIMIT", 1e-3)
+    with pytest.raises(LayoutError, match="no placement routed in 3 tries, 3 of them undecided at the solver's limit"):
+        generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules, tries=3)

@@ -29,6 +29,8 @@ def test_fingers(rules, kind, width, fingers):
     ("n", 0.75, "cannot be drawn"),    # just past the largest n finger
     ("n", 0.835, "cannot be drawn"),   # just short of twice the floor
     ("n", 0.415, "below the 0.42 um floor"),
+    ("n", 0.36, "below the 0.42 um floor"),        # drawable under areaid.sc, but no model bin
+    ("n", 0.355, r"below the 0.36 um that the kit draws under areaid.sc \(difftap.2\)"),
     ("p", 0.415, "below the 0.42 um floor"),
     ("n", 0.7425, "off the"),
     ("n", 1.495, "equal fingers"),     # 0.7475 is off the grid

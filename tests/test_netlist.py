@@ -32,16 +32,33 @@ def test_missing_file_fails(rules, tmp_path):
 
 
 @pytest.mark.parametrize("case, words", [
-    ("unknown_model", "unknown device model nokit__nfet_01v8"),
-    ("short_line", "drain, gate, source, body and model"),
-    ("bad_number", "'0.7x4' is not a number"),
-    ("no_ends", "has no '.ends'"),
-    ("stray_line", "cannot read"),
-    ("finger_count", "give w and l, and nothing else"),
+    ("unknown_model", "line 3: unknown device model nokit__nfet_01v8"),
+    ("short_line", "line 3: a transistor needs drain, gate, source, body and model"),
+    ("bad_number", r"line 3: '0\.7x4' is not a number"),
+    ("no_ends", r"has no '\.ends'"),
+    ("stray_line", "line 3: cannot read"),
+    ("finger_count", "line 3: give w and l, and nothing else"),
+    ("second_device", "line 4: a second device named XM0"),
+    ("late_continuation", "line 5: l is given twice"),
 ])
 def test_garbled_netlist_fails(rules, case, words):
     with pytest.raises(NetlistError, match=words):
         netlist.read(NETLISTS / f"{case}.spice", models(rules))
+
+
+@pytest.mark.parametrize("case, words", [
+    ("ogtop__repeated_1", "line 4: w is given twice"),
+    ("ogtop__ends_1", r"line 5: '\.ends ogtop__inv_1' closes '\.subckt ogtop__ends_1'"),
+    ("ogtop__twice_1", r"line 7: a second '\.subckt ogtop__twice_1'"),
+])
+def test_inconsistent_netlist_fails(rules, case, words):
+    with pytest.raises(NetlistError, match=words):
+        netlist.read(CASES / "generator" / f"{case}.spice", models(rules))
+
+
+def test_device_keeps_its_file_line(rules):
+    cell = netlist.read(NETLISTS / "good.spice", models(rules))
+    assert [device.line for device in cell.devices] == [3, 4]
 
 
 def test_missing_subcircuit_fails(rules):

@@ -23,7 +23,7 @@ def test_table_loads_with_its_derived_values(rules):
     assert rules.met1_y_tracks()[0] == 185 and len(rules.met1_y_tracks()) == 9
 
 
-def test_contacted_pitch_by_hand(rules):
+def test_contacted_pitch_from_its_rules(rules):
     # poly 0.15, two licon-to-gate spaces of 0.055 and a licon of 0.17
     assert rules.nm("contacted_pitch") == 150 + 2 * 55 + 170
 
@@ -99,6 +99,73 @@ def test_formula_that_is_not_arithmetic_fails():
 def test_max_picks_the_greater_in_either_order(first, second):
     assert evaluate("max(a, b)", {"a": first, "b": second}) == 0.265
     assert evaluate("min(a, b)", {"a": first, "b": second}) == 0.25
+
+
+# entry as written, the edit, what the loader must say
+REFUSED = [
+    ("grid_um          = 0.005", "grid_um          = 0", r"\[row\] grid_um = 0\.0 is not a length"),
+    ('value = 0.085\nfrom  = "ct.1 / 2"', 'value = 0.085\nfrom  = "ct.1 / (li.1 - li.3)"',
+     r"\[derived\.rail_li_half\] 'ct\.1 / \(li\.1 - li\.3\)' divides by zero"),
+    ("met1_x_pitch_um  = 0.37", "met1_x_pitch_um  = 0", r"met1_x_pitch_um = 0\.0 is not a length"),
+    ("met1_y_pitch_um  = 0.37", "met1_y_pitch_um  = 0.0", r"met1_y_pitch_um = 0\.0 is not a length"),
+    ("site_width_um    = 0.48", "site_width_um    = 0", r"site_width_um = 0\.0 is not a length"),
+    ("met1_count       = 9", "met1_count       = -1", r"met1_count = -1 is not a count of tracks"),
+    ("met1_count       = 9", "met1_count       = 10", r"met1 track 9 at 3\.515 um lies outside the 3\.33 um row"),
+    ("route_tracks     = [1, 2, 3, 4, 5, 6, 7]", "route_tracks     = [1, 2, 3.5, 4, 5, 6, 7]",
+     r"li1 track 3\.5 is not a whole number"),
+    ("route_tracks     = [1, 2, 3, 4, 5, 6, 7]", "route_tracks     = [1, 2, 3, 4, 5, 6, 9]",
+     r"li1 track 9 at 3\.515 um lies outside the 3\.33 um row"),
+    ("route_tracks     = [1, 2, 3, 4, 5, 6, 7]", "route_tracks     = [1, 2, 3, 3, 5, 6, 7]",
+     r"must rise and name each track once"),
+    ("gate_track       = 3", "gate_track       = true", r"gate_track = True is not a int"),
+    ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.425", r"nfet_min_width >= nfet_drawable fails \(0\.42 against 0\.425\)"),
+    ("tap_reach_um     = 15.0", "tap_reach_um     = 13.995", r"tap_reach >= tap_spacing fails \(13\.995 against 14\)"),
+    ('rail_layer       = "met1"', 'rail_layer       = "met2"', r"rail_layer = 'met2' cannot be drawn \(met1: "),
+    ('pin_layer        = "li1"', 'pin_layer        = "met1"', r"pin_layer = 'met1' cannot be drawn \(li1: "),
+    # each kit rule that only a check reads, set just past what the row gives
+    ('"m1.1"       = 0.14', '"m1.1"       = 0.485', r"rail_width >= m1\.1 fails .* breaks m1\.1"),
+    ('"m1.4"       = 0.03', '"m1.4"       = 0.16', r"breaks m1\.4"),
+    ('"m1.5"       = 0.06', '"m1.5"       = 0.16', r"breaks m1\.5"),
+    ('"ct.2"       = 0.19', '"ct.2"       = 0.315', r"site_width - ct\.1 >= ct\.2 fails \(0\.31 against 0\.315\)"),
+    ('"nwell.1"    = 0.84', '"nwell.1"    = 1.96', r"height - nwell_bottom >= nwell\.1 fails \(1\.955 against 1\.96\)"),
+    ('"npc.1"      = 0.27', '"npc.1"      = 0.375', r"npc_top - npc_bottom >= npc\.1 fails \(0\.37 against 0\.375\)"),
+    ('"difftap.10" = 0.18', '"difftap.10" = 0.32', r"breaks difftap\.10"),
+    ('"difftap.11" = 0.13', '"difftap.11" = 0.51', r"nwell_bottom - ptap_top >= difftap\.11 fails \(0\.505 against 0\.51\)"),
+    ('"nsd.10b"    = 0.07011', '"nsd.10b"    = 0.0944', r"breaks nsd\.10b"),
+    ("[checks.tap_area]", "[checks.tap_place]", r"unknown checks tap_place"),
+]
+
+
+@pytest.mark.parametrize("old, new, words", REFUSED, ids=[f"{new.split()[0]}={new.split()[-1]}" for _, new, _ in REFUSED])
+def test_bad_entry_is_refused(tmp_path, old, new, words):
+    with pytest.raises(RuleError, match=words):
+        rule_table.load(variant(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new", [
+    ('"m1.1"       = 0.14', '"m1.1"       = 0.48'),
+    ('"ct.2"       = 0.19', '"ct.2"       = 0.31'),
+    ('"nwell.1"    = 0.84', '"nwell.1"    = 1.955'),
+    ('"nsd.10b"    = 0.07011', '"nsd.10b"    = 0.09435'),
+    ("tap_reach_um     = 15.0", "tap_reach_um     = 14.0"),
+    ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.42"),
+])
+def test_a_check_at_its_limit_holds(tmp_path, old, new):
+    assert rule_table.load(variant(tmp_path, old, new))
+
+
+def test_every_entry_is_read():
+    """Each entry is used by a derived formula, a check, or the code that draws with it."""
+    table = rule_table.tomllib.loads(TEXT)
+    formulas = " ".join([entry["from"] for entry in table["derived"].values()]
+                        + [entry["holds"] for entry in table["checks"].values()])
+    used = set(re.findall(r"[A-Za-z][\w.]*\w", formulas))
+    source = "\n".join(path.read_text() for path in (rule_table.ROOT / "ogtop").rglob("*.py"))
+    source = source.replace("{row}fet", "nfet") + source.replace("{row}fet", "pfet")
+    quoted = set(re.findall(r"[\"']([\w.]+)[\"']", source))
+    unread = [key for section in ("row", "tracks", "devices", "kit") for key in table[section]
+              if key not in quoted and key.removesuffix("_um") not in used]
+    assert not unread
 
 
 def test_no_template_number_is_typed_in_the_generator():

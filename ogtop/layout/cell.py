@@ -1,22 +1,27 @@
 # ------------------------------------------------------------------
 # cell.py           Cells from netlists: logic, tap and fill
 # ------------------------------------------------------------------
+import re
 import time
 from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
 
 from .. import netlist
 from ..rules import NM
+from . import PREFIX, LayoutError
 from . import plan as planning
-from .fold import fold
-from .place import GROUND, POWER, WELL_PORTS, Model
+from .fold import FoldError, fold
+from .place import BODY, GROUND, POWER, WELL_PORTS, Model
 from .plan import Shape
 from .route import Router
 
 TRIES = 200
-
-
-class LayoutError(Exception):
-    pass
+SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
+NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
+FIXED = re.compile(rf"{PREFIX}(tap|fill)_([1-9][0-9]*)")
+FIXED_KINDS = ("tap", "fill")
 
 
 @dataclass
@@ -27,6 +32,8 @@ class Cell:
     ports: tuple
     shapes: list
     labels: list  # (text, layer, x, y)
+    rail_layer: str
+    pin_layer: str
     lef_class: str = "CORE"
     inputs: set = field(default_factory=set)
     outputs: set = field(default_factory=set)
@@ -40,13 +47,13 @@ class Cell:
         return found
 
     def pin_shapes_by_net(self):
-        """Signal pins are all li1 of their net; supply pins are the met1 rails."""
+        """Signal pins are all the pin-layer shapes of their net; supply pins are the rails."""
         found = {}
         for shape in self.shapes:
-            if shape.net in (GROUND, POWER) and shape.layer == "met1":
-                found.setdefault(shape.net, {}).setdefault("met1", []).append(shape.box)
-            elif shape.net in self.inputs | self.outputs and shape.layer == "li1":
-                found.setdefault(shape.net, {}).setdefault("li1", []).append(shape.box)
+            if shape.net in (GROUND, POWER) and shape.layer == self.rail_layer:
+                found.setdefault(shape.net, {}).setdefault(shape.layer, []).append(shape.box)
+            elif shape.net in self.inputs | self.outputs and shape.layer == self.pin_layer:
+                found.setdefault(shape.net, {}).setdefault(shape.layer, []).append(shape.box)
         return found
 
     def pin_shapes(self):
@@ -58,9 +65,10 @@ class Cell:
 
     def obstructions(self):
         pins = self.pin_shapes_by_net()
+        metals = {"li1", self.rail_layer, self.pin_layer}
         found = {}
         for shape in self.shapes:
-            if shape.layer in ("li1", "met1") and shape.box not in pins.get(shape.net, {}).get(shape.layer, []):
+            if shape.layer in metals and shape.box not in pins.get(shape.net, {}).get(shape.layer, []):
                 found.setdefault(shape.layer, []).append(shape.box)
         return found
 
@@ -76,91 +84,200 @@ class Cell:
         raise LayoutError(f"{self.name}: port {port} is neither a signal nor a supply")
 
 
+@dataclass
+class Source:
+    """A netlist read and checked, ready to draw."""
+
+    name: str
+    path: Path
+    kind: str  # "logic", "tap" or "fill"
+    circuit: object
+    fingers: list = field(default_factory=list)
+    sites: int = 0  # of a tap or fill cell
+
+
 def models(rules):
     return {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
 
 
 def supply_labels(rules, width):
-    height, nwell = rules.height, rules.nm("nwell_bottom")
-    return [(GROUND, "met1", width // 2, 0), (POWER, "met1", width // 2, height),
+    height, nwell, rail = rules.height, rules.nm("nwell_bottom"), rules.row["rail_layer"]
+    return [(GROUND, rail, width // 2, 0), (POWER, rail, width // 2, height),
             ("VPB", "nwell", width // 2, (nwell + height) // 2), ("VNB", "pwell", width // 2, nwell // 2)]
 
 
-def logic(name, path, rules, tries=TRIES):
+def new_cell(rules, name, width, ports, shapes, labels, lef_class, **parts):
+    return Cell(name, width, rules.height, ports, shapes, labels, rules.row["rail_layer"], rules.row["pin_layer"],
+                lef_class, **parts)
+
+
+# ------------------------------------------------------------------
+# Reading and checking a netlist
+# ------------------------------------------------------------------
+def load(name, path, rules):
+    """Read a cell's netlist and refuse what the generator cannot draw as asked."""
+    path = Path(path)
+    circuit = netlist.read(path, models(rules), name)
+    if not NAME.fullmatch(name):
+        if name.startswith("sky130_"):
+            raise LayoutError(f"{path}: {name} is a kit cell's name; the library's own cells are named {PREFIX}NAME")
+        raise LayoutError(f"{path}: {name} is not named {PREFIX}NAME in lower-case letters, digits and underscores")
+    kind = name.removeprefix(PREFIX).split("_")[0]
+    if kind in FIXED_KINDS:
+        return _fixed(name, path, kind, circuit)
+    if not circuit.devices:
+        raise LayoutError(f"{path}: {name} holds no transistor and is named as neither a tap nor a fill cell")
+    if missing := [port for port in SUPPLY_PORTS if port not in circuit.ports]:
+        raise LayoutError(f"{path}: {name} lacks the supply ports {', '.join(missing)}")
+    for device in circuit.devices:
+        _check_device(circuit, device)
+    used = {net for device in circuit.devices for net in (device.drain, device.gate, device.source)}
+    if unused := sorted(set(circuit.ports) - used - set(SUPPLY_PORTS)):
+        raise LayoutError(f"{path}: {name}: ports {', '.join(unused)} reach no device")
+    fingers = []
+    for device in circuit.devices:
+        try:
+            fingers += fold(device, rules)
+        except FoldError as error:
+            raise FoldError(f"{circuit.where(device)}: {error}") from None
+    return Source(name, path, "logic", circuit, fingers)
+
+
+def _fixed(name, path, kind, circuit):
+    match = FIXED.fullmatch(name)
+    if not match:
+        raise LayoutError(f"{path}: {name}: a {kind} cell is named {PREFIX}{kind}_N, N being its width in sites")
+    if circuit.devices:
+        device = circuit.devices[0]
+        raise LayoutError(f"{circuit.where(device)}: {name} is a {kind} cell and may hold no transistor, but holds "
+                          f"{device.name}")
+    if sorted(circuit.ports) != sorted(SUPPLY_PORTS):
+        raise LayoutError(f"{path}: {name} is a {kind} cell, whose ports are {', '.join(sorted(SUPPLY_PORTS))} only, "
+                          f"not {', '.join(circuit.ports)}")
+    return Source(name, path, kind, circuit, sites=int(match[2]))
+
+
+def _check_device(circuit, device):
+    where, kind = f"{circuit.where(device)}: {device.name}", device.kind
+    if device.body != BODY[kind]:
+        raise LayoutError(f"{where}: body on {device.body}; the row ties every {kind}fet body to {BODY[kind]}")
+    if device.gate in SUPPLY_PORTS:
+        raise LayoutError(f"{where}: a gate on {device.gate} is not drawn; a tie cell serves for a constant")
+    for net in (device.drain, device.source):
+        if net in WELL_PORTS:
+            raise LayoutError(f"{where}: a diffusion on the body port {net}")
+        if (net, kind) in ((POWER, "n"), (GROUND, "p")):
+            raise LayoutError(f"{where}: {net} on {kind}fet diffusion; each rail contacts only its own row")
+
+
+# ------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------
+def draw(source, rules, tries=TRIES):
+    if source.kind == "tap":
+        return tap(source, rules)
+    if source.kind == "fill":
+        return fill(source, rules)
+    try:
+        return logic(source, rules, tries)
+    except LayoutError as error:
+        raise type(error)(f"{source.path}: {source.name}: {error}") from None
+
+
+def generate(name, path, rules, tries=TRIES):
+    return draw(load(name, path, rules), rules, tries)
+
+
+def logic(source, rules, tries=TRIES):
     """Place and route a cell, trying placements in order of width until one routes."""
     started = time.process_time()
-    circuit = netlist.read(path, models(rules), name)
-    if missing := [port for port in (GROUND, POWER, *WELL_PORTS) if port not in circuit.ports]:
-        raise LayoutError(f"{path}: {name} lacks the supply ports {', '.join(missing)}")
-    fingers = [finger for device in circuit.devices for finger in fold(device, rules)]
-    if not fingers:
-        raise LayoutError(f"{path}: {name} has no transistor")
-    model = Model(fingers, circuit.ports, rules)
+    circuit, name = source.circuit, source.name
+    model = Model(source.fingers, circuit.ports, rules)
+    proven, undecided = True, []
     for attempt in range(1, tries + 1):
         placement = model.solve()
         if placement is None:
             break
+        proven &= placement.proven
         plan = planning.build(name, placement, circuit.ports, rules)
-        routed = Router(plan, circuit.ports, rules).solve()
+        router = Router(plan, circuit.ports, rules)
+        routed = router.solve()
         if routed:
-            return assemble(name, circuit, placement, plan, routed, rules,
-                            {"tries": attempt, "seconds": time.process_time() - started})
+            # a narrower try that the solver left undecided might have routed
+            proven &= all(width >= placement.width for width in undecided)
+            return assemble(circuit, placement, plan, routed, rules,
+                            {"tries": attempt, "seconds": time.process_time() - started,
+                             "undecided": len(undecided), "width": "proven" if proven else "not proven"})
+        if router.undecided:
+            undecided.append(placement.width)
         model.exclude_last()
-    raise LayoutError(f"{name}: no placement routed in {attempt} tries")
+    told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
+    raise LayoutError(f"no placement routed in {attempt} tries{told}")
 
 
-def assemble(name, circuit, placement, plan, routed, rules, stats):
+def assemble(circuit, placement, plan, routed, rules, stats):
     gates = {device.gate for device in circuit.devices}
     diffusions = {net for device in circuit.devices for net in (device.drain, device.source)}
-    signals = set(circuit.ports) - {GROUND, POWER, *WELL_PORTS}
+    signals = set(circuit.ports) - set(SUPPLY_PORTS)
     shapes = plan.shapes + plan.fixed + routed.shapes
-    labels = supply_labels(rules, plan.width) + [(net, "li1", x, y) for net, (x, y) in sorted(routed.pins.items())]
+    check_li1_area(shapes, rules)
+    labels = supply_labels(rules, plan.width) + [(net, rules.row["pin_layer"], x, y)
+                                                 for net, (x, y) in sorted(routed.pins.items())]
     area = {}
     for device in circuit.devices:
         area[device.gate] = area.get(device.gate, 0) + device.width_um * device.length_um
     stats |= {"sites": placement.sites, "route_segments": routed.length, "licons_left_out": routed.cost}
-    return Cell(name, plan.width, plan.height, circuit.ports, shapes, labels, "CORE",
-                inputs=signals & gates - diffusions, outputs=signals & diffusions,
-                gate_area={net: value for net, value in area.items() if net in signals}, stats=stats)
+    return new_cell(rules, circuit.name, plan.width, circuit.ports, shapes, labels, "CORE",
+                    inputs=signals & gates - diffusions, outputs=signals & diffusions,
+                    gate_area={net: value for net, value in area.items() if net in signals}, stats=stats)
 
 
-def tap(name, path, rules):
-    """One site that ties the n well to VPWR and the substrate to VGND."""
-    circuit = netlist.read(path, models(rules), name)
-    width, height = rules.site, rules.height
-    shapes = [shape for shape in planning.rails(rules, width)]
+def check_li1_area(shapes, rules):
+    """Refuse li1 of any net whose joined shapes cover less than li.6."""
+    least = rules.kit["li.6"] * NM ** 2
+    by_net = {}
+    for shape in shapes:
+        if shape.layer == "li1":
+            by_net.setdefault(shape.net, []).append(gdstk.rectangle(shape.box[:2], shape.box[2:]))
+    for net, boxes in sorted(by_net.items()):
+        for polygon in gdstk.boolean(boxes, [], "or", precision=1):
+            if polygon.area() < least - 1e-6:
+                left, bottom = polygon.bounding_box()[0]
+                raise LayoutError(f"li1 of {net or 'an unnamed net'} at ({left / NM:g}, {bottom / NM:g}) um covers "
+                                  f"{polygon.area() / NM ** 2:.4f} um2, under li.6 ({rules.kit['li.6']} um2)")
+
+
+def tap(source, rules):
+    """Sites that tie the n well to VPWR and the substrate to VGND, with one tap column each."""
+    width, height = source.sites * rules.site, rules.height
+    shapes = planning.rails(rules, width)
     shapes += [shape for shape in planning.wells(rules, width) if shape.layer not in ("nsdm", "psdm")]
     edge, nwell, space = rules.nm("implant_edge"), rules.nm("nwell_bottom"), rules.nm("nsd.1")
     shapes += [Shape("nsdm", (0, -edge, width, edge)), Shape("psdm", (0, edge, width, nwell - space)),
                Shape("nsdm", (0, nwell + space, width, height - edge)), Shape("psdm", (0, height - edge, width, height + edge))]
     half, size, step = rules.nm("licon.1") // 2, rules.nm("licon.1"), rules.nm("licon_pitch")
-    inset, reach, x = rules.nm("licon.7"), rules.nm("li.5"), width // 2
-    for net, bottom, top in ((GROUND, rules.nm("ptap_bottom"), rules.nm("ptap_top")),
-                             (POWER, rules.nm("ntap_bottom"), rules.nm("ntap_top"))):
-        shapes.append(Shape("tap", (x - half, bottom, x + half, top), net))
-        count = (top - bottom - 2 * inset + step - size) // step
-        if count < 1:
-            raise LayoutError(f"{name}: no licon fits its tap")
-        first = ((bottom + top) // 2 - (count * step - (step - size)) // 2) // rules.grid * rules.grid
-        cuts = [(x - half, first + n * step, x + half, first + n * step + size) for n in range(count)]
-        shapes += [Shape("licon", cut, net) for cut in cuts]
-        rail = rules.nm("rail_li_half")
-        strip = (x - half, -rail, x + half, cuts[-1][3] + reach) if net == GROUND else (x - half, cuts[0][1] - reach, x + half, height + rail)
-        shapes.append(Shape("li1", strip, net))
-    return Cell(name, width, height, circuit.ports, shapes, supply_labels(rules, width), "CORE WELLTAP")
+    inset, reach, rail = rules.nm("licon.7"), rules.nm("li.5"), rules.nm("rail_li_half")
+    for x in range(rules.site // 2, width, rules.site):
+        for net, bottom, top in ((GROUND, rules.nm("ptap_bottom"), rules.nm("ptap_top")),
+                                 (POWER, rules.nm("ntap_bottom"), rules.nm("ntap_top"))):
+            shapes.append(Shape("tap", (x - half, bottom, x + half, top), net))
+            count = (top - bottom - 2 * inset + step - size) // step
+            if count < 1:
+                raise LayoutError(f"{source.path}: {source.name}: no licon fits its tap")
+            first = ((bottom + top) // 2 - (count * step - (step - size)) // 2) // rules.grid * rules.grid
+            cuts = [(x - half, first + n * step, x + half, first + n * step + size) for n in range(count)]
+            shapes += [Shape("licon", cut, net) for cut in cuts]
+            strip = ((x - half, -rail, x + half, cuts[-1][3] + reach) if net == GROUND
+                     else (x - half, cuts[0][1] - reach, x + half, height + rail))
+            shapes.append(Shape("li1", strip, net))
+    check_li1_area(shapes, rules)
+    return new_cell(rules, source.name, width, source.circuit.ports, shapes, supply_labels(rules, width),
+                    "CORE WELLTAP", stats={"sites": source.sites})
 
 
-def fill(name, path, rules):
-    """One site of rails and wells."""
-    circuit = netlist.read(path, models(rules), name)
-    width = rules.site
+def fill(source, rules):
+    """Sites of rails and wells."""
+    width = source.sites * rules.site
     shapes = planning.rails(rules, width) + planning.wells(rules, width)
-    return Cell(name, width, rules.height, circuit.ports, shapes, supply_labels(rules, width), "CORE SPACER")
-
-
-KINDS = {"tap": tap, "fill": fill}
-
-
-def generate(name, path, rules):
-    kind = name.rsplit("__", 1)[-1].split("_")[0]
-    return KINDS.get(kind, logic)(name, path, rules)
+    return new_cell(rules, source.name, width, source.circuit.ports, shapes, supply_labels(rules, width),
+                    "CORE SPACER", stats={"sites": source.sites})

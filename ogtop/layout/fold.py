@@ -5,9 +5,10 @@ import math
 from dataclasses import dataclass
 
 from ..rules import NM
+from . import LayoutError
 
 
-class FoldError(Exception):
+class FoldError(LayoutError):
     pass
 
 
@@ -32,8 +33,12 @@ def fold(device, rules):
         raise FoldError(f"{device.name}: w = {device.width_um} um is off the {grid / NM} um grid")
     if round(device.length_um * NM) != round(rules.devices["length_um"] * NM):
         raise FoldError(f"{device.name}: l = {device.length_um} um; the library draws l = {rules.devices['length_um']} um only")
+    drawable = round(rules.devices.get(f"{row}fet_drawable_um", 0) * NM)
+    if width < drawable:
+        raise FoldError(f"{device.name}: w = {device.width_um} um is below the {drawable / NM:g} um that the kit draws "
+                        f"under areaid.sc (difftap.2)")
     if width < floor:
-        raise FoldError(f"{device.name}: w = {device.width_um} um is below the {floor / NM} um floor "
+        raise FoldError(f"{device.name}: w = {device.width_um} um is below the {floor / NM:g} um floor "
                         f"({rules.devices['min_width_reason']})")
     count = math.ceil(width / largest)
     finger = width // count

@@ -5,6 +5,8 @@ import datetime
 
 import gdstk
 
+from ..rules import NM
+
 # layer: (GDS layer, datatype)
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
@@ -28,7 +30,7 @@ def write(cell, path):
     """One cell in its own library, in um with a 1 nm grid."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(cell.name)
-    scale = 1e-3
+    scale = 1 / NM
     for layer, boxes in sorted(cell.layers().items()):
         number, datatype = LAYERS[layer]
         for polygon in merged(boxes):
@@ -41,4 +43,7 @@ def write(cell, path):
         number, datatype = LABELS[layer]
         top.add(gdstk.Label(text, (x * scale, y * scale), layer=number, texttype=datatype))
     path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path), timestamp=STAMP)
+    try:
+        library.write_gds(str(path), timestamp=STAMP)
+    except OSError as error:
+        raise OSError(f"{path}: {error}") from None

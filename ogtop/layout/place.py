@@ -5,12 +5,16 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
+from . import LayoutError
+from . import solver as sat
+
 GROUND, POWER = "VGND", "VPWR"
 WELL_PORTS = ("VPB", "VNB")
+BODY = {"n": "VNB", "p": "VPB"}
 SHIFTS = (-1, 0, 1)
 
 
-class PlaceError(Exception):
+class PlaceError(LayoutError):
     pass
 
 
@@ -36,6 +40,7 @@ class Placement:
     sites: int
     fingers: list  # Placed, in finger order
     columns: list = field(default_factory=list)  # [Placed, ...] sharing one gate column, by x
+    proven: bool = True  # no narrower placement is left, as the solver proved
 
 
 def internal_nets(fingers, ports):
@@ -163,19 +168,22 @@ class Model:
             self.model.Add(self.width - x >= margin)
 
     def solve(self):
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = 1
+        """The least placement left, None where none is left, or an error where the limit ends the search first."""
+        solver = sat.solver()
         status = solver.Solve(self.model)
-        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        if status == cp_model.INFEASIBLE:
             return None
-        if status != cp_model.OPTIMAL:
-            raise PlaceError("the placement model stopped before it proved its optimum")
+        if status == cp_model.UNKNOWN:
+            raise PlaceError("the placement solve reached its limit before it found a placement, so the width is "
+                             "not proven")
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise PlaceError(f"the placement model ended with {solver.StatusName(status)}")
         placed = [Placed(finger, solver.Value(self.x[n]) * self.grid, bool(solver.Value(self.flip[n])),
                          next(s for s, lit in self.shift[n].items() if solver.Value(lit)))
                   for n, finger in enumerate(self.fingers)]
         self.last = [solver.Value(lit) for lit in self.decisions]
-        return Placement(solver.Value(self.width) * self.grid, solver.Value(self.sites), placed, columns(placed))
+        return Placement(solver.Value(self.width) * self.grid, solver.Value(self.sites), placed, columns(placed),
+                         proven=not sat.reached_limit(status))
 
     def exclude_last(self):
         """Forbid the last solution's ordering, orientations, pads and columns."""

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass, field
 
+from ..rules import NM
+from . import LayoutError
 from .place import GROUND, POWER, internal_nets
 
 
-class PlanError(Exception):
+class PlanError(LayoutError):
     pass
 
 
@@ -46,12 +48,12 @@ class Plan:
 
 
 def rails(rules, width):
-    """Supply rails on met1 with li1 beneath and one mcon per site."""
+    """Supply rails on the rail layer with li1 beneath and one mcon per site."""
     height, half_rail, half_li = rules.height, rules.row_nm("rail_width_um") // 2, rules.nm("rail_li_half")
     half_cut, site = rules.nm("ct.1") // 2, rules.site
     shapes = []
     for net, y in ((GROUND, 0), (POWER, height)):
-        shapes.append(Shape("met1", (0, y - half_rail, width, y + half_rail), net))
+        shapes.append(Shape(rules.row["rail_layer"], (0, y - half_rail, width, y + half_rail), net))
         shapes.append(Shape("li1", (0, y - half_li, width, y + half_li), net))
         for x in range(site // 2, width, site):
             shapes.append(Shape("mcon", (x - half_cut, y - half_cut, x + half_cut, y + half_cut), net))
@@ -84,7 +86,7 @@ def licon_column(rules, row, x, bottom, top):
             cuts.append((x - half, y - size, x + half, y))
             y -= step
     if not cuts:
-        raise PlanError(f"no licon fits the {row} diffusion at x = {x / 1000:g} um")
+        raise PlanError(f"no licon fits the {row} diffusion at x = {x / NM:g} um")
     return sorted(cuts, key=lambda cut: cut[1])
 
 
@@ -112,8 +114,6 @@ def build(name, placement, ports, rules):
         cuts = licon_column(rules, row, x, bottom, top)
         if row == "p":
             cuts = cuts[::-1]
-        if (net == GROUND and row != "n") or (net == POWER and row != "p"):
-            raise PlanError(f"{name}: {net} reaches the {row} diffusion")
         variants = []
         for count in range(len(cuts), 0, -1):
             kept = sorted(cuts[:count], key=lambda cut: cut[1])
@@ -180,8 +180,6 @@ def build(name, placement, ports, rules):
         cut = (centre - half_cut, gate_y - half_cut, centre + half_cut, gate_y + half_cut)
         tall = (centre - half_li, gate_y - half_cut - reach, centre + half_li, gate_y + half_cut + reach)
         wide = (centre - half_cut - reach, gate_y - half_li, centre + half_cut + reach, gate_y + half_li)
-        if net in (GROUND, POWER):
-            raise PlanError(f"{name}: a gate on {net} is not drawn; use a tie cell")
         plan.terminals.append(Terminal(net, centre, [Variant(tall, (cut,)), Variant(wide, (cut,))]))
     if placement.columns:
         shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, rules.nm("npc_top"))))

@@ -5,10 +5,16 @@ from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
 
+from . import LayoutError
+from . import solver as sat
 from .place import GROUND, POWER, WELL_PORTS
 from .plan import Shape
 
 SUPPLIES = (GROUND, POWER)
+
+
+class RouteError(LayoutError):
+    pass
 
 
 @dataclass
@@ -72,6 +78,7 @@ class Router:
 
     def __init__(self, plan, ports, rules):
         self.plan, self.rules = plan, rules
+        self.undecided = False  # a solve reached its limit, so the placement is neither routed nor proven unroutable
         self.space, self.width, half = rules.nm("li.3"), rules.nm("li.1"), rules.nm("li.1") // 2
         width, step = plan.width, rules.nm("li.1") + rules.nm("li.3")
         wide = rules.nm("licon.1") // 2 + rules.nm("li.5") + rules.nm("li.3") + half
@@ -98,7 +105,7 @@ class Router:
         count = {net: sum(terminal.net == net for terminal in plan.terminals) for net in nets}
         self.nets = sorted(net for net in nets if net not in SUPPLIES and count[net] + (net in self.ports) >= 2)
         if missing := sorted(set(ports) - nets - {*SUPPLIES, *WELL_PORTS}):
-            raise ValueError(f"{plan.name}: ports {', '.join(missing)} reach no device")
+            raise RouteError(f"{plan.name}: ports {', '.join(missing)} reach no device")
 
     @staticmethod
     def pairs(boxes, space):
@@ -129,7 +136,7 @@ class Router:
         return True
 
     def solve(self):
-        """Li1 shapes joining every net, or None where the placement cannot be routed."""
+        """Li1 shapes joining every net, or None where the placement is not routed (see undecided)."""
         m = cp_model.CpModel()
         space = self.space
         terminals = self.plan.terminals
@@ -182,29 +189,30 @@ class Router:
             if not self._flow(m, use, choose, net):
                 return None
         # Most placements do not route, and propagation alone proves it faster than presolve does.
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = 1
-        solver.parameters.cp_model_presolve = False
+        solver = sat.solver(cp_model_presolve=False)
         status = solver.Solve(m)
-        if status == cp_model.INFEASIBLE:
+        if not self._settled(solver, status):
             return None
-        if status != cp_model.OPTIMAL:
-            raise RuntimeError(f"{self.plan.name}: the routing model ended with {solver.StatusName(status)}")
         every = list(use.values()) + list(choose.values())
         for lit in every:
             m.AddHint(lit, solver.Value(lit))
         m.Minimize(sum(use.values()) + 4 * sum(terminals[t].variants[v].cost * lit for (t, v), lit in choose.items()))
-        solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = 1
-        solver.parameters.linearization_level = 2
+        solver = sat.solver(linearization_level=2)
         status = solver.Solve(m)
-        if status != cp_model.OPTIMAL:
-            raise RuntimeError(f"{self.plan.name}: the routing model ended with {solver.StatusName(status)}")
+        if not self._settled(solver, status):
+            return None
         used = [(key, net) for (key, net), lit in use.items() if solver.Value(lit)]
         picked = {t: v for (t, v), lit in choose.items() if solver.Value(lit)}
         return self._shapes(used, picked)
+
+    def _settled(self, solver, status):
+        """Whether a solve found its optimum; a limit marks the try undecided, and a broken model is an error."""
+        if sat.reached_limit(status):
+            self.undecided = True
+            return False
+        if status not in sat.SETTLED:
+            raise RouteError(f"{self.plan.name}: the routing model ended with {solver.StatusName(status)}")
+        return status == cp_model.OPTIMAL
 
     def _flow(self, m, use, choose, net):
         """One unit of flow from the first terminal to every other, and to a met1 track crossing for a port."""
@@ -264,7 +272,7 @@ class Router:
             spots = sorted((r, c) for key, owner in used if owner == net and key[0] == "node"
                            for c, r in [key[1:]] if (c, r) in self.crossings)
             if not spots:
-                raise RuntimeError(f"{self.plan.name}: {net} reached no met1 track crossing")
+                raise RouteError(f"{self.plan.name}: {net} reached no met1 track crossing")
             r, c = spots[0]
             pins[net] = (self.columns[c], self.rows[r])
         by_net = {}
@@ -279,6 +287,6 @@ class Router:
                     if gap:
                         fillers.append(Shape("li1", gap, net))
                     elif gap is False:
-                        raise RuntimeError(f"{self.plan.name}: two li1 shapes of {net} face each other across a corner, "
+                        raise RouteError(f"{self.plan.name}: two li1 shapes of {net} face each other across a corner, "
                                            f"closer than li.3")
         return Routed(shapes + fillers, pins, len(used), cost)

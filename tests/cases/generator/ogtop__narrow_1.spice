@@ -1,0 +1,5 @@
+* an inverter whose nfet is 0.36 um, under the 0.42 um model floor
+.subckt ogtop__narrow_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.36 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends ogtop__narrow_1

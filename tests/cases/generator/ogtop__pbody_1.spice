@@ -1,0 +1,5 @@
+* a pfet with its body on the substrate
+.subckt ogtop__pbody_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP0 Y A VPWR VNB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends ogtop__pbody_1

@@ -1,0 +1,5 @@
+* an nfet whose source is on VPWR
+.subckt ogtop__rail_1 A VGND VNB VPB VPWR Y
+XMN0 Y A VPWR VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends ogtop__rail_1

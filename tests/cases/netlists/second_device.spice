@@ -1,0 +1,5 @@
+* two devices of one name
+.subckt bad A VGND VNB VPB VPWR Y
+XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15
+XM0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.12 l=0.15
+.ends bad

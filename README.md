@@ -35,9 +35,28 @@ create the Python environment in .venv on their first run.
 | `make check` | the tests and sign-off, each stage timed; this is what CI runs (.ci/run) |
 
 Other targets are `make cells` (GDS and LEF in build/), `make views` (copies the
-built LEF into lef/) and `make test` (pytest alone).
+built LEF into lef/) and `make test` (pytest alone). The environment puts the
+repository on its Python path, so `.venv/bin/python -m ogtop.layout` runs from
+any folder.
 
-## 3 Sign-off
+## 3 Cell generator
+
+`python -m ogtop.layout NETLIST... --gds FOLDER --lef FOLDER` reads every
+netlist and the rule table, draws every cell, and only then writes the GDS and
+LEF views, each under a temporary name that is renamed into place. A bad input
+ends the run with exit status 1 and one line that names the file, the file line
+where there is one, and the cause. The output folders are then left as they
+were.
+
+A cell is named ogtop__NAME after its netlist file, in lower-case letters,
+digits and underscores. Tap and fill cells are named ogtop__tap_N and
+ogtop__fill_N, where N is the width in sites, and hold no transistor. Every other
+cell must hold transistors of the kit's nfet_01v8 and pfet_01v8, with nfet bodies
+on VNB and pfet bodies on VPB. Every CP-SAT solve stops at a fixed count of
+deterministic time. A cell drawn after a routing try that reached that limit at
+a narrower width is printed with "width not proven".
+
+## 4 Sign-off
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. A run that
 ends in SIGNOFF OPEN passes CI only because everything that failed is a row of
