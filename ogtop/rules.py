@@ -26,6 +26,7 @@ TRACK_KEYS = {"met1_count": int, "met1_x_offset_um": float, "met1_x_pitch_um": f
               "met1_y_pitch_um": float, "li1_y_offset_um": float, "li1_y_pitch_um": float, "gate_track": int,
               "route_tracks": list}
 OFFSETS = {"met1_x_offset_um", "met1_y_offset_um", "li1_y_offset_um"}
+KIND_NAMES = {float: "a number", int: "a whole number", str: "text", list: "a list"}
 DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
                "nfet_drawable_um": float, "min_width_reason": str}
 KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
@@ -109,9 +110,10 @@ def _section(table, name, keys, path):
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if not isinstance(value, kind) or isinstance(value, bool):
-            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a {kind.__name__}")
+            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not {KIND_NAMES[kind]}")
         if kind is float and not (math.isfinite(value) and (value > 0 or key in OFFSETS and value == 0)):
-            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a length")
+            told = "a length of zero or more" if key in OFFSETS else "a positive length"
+            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not {told}")
         found[key] = value
     if unknown := sorted(set(part) - set(keys)):
         raise RuleError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")

@@ -95,7 +95,7 @@ def test_missing_output_folders_are_not_made_on_failure(capsys, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("grid_um          = 0.005", "grid_um          = 0", r"grid_um = 0\.0 is not a length"),
+    ("grid_um          = 0.005", "grid_um          = 0", r"grid_um = 0\.0 is not a positive length"),
     ('value = 0.085\nfrom  = "ct.1 / 2"', 'value = 0.085\nfrom  = "ct.1 / (li.1 - li.3)"', "divides by zero"),
 ])
 def test_bad_rule_table_fails(capsys, outputs, tmp_path, old, new, words):

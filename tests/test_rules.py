@@ -49,19 +49,19 @@ def test_missing_kit_rule_fails(tmp_path):
 
 def test_garbled_value_fails(tmp_path):
     path = variant(tmp_path, "site_width_um    = 0.48", 'site_width_um    = "0.48"')
-    with pytest.raises(RuleError, match="site_width_um"):
+    with pytest.raises(RuleError, match=r"site_width_um = '0\.48' is not a number"):
         rule_table.load(path)
 
 
 def test_negative_length_fails(tmp_path):
     path = variant(tmp_path, '"poly.2"     = 0.21', '"poly.2"     = -0.21')
-    with pytest.raises(RuleError, match="poly.2"):
+    with pytest.raises(RuleError, match=r"\[kit\] poly\.2 = -0\.21 is not a positive length"):
         rule_table.load(path)
 
 
 def test_garbled_toml_fails(tmp_path):
     path = variant(tmp_path, "[row]", "[row")
-    with pytest.raises(RuleError):
+    with pytest.raises(RuleError, match=r"row\.toml: Expected '\]' at the end of a table declaration \(at line 7"):
         rule_table.load(path)
 
 
@@ -103,12 +103,12 @@ def test_max_picks_the_greater_in_either_order(first, second):
 
 # entry as written, the edit, what the loader must say
 REFUSED = [
-    ("grid_um          = 0.005", "grid_um          = 0", r"\[row\] grid_um = 0\.0 is not a length"),
+    ("grid_um          = 0.005", "grid_um          = 0", r"\[row\] grid_um = 0\.0 is not a positive length"),
     ('value = 0.085\nfrom  = "ct.1 / 2"', 'value = 0.085\nfrom  = "ct.1 / (li.1 - li.3)"',
      r"\[derived\.rail_li_half\] 'ct\.1 / \(li\.1 - li\.3\)' divides by zero"),
-    ("met1_x_pitch_um  = 0.37", "met1_x_pitch_um  = 0", r"met1_x_pitch_um = 0\.0 is not a length"),
-    ("met1_y_pitch_um  = 0.37", "met1_y_pitch_um  = 0.0", r"met1_y_pitch_um = 0\.0 is not a length"),
-    ("site_width_um    = 0.48", "site_width_um    = 0", r"site_width_um = 0\.0 is not a length"),
+    ("met1_x_pitch_um  = 0.37", "met1_x_pitch_um  = 0", r"met1_x_pitch_um = 0\.0 is not a positive length"),
+    ("met1_y_pitch_um  = 0.37", "met1_y_pitch_um  = 0.0", r"met1_y_pitch_um = 0\.0 is not a positive length"),
+    ("site_width_um    = 0.48", "site_width_um    = 0", r"site_width_um = 0\.0 is not a positive length"),
     ("met1_count       = 9", "met1_count       = -1", r"met1_count = -1 is not a count of tracks"),
     ("met1_count       = 9", "met1_count       = 10", r"met1 track 9 at 3\.515 um lies outside the 3\.33 um row"),
     ("route_tracks     = [1, 2, 3, 4, 5, 6, 7]", "route_tracks     = [1, 2, 3.5, 4, 5, 6, 7]",
@@ -117,7 +117,8 @@ REFUSED = [
      r"li1 track 9 at 3\.515 um lies outside the 3\.33 um row"),
     ("route_tracks     = [1, 2, 3, 4, 5, 6, 7]", "route_tracks     = [1, 2, 3, 3, 5, 6, 7]",
      r"must rise and name each track once"),
-    ("gate_track       = 3", "gate_track       = true", r"gate_track = True is not a int"),
+    ("gate_track       = 3", "gate_track       = true", r"gate_track = True is not a whole number"),
+    ("met1_y_offset_um = 0.185", "met1_y_offset_um = -0.005", r"met1_y_offset_um = -0\.005 is not a length of zero or more"),
     ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.425", r"nfet_min_width >= nfet_drawable fails \(0\.42 against 0\.425\)"),
     ("tap_reach_um     = 15.0", "tap_reach_um     = 13.995", r"tap_reach >= tap_spacing fails \(13\.995 against 14\)"),
     ('rail_layer       = "met1"', 'rail_layer       = "met2"', r"rail_layer = 'met2' cannot be drawn \(met1: "),
@@ -149,6 +150,7 @@ def test_bad_entry_is_refused(tmp_path, old, new, words):
     ('"nsd.10b"    = 0.07011', '"nsd.10b"    = 0.09435'),
     ("tap_reach_um     = 15.0", "tap_reach_um     = 14.0"),
     ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.42"),
+    ("met1_x_offset_um = 0.185", "met1_x_offset_um = 0"),
 ])
 def test_a_check_at_its_limit_holds(tmp_path, old, new):
     assert rule_table.load(variant(tmp_path, old, new))
