@@ -20,8 +20,8 @@ from .route import Router
 TRIES = 200
 SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
 NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
-FIXED = re.compile(rf"{PREFIX}(tap|fill)_([1-9][0-9]*)")
 FIXED_KINDS = ("tap", "fill")
+FIXED = re.compile(rf"{PREFIX}({'|'.join(FIXED_KINDS)})_([1-9][0-9]*)")
 
 
 @dataclass

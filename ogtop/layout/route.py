@@ -7,7 +7,7 @@ from ortools.sat.python import cp_model
 
 from . import LayoutError
 from . import solver as sat
-from .place import GROUND, POWER, WELL_PORTS
+from .place import GROUND, POWER
 from .plan import Shape
 
 SUPPLIES = (GROUND, POWER)
@@ -104,8 +104,6 @@ class Router:
         self.ports = {net for net in ports if net in nets and net not in SUPPLIES}
         count = {net: sum(terminal.net == net for terminal in plan.terminals) for net in nets}
         self.nets = sorted(net for net in nets if net not in SUPPLIES and count[net] + (net in self.ports) >= 2)
-        if missing := sorted(set(ports) - nets - {*SUPPLIES, *WELL_PORTS}):
-            raise RouteError(f"{plan.name}: ports {', '.join(missing)} reach no device")
 
     @staticmethod
     def pairs(boxes, space):
