@@ -223,15 +223,7 @@ def load(path=TABLE):
     names["height"] = row["height_um"]
     names |= kit
     derived = {}
-    entries = table.get("derived")
-    if not isinstance(entries, dict):
-        raise RuleError(f"{path}: no [derived] tables")
-    if unknown := sorted(set(entries) - set(DERIVED)):
-        raise RuleError(f"{path}: unknown derived entries {', '.join(unknown)}")
-    for name in DERIVED:
-        entry = entries.get(name)
-        if not isinstance(entry, dict) or set(entry) != {"value", "from"}:
-            raise RuleError(f"{path}: [derived.{name}] needs exactly value and from")
+    for name, entry in _entries(table, "derived", DERIVED, ("value", "from"), path).items():
         value, formula = entry["value"], entry["from"]
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not isinstance(formula, str):
             raise RuleError(f"{path}: [derived.{name}] value must be a number and from a formula")
@@ -242,7 +234,7 @@ def load(path=TABLE):
         if abs(computed - value) > TOLERANCE:
             raise RuleError(f"{path}: [derived.{name}] value {value} differs from {formula} = {computed:.6g}")
         names[name] = derived[name] = float(value)
-    _checks(table.get("checks"), names, path)
+    _checks(_entries(table, "checks", CHECKS, ("rule", "holds"), path), names, path)
     grid = row["grid_um"]
     for name, value in {**row, **tracks, **devices, **kit, **derived}.items():
         if isinstance(value, float) and name not in ("li.6", "nsd.10b") and abs(value / grid - round(value / grid)) > 1e-6:
@@ -250,17 +242,24 @@ def load(path=TABLE):
     return Rules(row, tracks, devices, kit, derived, path)
 
 
+def _entries(table, section, required, keys, path):
+    """The named entries of a section, each a table of exactly the given keys, in the order required."""
+    entries = table.get(section)
+    if not isinstance(entries, dict):
+        raise RuleError(f"{path}: no [{section}] tables")
+    if unknown := sorted(set(entries) - set(required)):
+        raise RuleError(f"{path}: unknown {section} entries {', '.join(unknown)}")
+    for name in required:
+        if not isinstance(entries.get(name), dict) or set(entries[name]) != set(keys):
+            raise RuleError(f"{path}: [{section}.{name}] needs exactly {' and '.join(keys)}")
+    return {name: entries[name] for name in required}
+
+
 def _checks(entries, names, path):
     """Each check of the template against a kit rule must hold."""
-    if not isinstance(entries, dict):
-        raise RuleError(f"{path}: no [checks] tables")
-    if unknown := sorted(set(entries) - set(CHECKS)):
-        raise RuleError(f"{path}: unknown checks {', '.join(unknown)}")
-    for name in CHECKS:
-        entry = entries.get(name)
-        if not isinstance(entry, dict) or set(entry) != {"rule", "holds"} or not all(
-                isinstance(text, str) for text in entry.values()):
-            raise RuleError(f"{path}: [checks.{name}] needs exactly rule and holds, as text")
+    for name, entry in entries.items():
+        if not all(isinstance(text, str) for text in entry.values()):
+            raise RuleError(f"{path}: [checks.{name}] rule and holds must be text")
         try:
             held, left, right = holds(entry["holds"], names)
         except RuleError as error:

@@ -133,11 +133,15 @@ REFUSED = [
     ('"difftap.10" = 0.18', '"difftap.10" = 0.32', r"breaks difftap\.10"),
     ('"difftap.11" = 0.13', '"difftap.11" = 0.51', r"nwell_bottom - ptap_top >= difftap\.11 fails \(0\.505 against 0\.51\)"),
     ('"nsd.10b"    = 0.07011', '"nsd.10b"    = 0.0944', r"breaks nsd\.10b"),
-    ("[checks.tap_area]", "[checks.tap_place]", r"unknown checks tap_place"),
+    ("[checks.tap_area]", "[checks.tap_place]", r"unknown checks entries tap_place"),
+    ('[derived.poly_pitch]\nvalue = 0.36\nfrom  = "poly.1a + poly.2"', '[derived.poly_pitch]\nvalue = 0.36',
+     r"\[derived\.poly_pitch\] needs exactly value and from"),
+    ('rule  = "npc.1"\n', '', r"\[checks\.npc_width\] needs exactly rule and holds"),
+    ('rule  = "npc.1"', 'rule  = 1', r"\[checks\.npc_width\] rule and holds must be text"),
 ]
 
 
-@pytest.mark.parametrize("old, new, words", REFUSED, ids=[f"{new.split()[0]}={new.split()[-1]}" for _, new, _ in REFUSED])
+@pytest.mark.parametrize("old, new, words", REFUSED, ids=[" ".join((new or f"no {old}").split()) for old, new, _ in REFUSED])
 def test_bad_entry_is_refused(tmp_path, old, new, words):
     with pytest.raises(RuleError, match=words):
         rule_table.load(variant(tmp_path, old, new))

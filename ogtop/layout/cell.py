@@ -193,11 +193,12 @@ def logic(source, rules, tries=TRIES):
     started = time.process_time()
     circuit, name = source.circuit, source.name
     model = Model(source.fingers, circuit.ports, rules)
-    proven, undecided = True, []
+    proven, undecided, tried = True, [], 0
     for attempt in range(1, tries + 1):
         placement = model.solve()
         if placement is None:
             break
+        tried = attempt
         proven &= placement.proven
         plan = planning.build(name, placement, circuit.ports, rules)
         router = Router(plan, circuit.ports, rules)
@@ -212,7 +213,7 @@ def logic(source, rules, tries=TRIES):
             undecided.append(placement.width)
         model.exclude_last()
     told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
-    raise LayoutError(f"no placement routed in {attempt} tries{told}")
+    raise LayoutError(f"no placement routed in {tried} tries{told}")
 
 
 def assemble(circuit, placement, plan, routed, rules, stats):

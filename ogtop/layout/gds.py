@@ -42,7 +42,6 @@ def write(cell, path):
     for text, layer, x, y in cell.labels:
         number, datatype = LABELS[layer]
         top.add(gdstk.Label(text, (x * scale, y * scale), layer=number, texttype=datatype))
-    path.parent.mkdir(parents=True, exist_ok=True)
     try:
         library.write_gds(str(path), timestamp=STAMP)
     except OSError as error:
