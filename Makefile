@@ -34,12 +34,30 @@ cells: env
 views: cells
 	cp build/lef/*.lef lef/
 
-test: env
+# the cases' drawings are read by tests/test_cases.py
+test: env cases
 	$(PY) -m pytest -q
 
 signoff: cells
 	signoff run $(CONFIG) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# generator cases, drawn apart from the library, one process a case
+CASES_CONFIG := signoff/cases.toml
+CASE_NAMES   := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("$(CASES_CONFIG)", "rb"))["library"]["cells"])')
+CASE_REPORTS := $(patsubst %,build/cases/report/%.json,$(CASE_NAMES))
+
+.PHONY: cases signoff-cases
+
+cases: $(CASE_REPORTS)
+
+build/cases/report/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	$(PY) -m ogtop.layout $< --gds build/cases/gds --lef build/cases/lef --report $@
+
+# drawn checks of the cases, beside the library's tap
+signoff-cases: cases cells
+	signoff run $(CASES_CONFIG) --only drc,lvs,lef,abutment | tee build/cases/signoff.log
+	tail -n 1 build/cases/signoff.log | grep -Eq '^SIGNOFF PARTIAL'
 
 # rebuild for a planted fault, and say which drawings changed
 cells-changed: env
@@ -55,8 +73,10 @@ check:
 	mkdir -p build && : > build/stages.txt; \
 	stage environment 180 $(MAKE) env; \
 	stage layout 180 $(MAKE) cells; \
+	stage cases 600 $(MAKE) -j2 cases; \
 	stage tests 480 $(MAKE) test; \
 	stage signoff 900 $(MAKE) signoff; \
+	stage signoff-cases 600 $(MAKE) signoff-cases; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	cat build/stages.txt
 

@@ -112,9 +112,10 @@ section 2 as row S2.
        that family, and the generator still writes the layout. (3.2, 6)
      - Fault entry with ``fails = "drc"``, and a check in the build of the
        fault that the drawing differs from the clean one.
-     - Exists. tests/faults/drop_gate_spacing.patch removes the family from
+     - Exists, caught by lvs since the generator repair.
+       tests/faults/drop_gate_spacing.patch removes the family from
        ogtop/layout/place.py. Its ``[[fault]]`` entry in signoff/ogtop.toml
-       rebuilds the cells with ``make cells-changed`` and expects drc to fail.
+       rebuilds the cells with ``make cells-changed`` and expects lvs to fail.
        That build prints whether each rebuilt drawing differs from the clean
        one, by exact geometry and top cell name, and fails when none differs
        or one is gone.
@@ -130,8 +131,9 @@ section 2 as row S2.
      - Test: a width just past the fold point is refused, and one at twice
        the floor is drawn.
      - Exists. tests/test_fold.py refuses an nfet of 0.75 um (the largest n
-       finger is 0.745 um) and draws one of 0.84 um as two fingers of
-       0.42 um.
+       finger is 0.745 um) and one of 0.835 um, with every finger count up
+       to max_fingers named in the message, and draws one of 0.84 um as two
+       fingers of 0.42 um. A netlist may fix the count with nf.
    * - 8
      - The reversed-dominance fault with ``command = pytest`` runs the whole
        suite, smoke study included, on the clean and the patched copy. This
@@ -178,11 +180,13 @@ section 2 as row S2.
 
 Note that the gate contact pads on the gate track also keep gates apart, through
 a pad-clearance constraint that the planted fault of finding 6 leaves in place.
-It holds gates at least 0.36 um apart when their pads face away from each other.
-With the gate-spacing family removed, the p-row gates of nand2_1 close to
-0.36 um where the contacted gap needs 0.43 um, and the drawing breaks licon.11.
-inv_1 has one gate and is drawn as before, so the fault is caught through
-nand2_1.
+Before the generator repair, the fault closed the contacted gap of nand2_1 to
+0.36 um and the drawing broke licon.11, so drc caught it. Since the repair, the
+placement also keeps each net's crossing of the gate track clear of the pads,
+and the fault instead closes the diffusion break between the two pfets of
+nand2_1 to the pad spacing of 0.48 um. The diffusions of Y and VPWR then merge,
+which the kit's DRC allows and lvs refuses. The fault entry names lvs for that
+reason. This was seen in the fault's run of ``signoff run signoff/ogtop.toml``.
 
 
 2 Cases from a second reading of the plan
@@ -293,3 +297,72 @@ area is 70% larger. A 6-site cell seems equal in sites and is 28% larger in area
 The second reading gave the hd a22oi_1 as 9 sites and 11.3 um2. The kit's LEF
 gives 6 sites and 7.5 um2, so that figure was wrong, but the case holds, because
 it rests on the ratio of the site areas.
+
+
+4 Review of the generator and study changes after step 1
+========================================================
+
+Section 3 of the design review read the plan's changes after step 1, whose
+generator could not draw cells of eight fingers. Its five findings are listed
+in the following table with their state after the generator repair. G2, G3
+and G5 belong to later steps and stay open as rows of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 15 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - G1
+     - A generator that moves to the next width after a stated number of
+       tries reports W + 1 sites when its first tries at the least width W
+       fail and a later one would route, while the enumeration reports W.
+     - high
+     - The generator leaves a width only when the placement model, with
+       every ordering tried there excluded, has none left. Tries that run out
+       give "width not proven", which must stand as a pending row. A routing
+       solve at its limit is undecided, never unroutable. (3.3, 3.4)
+     - Test: the solver's width equals the enumeration on inv_1, nand2_1 and
+       a22oi_1, each reported as proven.
+     - In part. tests/test_cells.py requires inv_1 and nand2_1 to be drawn
+       with "width proven" and no undecided try, and requires a pending row
+       for any library cell whose width is not proven. The enumeration and
+       its equality test are step 2 (row plan:layout:enumerate).
+   * - G2
+     - The study budget closes at about 121 minutes on eight cores with 4
+       core-seconds an evaluation, once the 200-draw runs and 144 layouts are
+       counted.
+     - high
+     - An evaluation must cost at most 3 core-seconds. (9)
+     - Run: the smoke run prints the cost of one evaluation against
+       3 core-seconds, and the default study's log gives its wall time.
+     - Not built yet (steps 6 and 7). Rows plan:study:objectives and
+       plan:study:topologies.
+   * - G3
+     - A bootstrap interval over the search's 8 draws covers the true
+       mean + 3 sigma only 77% of the time at a nominal 95%.
+     - medium
+     - Intervals are given only on the 200-draw extracted figures. (7.6)
+     - Test: the interval routine on a fixed-seed normal sample of 200 draws
+       covers a known value.
+     - Not built yet (step 7). Row plan:study:ranking_draws.
+   * - G4
+     - Excluding an ordering leaves the 255 twins of a22oi_2 (two equal
+       fingers per device) that draw the same layout.
+     - medium
+     - Equal fingers of one device keep a fixed order in the model and the
+       enumeration. (3.3)
+     - Test: a 16-finger case draws within its try count.
+     - G4_STATUS
+   * - G5
+     - Plain enumeration of a22oi_2 is about 10^14 candidates, so its width
+       would go unchecked.
+     - medium
+     - Above eight fingers the enumeration is branch and bound over device
+       sequences, and a width it cannot settle stays a pending row. (3.4)
+     - Run: the enumeration on a22oi_2 in step 7, with its count and result.
+     - Not built yet (steps 2 and 7). Row plan:layout:enumerate.

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .errors import OgtopError
 
+PARAMETERS = {"w", "l", "nf"}
 SCALES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 
 
@@ -16,6 +17,8 @@ class NetlistError(OgtopError):
 
 @dataclass(frozen=True)
 class Device:
+    """A transistor card. width_um is the total width over every finger, not the width of one finger."""
+
     name: str
     kind: str  # "n" or "p"
     drain: str
@@ -25,6 +28,7 @@ class Device:
     width_um: float
     length_um: float
     line: int = 0  # file line of the device card
+    fingers: int = 0  # nf of the card, 0 when the generator chooses
 
 
 @dataclass(frozen=True)
@@ -51,6 +55,14 @@ def microns(word, where):
     if value <= 0:
         raise NetlistError(f"{where}: size {word} is not positive")
     return value * 1e6 if value < 1e-3 else value
+
+
+def count(word, where):
+    """A finger count as nf gives it, a whole number of one or more."""
+    if not re.fullmatch(r"\d+", word) or int(word) < 1:
+        raise NetlistError(f"{where}: nf = {word} is not a finger count of one or more (w is the total width over "
+                           f"all fingers)")
+    return int(word)
 
 
 def _cards(text, path):
@@ -123,12 +135,19 @@ def read(path, models, name=None):
             model = nodes[4]
             if model not in models:
                 raise NetlistError(f"{where}: unknown device model {model}; the library draws {', '.join(sorted(models))}")
-            if set(values) != {"w", "l"}:
-                raise NetlistError(f"{where}: give w and l, and nothing else (the generator folds wide devices itself)")
+            for key, (place, _) in values.items():
+                if key not in PARAMETERS:
+                    raise NetlistError(f"{path}: line {place}: {key} is not read; a transistor takes w (its total "
+                                       f"width), l and optionally nf")
+            if missing := [key for key in ("w", "l") if key not in values]:
+                raise NetlistError(f"{where}: a transistor needs {' and '.join(missing)}")
             if any(device.name == words[0] for device in current["devices"]):
                 raise NetlistError(f"{where}: a second device named {words[0]}")
             sizes = [microns(values[key][1], f"{path}: line {values[key][0]}") for key in ("w", "l")]
-            current["devices"].append(Device(words[0], models[model], *nodes[:4], *sizes, number_))
+            fingers = 0
+            if "nf" in values:
+                fingers = count(values["nf"][1], f"{path}: line {values['nf'][0]}")
+            current["devices"].append(Device(words[0], models[model], *nodes[:4], *sizes, number_, fingers))
         elif head.startswith("."):
             raise NetlistError(f"{where}: '{words[0]}' is not read in a cell netlist")
         else:

@@ -26,9 +26,10 @@ TRACK_KEYS = {"met1_count": int, "met1_x_offset_um": float, "met1_x_pitch_um": f
               "met1_y_pitch_um": float, "li1_y_offset_um": float, "li1_y_pitch_um": float, "gate_track": int,
               "route_tracks": list}
 OFFSETS = {"met1_x_offset_um", "met1_y_offset_um", "li1_y_offset_um"}
+COUNTS = {"max_fingers"}
 KIND_NAMES = {float: "a number", int: "a whole number", str: "text", list: "a list"}
 DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
-               "nfet_drawable_um": float, "min_width_reason": str}
+               "nfet_drawable_um": float, "min_width_reason": str, "max_fingers": int}
 KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
              "licon.8", "licon.8a", "licon.11", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6", "ct.1",
              "ct.2", "m1.1", "m1.4", "m1.5", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.1",
@@ -114,6 +115,8 @@ def _section(table, name, keys, path):
         if kind is float and not (math.isfinite(value) and (value > 0 or key in OFFSETS and value == 0)):
             told = "a length of zero or more" if key in OFFSETS else "a positive length"
             raise RuleError(f"{path}: [{name}] {key} = {value!r} is not {told}")
+        if key in COUNTS and value < 1:
+            raise RuleError(f"{path}: [{name}] {key} = {value!r} is not a count of one or more")
         found[key] = value
     if unknown := sorted(set(part) - set(keys)):
         raise RuleError(f"{path}: [{name}] has unknown keys {', '.join(unknown)}")

@@ -131,23 +131,62 @@ def test_tap_and_fill_are_as_wide_as_their_names_say(rules, name, sites, taps):
 
 
 def test_li1_under_the_least_area_is_refused(rules, tmp_path):
-    """nand2_1's smallest li1 piece (its A pin) covers about 0.060 um2, so 0.0650 um2 refuses it."""
+    """nand2_1's smallest li1 piece (its A pin) covers 0.1104 um2, so 0.1105 um2 refuses it."""
     text = rule_table.TABLE.read_text()
     assert '"li.6"       = 0.0561' in text
     table = tmp_path / "row.toml"
-    table.write_text(text.replace('"li.6"       = 0.0561', '"li.6"       = 0.0650', 1))
-    with pytest.raises(LayoutError, match=r"ogtop__nand2_1: li1 of A at .* covers 0\.0\d+ um2, under li\.6 \(0\.065 um2\)"):
+    table.write_text(text.replace('"li.6"       = 0.0561', '"li.6"       = 0.1105', 1))
+    with pytest.raises(LayoutError, match=r"ogtop__nand2_1: li1 of A at .* covers 0\.1104 um2, under li\.6 \(0\.1105 um2\)"):
         generate("ogtop__nand2_1", ROOT / "cells" / "ogtop__nand2_1.spice", rule_table.load(table))
 
 
 def test_a_placement_solve_at_its_limit_is_not_a_proof(rules, monkeypatch):
-    monkeypatch.setattr(solver, "LIMIT", 1e-9)
+    monkeypatch.setitem(solver.LIMITS, "place", 1e-9)
     with pytest.raises(PlaceError, match="ogtop__inv_1: the placement solve reached its limit .* not proven"):
         generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules)
 
 
 def test_a_routing_solve_at_its_limit_is_not_routed(rules, monkeypatch):
-    """The placement solves of inv_1 take under 1e-4 of deterministic time and its routing solves over 1e-2."""
-    monkeypatch.setattr(solver, "LIMIT", 1e-3)
-    with pytest.raises(LayoutError, match="no placement routed in 3 tries, 3 of them undecided at the solver's limit"):
-        generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules, tries=3)
+    """The routing solves of inv_1 take over 1e-2 of deterministic time, so each try ends undecided."""
+    monkeypatch.setitem(solver.LIMITS, "route", 1e-3)
+    with pytest.raises(LayoutError, match=r"no placement routed in (\d+) tries, \1 of them undecided at the solver's limit"):
+        generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules, tries=2)
+
+
+def pending_rows():
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+@pytest.mark.parametrize("name", ["ogtop__inv_1", "ogtop__nand2_1"])
+def test_an_unproven_width_is_a_pending_row(drawn, name):
+    """A width left when its tries ran out stands in signoff/pending, and a proven one does not."""
+    key = f"plan:layout:width:{name}"
+    assert (drawn[name].stats["width"] == "not proven") == (key in pending_rows())
+
+
+@pytest.mark.parametrize("name, fits", [("ogtop__inv_1", 10), ("ogtop__nand2_1", 13)])
+def test_licons_drawn_beside_licons_that_fit(drawn, name, fits):
+    assert drawn[name].stats["licons_fit"] == fits
+    assert drawn[name].stats["licons_drawn"] <= fits
+
+
+def test_inv_1_draws_every_licon_that_fits(drawn):
+    assert drawn["ogtop__inv_1"].stats["licons_drawn"] == drawn["ogtop__inv_1"].stats["licons_fit"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: nand2_1 draws 12 of 13 licons; a probe that routed each of its "
+                                       "four orderings at 3 sites alone found 12 proven least in every one")
+def test_nand2_1_draws_every_licon_that_fits(drawn):
+    assert drawn["ogtop__nand2_1"].stats["licons_drawn"] == drawn["ogtop__nand2_1"].stats["licons_fit"]
+
+
+@pytest.mark.parametrize("name", ["ogtop__inv_1", "ogtop__nand2_1"])
+def test_every_pin_reaches_two_met1_crossings(drawn, name):
+    crossings = drawn[name].stats["crossings"]
+    assert set(crossings) == drawn[name].inputs | drawn[name].outputs
+    assert min(crossings.values()) >= 2, crossings

@@ -100,7 +100,7 @@ def test_no_boxes_no_cover():
 
 def test_a_solve_that_reaches_its_limit_fails(monkeypatch):
     boxes = SHAPES["L"][0]
-    monkeypatch.setattr(solver, "LIMIT", 0.0)
+    monkeypatch.setitem(solver.LIMITS, "cover", 0.0)
     assert cover([(0, 0, 10, 10)]) == [(0, 0, 10, 10)]    # one rectangle needs no solve
     with pytest.raises(CoverError, match=r"pin A li1: the cover of 2 rectangles was not proven least"):
         cover(boxes, "pin A li1")

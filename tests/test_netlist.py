@@ -21,6 +21,17 @@ def test_reads_the_kit_forms_of_sizes(rules):
     assert pfet.kind == "p" and pfet.width_um == pytest.approx(1.0)
 
 
+def test_finger_count_is_kept(rules):
+    cell = netlist.read(NETLISTS / "finger_count.spice", models(rules))
+    assert [(device.width_um, device.fingers) for device in cell.devices] == [(1.0, 2), (3.0, 3)]
+    assert [device.line for device in cell.devices] == [3, 4]
+
+
+def test_finger_count_is_left_to_the_generator(rules):
+    cell = netlist.read(NETLISTS / "good.spice", models(rules))
+    assert [device.fingers for device in cell.devices] == [0, 0]
+
+
 def test_reads_the_library_cells(rules):
     cell = netlist.read(ROOT / "cells" / "ogtop__nand2_1.spice", models(rules), "ogtop__nand2_1")
     assert [device.width_um for device in cell.devices] == [0.74, 0.74, 1.12, 1.12]
@@ -37,7 +48,12 @@ def test_missing_file_fails(rules, tmp_path):
     ("bad_number", r"line 3: '0\.7x4' is not a number"),
     ("no_ends", r"has no '\.ends'"),
     ("stray_line", "line 3: cannot read"),
-    ("finger_count", "line 3: give w and l, and nothing else"),
+    ("multiplier", "line 3: m is not read; a transistor takes w"),
+    ("no_length", "line 3: a transistor needs l"),
+    ("zero_fingers", "line 3: nf = 0 is not a finger count of one or more"),
+    ("negative_fingers", "line 3: nf = -2 is not a finger count"),
+    ("fraction_fingers", r"line 4: nf = 2\.5 is not a finger count"),
+    ("word_fingers", r"line 3: nf = two is not a finger count of one or more \(w is the total width over all fingers\)"),
     ("second_device", "line 4: a second device named XM0"),
     ("late_continuation", "line 5: l is given twice"),
 ])

@@ -121,6 +121,11 @@ REFUSED = [
     ("met1_y_offset_um = 0.185", "met1_y_offset_um = -0.005", r"met1_y_offset_um = -0\.005 is not a length of zero or more"),
     ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.425", r"nfet_min_width >= nfet_drawable fails \(0\.42 against 0\.425\)"),
     ("tap_reach_um     = 15.0", "tap_reach_um     = 13.995", r"tap_reach >= tap_spacing fails \(13\.995 against 14\)"),
+    ("max_fingers      = 8        # greatest finger count of one device\n", "", r"\[devices\] has no max_fingers"),
+    ("max_fingers      = 8", "max_fingers      = 0", r"\[devices\] max_fingers = 0 is not a count of one or more"),
+    ("max_fingers      = 8", "max_fingers      = -2", r"\[devices\] max_fingers = -2 is not a count of one or more"),
+    ("max_fingers      = 8", "max_fingers      = 8.0", r"\[devices\] max_fingers = 8\.0 is not a whole number"),
+    ("max_fingers      = 8", 'max_fingers      = "8"', r"\[devices\] max_fingers = '8' is not a whole number"),
     ('rail_layer       = "met1"', 'rail_layer       = "met2"', r"rail_layer = 'met2' cannot be drawn \(met1: "),
     ('pin_layer        = "li1"', 'pin_layer        = "met1"', r"pin_layer = 'met1' cannot be drawn \(li1: "),
     # each kit rule that only a check reads, set just past what the row gives
@@ -155,6 +160,7 @@ def test_bad_entry_is_refused(tmp_path, old, new, words):
     ("tap_reach_um     = 15.0", "tap_reach_um     = 14.0"),
     ("nfet_drawable_um = 0.36", "nfet_drawable_um = 0.42"),
     ("met1_x_offset_um = 0.185", "met1_x_offset_um = 0"),
+    ("max_fingers      = 8", "max_fingers      = 1"),
 ])
 def test_a_check_at_its_limit_holds(tmp_path, old, new):
     assert rule_table.load(variant(tmp_path, old, new))

@@ -2,6 +2,7 @@
 # __main__.py       Command line of the cell generator
 # ------------------------------------------------------------------
 import argparse
+import json
 import os
 import shutil
 import sys
@@ -19,6 +20,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder for NAME.gds")
     parser.add_argument("--lef", default="build/lef", help="folder for NAME.lef and site.lef")
     parser.add_argument("--rules", default=str(rule_table.TABLE))
+    parser.add_argument("--report", help="JSON file for each cell's drawing figures")
     args = parser.parse_args(argv)
     try:
         rules = rule_table.load(args.rules)
@@ -33,6 +35,8 @@ def main(argv=None):
         for source, cell in zip(sources, cells):
             views[Path(args.gds) / f"{cell.name}.gds"] = cell
             views[Path(args.lef) / f"{cell.name}.lef"] = lef.macro(cell, rules, source.path.name)
+        if args.report:
+            views[Path(args.report)] = json.dumps({cell.name: cell.stats for cell in cells}, indent=1) + "\n"
         publish(views)
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -42,10 +46,18 @@ def main(argv=None):
         print(f"error: {told}", file=sys.stderr)
         return 1
     for cell in cells:
-        stats = " ".join(f"{key} {value:.2f}" if isinstance(value, float) else f"{key} {value}"
-                         for key, value in cell.stats.items() if key != "sites")
-        print(f"{cell.name}: {cell.width / rule_table.NM:g} um ({cell.width // rules.site} sites) {stats}".rstrip())
+        print(f"{cell.name}: {cell.width / rule_table.NM:g} um ({cell.width // rules.site} sites) {summary(cell.stats)}".rstrip())
     return 0
+
+
+def summary(stats):
+    """A drawn cell's figures on one line."""
+    if "tries" not in stats:
+        return ""
+    pins = ", ".join(f"{pin} {count}" for pin, count in stats["crossings"].items())
+    return (f"width {stats['width']}, {stats['fingers']} fingers, {stats['tries']} tries, {stats['seconds']:.1f} s, "
+            f"licons {stats['licons_drawn']} of {stats['licons_fit']}, route {stats['route']}, "
+            f"met1 crossings per pin: {pins}")
 
 
 def publish(views):
@@ -62,7 +74,8 @@ def publish(views):
             if missing:
                 made.append(missing[-1])
                 folder.mkdir(parents=True)
-            temporary = folder / f".{path.name}.partial"
+            # one name a process, so runs in parallel never write each other's file
+            temporary = folder / f".{path.name}.{os.getpid()}.partial"
             written.append((temporary, path))
             view = views[path]
             if isinstance(view, str):

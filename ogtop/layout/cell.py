@@ -17,7 +17,9 @@ from .place import BODY, GROUND, POWER, WELL_PORTS, Model
 from .plan import Shape
 from .route import Router
 
-TRIES = 200
+TRIES = 8  # placements tried at one width
+WIDTHS = 4  # widths whose tries may run out before the generator gives up
+POLISH = 1  # further orderings tried at the routed width while licons are left out
 SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
 NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
 FIXED_KINDS = ("tap", "fill")
@@ -189,31 +191,52 @@ def generate(name, path, rules, tries=TRIES):
 
 
 def logic(source, rules, tries=TRIES):
-    """Place and route a cell, trying placements in order of width until one routes."""
+    """Place and route a cell, trying placements in order of width until one routes.
+
+    A width is left when the placement model, with every ordering tried there excluded, has none left, which
+    proves that no narrower ordering routes. A width whose tries run out is left unproven.
+    """
     started = time.process_time()
     circuit, name = source.circuit, source.name
     model = Model(source.fingers, circuit.ports, rules)
-    proven, undecided, tried = True, [], 0
-    for attempt in range(1, tries + 1):
+    proven, undecided, tried, sites, at_width = True, [], 0, 0, 0
+    best, polish = None, 0
+    while tried < tries * WIDTHS:
         placement = model.solve()
-        if placement is None:
+        if placement is None or (best and placement.sites != best[1].sites):
             break
-        tried = attempt
+        if placement.sites == sites and at_width >= tries:
+            # an ordering is left at this width when its tries are spent, so the width is not proven
+            model.wider_than(sites)
+            proven = False
+            continue
+        if placement.sites != sites:
+            sites, at_width = placement.sites, 0
+        tried, at_width = tried + 1, at_width + 1
         proven &= placement.proven
         plan = planning.build(name, placement, circuit.ports, rules)
         router = Router(plan, circuit.ports, rules)
         routed = router.solve()
-        if routed:
-            # a narrower try that the solver left undecided might have routed
-            proven &= all(width >= placement.width for width in undecided)
-            return assemble(circuit, placement, plan, routed, rules,
-                            {"tries": attempt, "seconds": time.process_time() - started,
-                             "undecided": len(undecided), "width": "proven" if proven else "not proven"})
-        if router.undecided:
-            undecided.append(placement.width)
+        if routed and (best is None or routed.licons > best[3].licons):
+            best = (tried, placement, plan, routed)
+        if best:
+            # a later ordering of the same width may draw the licons that this one leaves out
+            polish += 1
+            if best[3].licons == best[3].fits or polish > POLISH:
+                break
+        elif router.undecided:
+            undecided.append(placement.sites)
         model.exclude_last()
-    told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
-    raise LayoutError(f"no placement routed in {tried} tries{told}")
+    if best is None:
+        told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
+        raise LayoutError(f"no placement routed in {tried} tries{told}")
+    routed_at, placement, plan, routed = best
+    # a narrower try that the solver left undecided might have routed
+    proven &= all(width >= placement.sites for width in undecided)
+    stats = {"fingers": len(source.fingers), "tries": tried, "routed_at": routed_at,
+             "seconds": time.process_time() - started, "undecided": len(undecided),
+             "width": "proven" if proven else "not proven"}
+    return assemble(circuit, placement, plan, routed, rules, stats)
 
 
 def assemble(circuit, placement, plan, routed, rules, stats):
@@ -227,10 +250,30 @@ def assemble(circuit, placement, plan, routed, rules, stats):
     area = {}
     for device in circuit.devices:
         area[device.gate] = area.get(device.gate, 0) + device.width_um * device.length_um
-    stats |= {"sites": placement.sites, "route_segments": routed.length, "licons_left_out": routed.cost}
+    stats |= {"sites": placement.sites, "route_segments": routed.length, "route": "least" if routed.optimal else "found",
+              "licons_drawn": routed.licons, "licons_fit": routed.fits,
+              "crossings": crossings(shapes, sorted(signals), rules, plan.width)}
     return new_cell(rules, circuit.name, plan.width, circuit.ports, shapes, labels, "CORE",
                     inputs=signals & gates - diffusions, outputs=signals & diffusions,
                     gate_area={net: value for net, value in area.items() if net in signals}, stats=stats)
+
+
+def crossings(shapes, pins, rules, width):
+    """For each pin, the met1 track crossings where an mcon would sit wholly on its li1."""
+    half = rules.nm("ct.1") // 2
+    found = {}
+    for pin in pins:
+        boxes = [gdstk.rectangle(shape.box[:2], shape.box[2:]) for shape in shapes
+                 if shape.layer == "li1" and shape.net == pin]
+        merged = gdstk.boolean(boxes, [], "or", precision=1)
+        count = 0
+        for x in rules.met1_x_tracks(width):
+            for y in rules.met1_y_tracks():
+                cut = gdstk.rectangle((x - half, y - half), (x + half, y + half))
+                if not gdstk.boolean(cut, merged, "not", precision=1):
+                    count += 1
+        found[pin] = count
+    return found
 
 
 def check_li1_area(shapes, rules):

@@ -126,11 +126,11 @@ def least(candidates, rows, where):
     for group in sorted(needs):
         model.add_bool_or(chosen[n] for n in group)
     model.minimize(sum(chosen))
-    solver = solving.solver()
+    solver = solving.solver("cover")
     status = solver.solve(model)
     if solving.reached_limit(status):
         raise CoverError(f"{where}: the cover of {len(candidates)} rectangles was not proven least "
-                         f"within the limit of {solving.LIMIT} deterministic seconds")
+                         f"within the limit of {solving.LIMITS['cover']} deterministic seconds")
     if status != cp_model.OPTIMAL:
         raise CoverError(f"{where}: the cover ended as {solver.status_name(status)}")
     return [n for n, variable in enumerate(chosen) if solver.value(variable)]

@@ -13,6 +13,10 @@ WELL_PORTS = ("VPB", "VNB")
 BODY = {"n": "VNB", "p": "VPB"}
 SHIFTS = (-1, 0, 1)
 
+# Weights of the objective: width first, then net spans, then the packing of gates
+SITE_WEIGHT = 10 ** 9
+SPAN_WEIGHT = 8
+
 
 class PlaceError(LayoutError):
     pass
@@ -24,6 +28,8 @@ class Placed:
     x: int  # gate centre, nm
     flipped: bool  # drain on the right when True
     shift: int  # gate pad offset, in pad_shift steps
+    pad: bool = True  # carries its gate's pad; False where a poly bar joins it to the pad on its left
+    joined: bool = False  # a poly bar joins it to the next finger of its row
 
     @property
     def left(self):
@@ -40,7 +46,8 @@ class Placement:
     sites: int
     fingers: list  # Placed, in finger order
     columns: list = field(default_factory=list)  # [Placed, ...] sharing one gate column, by x
-    proven: bool = True  # no narrower placement is left, as the solver proved
+    crossings: dict = field(default_factory=dict)  # net: x where it crosses the gate track, nm
+    proven: bool = True  # the solve ended with a proof of its least width
 
 
 def internal_nets(fingers, ports):
@@ -51,6 +58,15 @@ def internal_nets(fingers, ports):
             count[net] = count.get(net, 0) + 1
     gates = {finger.gate for finger in fingers}
     return {net for net, seen in count.items() if seen == 2 and net not in gates and net not in ports}
+
+
+def crossing_nets(fingers, ports):
+    """Signal nets with diffusion in both rows, which li1 must carry across the gate track."""
+    rows = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            rows.setdefault(net, set()).add(finger.row)
+    return sorted(net for net, seen in rows.items() if seen == {"n", "p"} and net not in (GROUND, POWER))
 
 
 def pitch(rules, left, right, left_net, right_net, internal):
@@ -64,35 +80,44 @@ def pitch(rules, left, right, left_net, right_net, internal):
 
 
 class Model:
-    """Ordering, orientation, diffusion sharing and gate columns of one cell's fingers."""
+    """Ordering, orientation, diffusion sharing, gate columns and gate-track crossings of one cell's fingers.
+
+    A try that does not route is excluded at its width by its ordering and orientations, so pad shifts, gate
+    positions and the gaps where nets cross the gate track are left to the compaction and the router.
+    """
 
     def __init__(self, fingers, ports, rules, max_sites=64):
         self.fingers, self.rules = list(fingers), rules
         self.internal = internal_nets(self.fingers, set(ports))
-        grid = rules.grid
-        self.grid = grid
+        self.grid = rules.grid
         self.model = m = cp_model.CpModel()
         count = len(self.fingers)
         self.sites = m.NewIntVar(1, max_sites, "sites")
-        span = max_sites * rules.site // grid
+        span = max_sites * rules.site // self.grid
+        self.span = span
         self.width = m.NewIntVar(0, span, "width")
-        m.Add(self.width * grid == self.sites * rules.site)
+        m.Add(self.width * self.grid == self.sites * rules.site)
         self.x = [m.NewIntVar(0, span, f"x{n}") for n in range(count)]
         self.flip = [m.NewBoolVar(f"flip{n}") for n in range(count)]
         self.shift = [{s: m.NewBoolVar(f"shift{n}_{s}") for s in SHIFTS} for n in range(count)]
         for choice in self.shift:
             m.AddExactlyOne(choice.values())
-        self.arcs, self.order, self.merged = {}, {}, {}
+        self.arcs, self.order, self.merged, self.joined = {}, {}, {}, {}
         for row in ("n", "p"):
             members = [n for n, finger in enumerate(self.fingers) if finger.row == row]
             if members:
                 self._row_order(members)
+        self._twins()
         self._gate_spacing()
+        self._bars()
         self._pad_clearance()
         self._cell_edges()
-        self.model.Minimize(self.sites * 10 ** 7 + sum(self.x))
-        self.decisions = ([*self.flip] + [lit for choice in self.shift for lit in choice.values()]
-                          + list(self.arcs.values()) + list(self.order.values()) + list(self.merged.values()))
+        self.crossing = self._crossings(crossing_nets(self.fingers, set(ports)))
+        self.model.Minimize(self.sites * SITE_WEIGHT + SPAN_WEIGHT * self._spans(ports) + sum(self.x))
+        cross_row = [lit for (n, k), lit in self.order.items()
+                     if n < k and self.fingers[n].row != self.fingers[k].row]
+        self.decisions = [*self.flip] + list(self.arcs.values()) + list(self.merged.values()) + cross_row
+        self.wider = {}
 
     def units(self, name):
         value = self.rules.nm(name)
@@ -103,6 +128,9 @@ class Model:
     def shift_of(self, n):
         return sum(s * lit for s, lit in self.shift[n].items())
 
+    # ------------------------------------------------------------------
+    # Rows and columns
+    # ------------------------------------------------------------------
     def _row_order(self, members):
         """One row as a path through its fingers; node 0 stands for both cell edges."""
         m, arcs = self.model, []
@@ -121,6 +149,13 @@ class Model:
         else:
             m.AddCircuit(arcs)
 
+    def _twins(self):
+        """Fingers of one device are interchangeable, so they keep their index order from left to right."""
+        for n, one in enumerate(self.fingers):
+            for k, other in enumerate(self.fingers):
+                if one.device == other.device and one.index + 1 == other.index:
+                    self.model.Add(self.x[n] < self.x[k])
+
     def _gate_spacing(self):
         """Gap between neighbouring gates of a row: poly spacing, contacted pitch or a diffusion break."""
         m = self.model
@@ -137,29 +172,90 @@ class Model:
                         [arc, self.flip[n] if flip_left else self.flip[n].Not(),
                          self.flip[k] if flip_right else self.flip[k].Not()])
 
+    def _bars(self):
+        """Neighbours of one row on one gate net, closer than two poly pitches, share a poly bar and one pad.
+
+        No other gate column fits between them, so the bar along the gate track crosses no other poly. The pad of
+        a joined group sits on its leftmost column.
+        """
+        m, reach = self.model, 2 * self.units("poly_pitch") - 1
+        joined_from_left = {n: [] for n in range(len(self.fingers))}
+        for (n, k), arc in self.arcs.items():
+            if n in ("start", "end") or self.fingers[n].gate != self.fingers[k].gate:
+                continue
+            join = m.NewBoolVar(f"join{n}_{k}")
+            close = m.NewBoolVar(f"close{n}_{k}")
+            m.Add(self.x[k] - self.x[n] <= reach).OnlyEnforceIf(close)
+            m.Add(self.x[k] - self.x[n] > reach).OnlyEnforceIf(close.Not())
+            m.AddBoolAnd([arc, close]).OnlyEnforceIf(join)
+            m.AddBoolOr([arc.Not(), close.Not()]).OnlyEnforceIf(join.Not())
+            self.joined[(n, k)] = join
+            joined_from_left[k].append(join)
+        self.led = {}
+        for n in range(len(self.fingers)):
+            led = m.NewBoolVar(f"led{n}")
+            if joined_from_left[n]:
+                m.AddBoolOr(joined_from_left[n]).OnlyEnforceIf(led)
+                for join in joined_from_left[n]:
+                    m.AddImplication(join, led)
+            else:
+                m.Add(led == 0)
+            self.led[n] = led
+        self.pad = [m.NewBoolVar(f"pad{n}") for n in range(len(self.fingers))]
+
     def _pad_clearance(self):
-        """Every gate column has a contact pad on the gate track, and pads and poly keep their spacing there."""
+        """Pads and poly keep their spacing on the gate track; a pad-less column needs only the poly spacing there."""
         m, fingers = self.model, self.fingers
-        width, space, shift = self.units("pad_width"), self.units("poly.2"), self.units("pad_shift")
+        pad, space, shift = self.units("pad_width"), self.units("poly.2"), self.units("pad_shift")
+        line = self.units("poly.1a")
+        partners = {n: [] for n in range(len(fingers))}
         for n in range(len(fingers)):
             for k in range(n + 1, len(fingers)):
                 before, after = m.NewBoolVar(f"before{n}_{k}"), m.NewBoolVar(f"after{n}_{k}")
                 choices = [before, after]
                 self.order[(n, k)], self.order[(k, n)] = before, after
-                m.Add(self.x[k] - self.x[n] >= width + space + shift * (self.shift_of(n) - self.shift_of(k))).OnlyEnforceIf(before)
-                m.Add(self.x[n] - self.x[k] >= width + space + shift * (self.shift_of(k) - self.shift_of(n))).OnlyEnforceIf(after)
                 if fingers[n].row != fingers[k].row and fingers[n].gate == fingers[k].gate:
                     same = m.NewBoolVar(f"merged{n}_{k}")
                     choices.append(same)
                     self.merged[(n, k)] = same
+                    partners[n].append(same)
+                    partners[k].append(same)
                     m.Add(self.x[n] == self.x[k]).OnlyEnforceIf(same)
                     for s in SHIFTS:
                         m.Add(self.shift[n][s] == self.shift[k][s]).OnlyEnforceIf(same)
+                    m.Add(self.pad[n] == self.pad[k]).OnlyEnforceIf(same)
                 m.AddExactlyOne(choices)
-                if fingers[n].row == fingers[k].row:
-                    if (n, k) in self.arcs:
-                        m.AddImplication(self.arcs[(n, k)], before)
-                        m.AddImplication(self.arcs[(k, n)], after)
+                if fingers[n].row == fingers[k].row and (n, k) in self.arcs:
+                    m.AddImplication(self.arcs[(n, k)], before)
+                    m.AddImplication(self.arcs[(k, n)], after)
+                joined = [self.joined[pair] for pair in ((n, k), (k, n)) if pair in self.joined]
+                for first, second, lit in ((n, k, before), (k, n, after)):
+                    # pad to pad, pad to bare poly, and bare poly to bare poly
+                    for pad_first in (False, True):
+                        for pad_second in (False, True):
+                            least = line + space
+                            least += (pad - line) // 2 * (pad_first + pad_second)
+                            gap = self.x[second] - self.x[first]
+                            if pad_first:
+                                gap -= shift * self.shift_of(first)
+                            if pad_second:
+                                gap += shift * self.shift_of(second)
+                            m.Add(gap >= least).OnlyEnforceIf(
+                                [lit, self.pad[first] if pad_first else self.pad[first].Not(),
+                                 self.pad[second] if pad_second else self.pad[second].Not(), *[j.Not() for j in joined]])
+        # a column has its pad unless a bar joins either of its fingers to a column on its left
+        for n in range(len(fingers)):
+            column_led = [self.led[n]]
+            for k in range(len(fingers)):
+                pair = (min(n, k), max(n, k))
+                if pair in self.merged:
+                    both = m.NewBoolVar(f"led_by{n}_{k}")
+                    m.AddBoolAnd([self.merged[pair], self.led[k]]).OnlyEnforceIf(both)
+                    m.AddBoolOr([self.merged[pair].Not(), self.led[k].Not()]).OnlyEnforceIf(both.Not())
+                    column_led.append(both)
+            m.AddBoolOr(column_led).OnlyEnforceIf(self.pad[n].Not())
+            for lit in column_led:
+                m.AddImplication(lit, self.pad[n].Not())
 
     def _cell_edges(self):
         margin = self.units("edge_margin")
@@ -167,6 +263,71 @@ class Model:
             self.model.Add(x >= margin)
             self.model.Add(self.width - x >= margin)
 
+    # ------------------------------------------------------------------
+    # Routability
+    # ------------------------------------------------------------------
+    def _crossings(self, nets):
+        """Each net with diffusion in both rows crosses the gate track clear of every other net's pad.
+
+        A vertical li1 wire there stands li.3 from the narrowest pad li1 (li.1 wide), and two such wires of
+        different nets stand li.3 apart. Every routed placement meets this, so it prunes placements and never a
+        routed one.
+        """
+        m, rules = self.model, self.rules
+        clear = (rules.nm("li.1") + rules.nm("li.3")) // self.grid
+        low = rules.nm("li.1") // self.grid
+        shift = self.units("pad_shift")
+        crossing = {}
+        for net in nets:
+            at = m.NewIntVar(low, self.span, f"cross_{net}")
+            m.Add(at <= self.width - low)
+            for n, finger in enumerate(self.fingers):
+                left = m.NewBoolVar(f"cross_{net}_left_of{n}")
+                m.Add(at < self.x[n]).OnlyEnforceIf(left)
+                m.Add(at >= self.x[n]).OnlyEnforceIf(left.Not())
+                if finger.gate == net:
+                    continue
+                centre = self.x[n] + shift * self.shift_of(n)
+                m.Add(at <= centre - clear).OnlyEnforceIf([self.pad[n], left])
+                m.Add(at >= centre + clear).OnlyEnforceIf([self.pad[n], left.Not()])
+            crossing[net] = at
+        for index, net in enumerate(nets):
+            for other in nets[index + 1:]:
+                left = m.NewBoolVar(f"cross_{net}_left_of_{other}")
+                m.Add(crossing[net] + clear <= crossing[other]).OnlyEnforceIf(left)
+                m.Add(crossing[other] + clear <= crossing[net]).OnlyEnforceIf(left.Not())
+        return crossing
+
+    def _spans(self, ports):
+        """Sum over nets of the distance between their outermost gates, which keeps each net short on li1.
+
+        A net that crosses the gate track is measured in each row apart, from its own gates there to its
+        crossing, because li1 must carry it along both rows to that point.
+        """
+        m, touching = self.model, {}
+        for n, finger in enumerate(self.fingers):
+            for net in (finger.drain, finger.gate, finger.source):
+                if net in (GROUND, POWER) or net in self.internal:
+                    continue
+                row = finger.row if net in self.crossing and net != finger.gate else ""
+                touching.setdefault((net, row), []).append(self.x[n])
+        for net, at in self.crossing.items():
+            for row in ("n", "p"):
+                touching.setdefault((net, row), []).append(at)
+        spans = []
+        for (net, row), places in sorted(touching.items()):
+            if len(places) < 2:
+                continue
+            low = m.NewIntVar(0, self.span, f"low_{net}_{row}")
+            high = m.NewIntVar(0, self.span, f"high_{net}_{row}")
+            m.AddMinEquality(low, places)
+            m.AddMaxEquality(high, places)
+            spans.append(high - low)
+        return sum(spans)
+
+    # ------------------------------------------------------------------
+    # Solving
+    # ------------------------------------------------------------------
     def solve(self):
         """The least placement left, None where none is left, or an error where the limit ends the search first."""
         solver = sat.solver()
@@ -178,16 +339,33 @@ class Model:
                              "not proven")
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise PlaceError(f"the placement model ended with {solver.StatusName(status)}")
+        joined_right = {n for (n, k), lit in self.joined.items() if solver.Value(lit)}
         placed = [Placed(finger, solver.Value(self.x[n]) * self.grid, bool(solver.Value(self.flip[n])),
-                         next(s for s, lit in self.shift[n].items() if solver.Value(lit)))
+                         next(s for s, lit in self.shift[n].items() if solver.Value(lit)),
+                         bool(solver.Value(self.pad[n])), n in joined_right)
                   for n, finger in enumerate(self.fingers)]
         self.last = [solver.Value(lit) for lit in self.decisions]
+        self.last_sites = solver.Value(self.sites)
+        crossings = {net: solver.Value(at) * self.grid for net, at in self.crossing.items()}
         return Placement(solver.Value(self.width) * self.grid, solver.Value(self.sites), placed, columns(placed),
-                         proven=not sat.reached_limit(status))
+                         crossings, proven=not sat.reached_limit(status))
 
     def exclude_last(self):
-        """Forbid the last solution's ordering, orientations, pads and columns."""
-        self.model.AddBoolOr([lit.Not() if value else lit for lit, value in zip(self.decisions, self.last)])
+        """Forbid the last solution's ordering and orientations at its width, whatever its pads and positions.
+
+        The ordering may come back at a greater width, where more room between its gates can let it route.
+        """
+        sites = self.last_sites
+        if sites not in self.wider:
+            self.wider[sites] = self.model.NewBoolVar(f"wider_than_{sites}")
+            self.model.Add(self.sites > sites).OnlyEnforceIf(self.wider[sites])
+            self.model.Add(self.sites <= sites).OnlyEnforceIf(self.wider[sites].Not())
+        self.model.AddBoolOr([lit.Not() if value else lit for lit, value in zip(self.decisions, self.last)]
+                             + [self.wider[sites]])
+
+    def wider_than(self, sites):
+        """Leave every width up to sites, once its tries have run out."""
+        self.model.Add(self.sites > sites)
 
 
 def columns(placed):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from ..rules import NM
 from . import LayoutError
-from .place import GROUND, POWER, internal_nets
+from .place import GROUND, POWER, SHIFTS, internal_nets
 
 
 class PlanError(LayoutError):
@@ -27,7 +27,8 @@ class Variant:
 
     li: tuple
     cuts: tuple = ()
-    cost: int = 0
+    cost: int = 0  # licons left out
+    poly: tuple = ()  # a gate pad, whose place the router chooses
 
 
 @dataclass
@@ -35,6 +36,7 @@ class Terminal:
     net: str
     x: int
     variants: list
+    fits: int = 0  # diffusion licons that fit its contact
 
 
 @dataclass
@@ -114,9 +116,14 @@ def build(name, placement, ports, rules):
         cuts = licon_column(rules, row, x, bottom, top)
         if row == "p":
             cuts = cuts[::-1]
-        variants = []
+        variants, choices = [], []
         for count in range(len(cuts), 0, -1):
-            kept = sorted(cuts[:count], key=lambda cut: cut[1])
+            choices.append(cuts[:count])
+            if net not in (GROUND, POWER) and count < len(cuts):
+                choices.append(cuts[len(cuts) - count:])
+        for chosen in choices:
+            kept = sorted(chosen, key=lambda cut: cut[1])
+            count = len(kept)
             low, high = kept[0][1] - reach, kept[-1][3] + reach
             if net == GROUND:
                 low = -rules.nm("rail_li_half")
@@ -124,7 +131,7 @@ def build(name, placement, ports, rules):
                 high = height + rules.nm("rail_li_half")
             for low, high in sorted({(a, b) for a in to_rows(low, -1) for b in to_rows(high, 1)}, key=lambda ends: ends[1] - ends[0]):
                 variants.append(Variant((x - half_li, low, x + half_li, high), tuple(kept), len(cuts) - count))
-        plan.terminals.append(Terminal(net, x, variants))
+        plan.terminals.append(Terminal(net, x, variants, len(cuts)))
 
     rows_y = [rules.li1_y(track) for track in rules.tracks["route_tracks"]]
 
@@ -172,15 +179,29 @@ def build(name, placement, ports, rules):
     for column in placement.columns:
         x, net = column[0].x, column[0].finger.gate
         kinds = {one.finger.row for one in column}
-        low = rules.nm("poly_bottom") if "n" in kinds else gate_y - pad_half_h
-        high = rules.nm("poly_top") if "p" in kinds else gate_y + pad_half_h
+        pad = column[0].pad
+        reach_pad = pad_half_h if pad else half_gate
+        low = rules.nm("poly_bottom") if "n" in kinds else gate_y - reach_pad
+        high = rules.nm("poly_top") if "p" in kinds else gate_y + reach_pad
         shapes.append(Shape("poly", (x - half_gate, low, x + half_gate, high), net))
-        centre = x + column[0].shift * shift
-        shapes.append(Shape("poly", (centre - pad_half_w, gate_y - pad_half_h, centre + pad_half_w, gate_y + pad_half_h), net))
-        cut = (centre - half_cut, gate_y - half_cut, centre + half_cut, gate_y + half_cut)
-        tall = (centre - half_li, gate_y - half_cut - reach, centre + half_li, gate_y + half_cut + reach)
-        wide = (centre - half_cut - reach, gate_y - half_li, centre + half_cut + reach, gate_y + half_li)
-        plan.terminals.append(Terminal(net, centre, [Variant(tall, (cut,)), Variant(wide, (cut,))]))
+        if not pad:
+            continue
+        variants = []
+        for step in SHIFTS:
+            centre = x + step * shift
+            poly = (centre - pad_half_w, gate_y - pad_half_h, centre + pad_half_w, gate_y + pad_half_h)
+            cut = (centre - half_cut, gate_y - half_cut, centre + half_cut, gate_y + half_cut)
+            tall = (centre - half_li, gate_y - half_cut - reach, centre + half_li, gate_y + half_cut + reach)
+            wide = (centre - half_cut - reach, gate_y - half_li, centre + half_cut + reach, gate_y + half_li)
+            variants += [Variant(tall, (cut,), poly=poly), Variant(wide, (cut,), poly=poly)]
+        plan.terminals.append(Terminal(net, x, variants))
+
+    # poly bars joining neighbours of one gate net along the gate track
+    for row in ("n", "p"):
+        members = sorted((one for one in placement.fingers if one.finger.row == row), key=lambda one: one.x)
+        for one, right in zip(members, members[1:]):
+            if one.joined:
+                shapes.append(Shape("poly", (one.x, gate_y - half_gate, right.x, gate_y + half_gate), one.finger.gate))
     if placement.columns:
         shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, rules.nm("npc_top"))))
     return plan

@@ -12,6 +12,9 @@ from .plan import Shape
 
 SUPPLIES = (GROUND, POWER)
 
+PIN_CROSSINGS = 2
+REACH = 2  # li1 pitches that a net may stray beyond its outermost terminals
+
 
 class RouteError(LayoutError):
     pass
@@ -19,10 +22,12 @@ class RouteError(LayoutError):
 
 @dataclass
 class Routed:
-    shapes: list  # li1 and licon Shapes of terminals and routes, fillers included
+    shapes: list  # li1, licon and pad poly Shapes of terminals and routes, fillers included
     pins: dict  # net: (x, y) of the met1 track crossing that its label marks
     length: int  # grid segments used
-    cost: int  # licons left out
+    licons: int  # diffusion licons drawn
+    fits: int  # diffusion licons that fit
+    optimal: bool = True  # licons left out and pins short of two crossings were proven least
 
 
 def separation(a, b):
@@ -73,6 +78,28 @@ def bridge(a, b, space, width):
     return False
 
 
+def merge_in_line(boxes):
+    """Join boxes of one column (equal x span) or one row (equal y span) that meet end to end."""
+    boxes = sorted(set(boxes))
+    merged = True
+    while merged:
+        merged = False
+        for index, one in enumerate(boxes):
+            for other in boxes[index + 1:]:
+                column = one[0] == other[0] and one[2] == other[2] and overlap(one, other, 1) >= 0
+                row = one[1] == other[1] and one[3] == other[3] and overlap(one, other, 0) >= 0
+                if column or row:
+                    boxes.remove(one)
+                    boxes.remove(other)
+                    boxes.append((min(one[0], other[0]), min(one[1], other[1]), max(one[2], other[2]),
+                                  max(one[3], other[3])))
+                    merged = True
+                    break
+            if merged:
+                break
+    return boxes
+
+
 class Router:
     """Li1 on a grid of contact, pad and met1 track columns and li1 track rows, with a choice of drawing for each terminal."""
 
@@ -80,12 +107,14 @@ class Router:
         self.plan, self.rules = plan, rules
         self.undecided = False  # a solve reached its limit, so the placement is neither routed nor proven unroutable
         self.space, self.width, half = rules.nm("li.3"), rules.nm("li.1"), rules.nm("li.1") // 2
+        self.poly_space = rules.nm("poly.2")
+        self.poly = [shape for shape in plan.shapes if shape.layer == "poly"]
         width, step = plan.width, rules.nm("li.1") + rules.nm("li.3")
         wide = rules.nm("licon.1") // 2 + rules.nm("li.5") + rules.nm("li.3") + half
         tracks = set(rules.met1_x_tracks(width))
         xs = set(tracks) | {2 * half, width - 2 * half}
         for terminal in plan.terminals:
-            xs |= {terminal.x, terminal.x - step, terminal.x + step, terminal.x - wide, terminal.x + wide}
+            xs |= {terminal.x, terminal.x - step, terminal.x + step}
         low, high = 2 * half, width - 2 * half
         self.columns = sorted(x for x in xs if low <= x <= high and x % rules.grid == 0)
         self.rows = [rules.li1_y(track) for track in rules.tracks["route_tracks"]]
@@ -104,6 +133,13 @@ class Router:
         self.ports = {net for net in ports if net in nets and net not in SUPPLIES}
         count = {net: sum(terminal.net == net for terminal in plan.terminals) for net in nets}
         self.nets = sorted(net for net in nets if net not in SUPPLIES and count[net] + (net in self.ports) >= 2)
+        # each net keeps to the columns near its own terminals
+        margin = REACH * step
+        self.reach = {}
+        for net in self.nets:
+            places = [x for terminal in plan.terminals if terminal.net == net
+                      for variant in terminal.variants for x in (variant.li[0], variant.li[2])]
+            self.reach[net] = (min(places) - margin, max(places) + margin)
 
     @staticmethod
     def pairs(boxes, space):
@@ -126,12 +162,29 @@ class Router:
             return [("node", c, r), ("node", c, r + 1)]
         return []
 
+    @staticmethod
+    def column_neighbours(key):
+        """The vertical wires next to a node or vertical wire in its own column."""
+        kind, c, r = key
+        if kind == "node":
+            return [("v", c, r - 1), ("v", c, r)]
+        if kind == "v":
+            return [("v", c, r - 1), ("v", c, r + 1)]
+        return []
+
     def allowed(self, box, net):
         """Whether li1 of net may lie at box beside the rails."""
         for shape in self.plan.fixed:
             if near(box, shape.box, self.space) and (shape.net != net or bridge(box, shape.box, self.space, self.width) is False):
                 return False
         return True
+
+    def usable(self, variant, net):
+        """Whether a terminal may be drawn this way: its li1 beside the rails, its pad clear of other poly."""
+        if not self.allowed(variant.li, net):
+            return False
+        return not variant.poly or not any(near(variant.poly, shape.box, self.poly_space) and shape.net != net
+                                           for shape in self.poly)
 
     def solve(self):
         """Li1 shapes joining every net, or None where the placement is not routed (see undecided)."""
@@ -141,7 +194,7 @@ class Router:
         choose = {}
         for t, terminal in enumerate(terminals):
             for v, variant in enumerate(terminal.variants):
-                if self.allowed(variant.li, terminal.net):
+                if self.usable(variant, terminal.net):
                     choose[t, v] = m.NewBoolVar(f"t{t}v{v}")
             options = [choose[t, v] for v in range(len(terminal.variants)) if (t, v) in choose]
             if not options:
@@ -150,7 +203,8 @@ class Router:
         use = {}
         for key, box in self.items.items():
             for net in self.nets:
-                if self.allowed(box, net):
+                low, high = self.reach[net]
+                if low <= box[0] and box[2] <= high and self.allowed(box, net):
                     use[key, net] = m.NewBoolVar(f"{key}_{net}")
         for key in self.items:
             m.AddAtMostOne(use[key, net] for net in self.nets if (key, net) in use)
@@ -168,40 +222,107 @@ class Router:
                 if (one, net) in use:
                     rivals = [use[other, rival] for rival in self.nets if (rival != net or clash) and (other, rival) in use]
                     if rivals:
-                        m.Add(use[one, net] + sum(rivals) <= 1)
+                        m.AddAtMostOne([use[one, net], *rivals])
         drawn = {("variant", t, v): terminals[t].variants[v].li for t, v in choose}
         for one, other in self.pairs(self.items | drawn, space):
             if one[0] == other[0] == "variant":
                 (_, t, v), (_, s, w) = one, other
                 net, rival = terminals[t].net, terminals[s].net
                 if s != t and (net != rival or bridge(drawn[one], drawn[other], space, self.width) is False):
-                    m.Add(choose[t, v] + choose[s, w] <= 1)
+                    m.AddBoolOr([choose[t, v].Not(), choose[s, w].Not()])
             elif "variant" in (one[0], other[0]):
                 (_, t, v), key = (one, other) if one[0] == "variant" else (other, one)
                 net, clash = terminals[t].net, bridge(drawn["variant", t, v], self.items[key], space, self.width) is False
                 for rival in self.nets:
-                    if (key, rival) in use and (rival != net or clash):
-                        m.Add(choose[t, v] + use[key, rival] <= 1)
+                    if (key, rival) in use and rival != net:
+                        m.AddBoolOr([choose[t, v].Not(), use[key, rival].Not()])
+                if clash and (key, net) in use:
+                    # a wire of the same column that overlaps the contact far enough closes the neck
+                    helpers = [use[helper, net] for helper in self.column_neighbours(key)
+                               if (helper, net) in use and bridge(drawn["variant", t, v], self.items[helper], space,
+                                                                   self.width) is None
+                               and overlap(drawn["variant", t, v], self.items[helper], 1) > 0]
+                    m.AddBoolOr([choose[t, v].Not(), use[key, net].Not(), *helpers])
+        pads = {("variant", t, v): terminals[t].variants[v].poly for t, v in choose if terminals[t].variants[v].poly}
+        for one, other in self.pairs(pads, self.poly_space):
+            (_, t, v), (_, s, w) = one, other
+            if s != t and not (terminals[t].net == terminals[s].net and touching(pads[one], pads[other])):
+                m.AddBoolOr([choose[t, v].Not(), choose[s, w].Not()])
 
+        self.flows = []
         for net in self.nets:
             if not self._flow(m, use, choose, net):
                 return None
         # Most placements do not route, and propagation alone proves it faster than presolve does.
-        solver = sat.solver(cp_model_presolve=False)
+        solver = sat.solver("route", cp_model_presolve=False)
         status = solver.Solve(m)
         if not self._settled(solver, status):
             return None
-        every = list(use.values()) + list(choose.values())
-        for lit in every:
-            m.AddHint(lit, solver.Value(lit))
-        m.Minimize(sum(use.values()) + 4 * sum(terminals[t].variants[v].cost * lit for (t, v), lit in choose.items()))
-        solver = sat.solver(linearization_level=2)
-        status = solver.Solve(m)
-        if not self._settled(solver, status):
-            return None
-        used = [(key, net) for (key, net), lit in use.items() if solver.Value(lit)]
-        picked = {t: v for (t, v), lit in choose.items() if solver.Value(lit)}
-        return self._shapes(used, picked)
+        # licons first, then pins, then length, each solve starting from the last answer
+        variables = list(use.values()) + list(choose.values()) + self.flows
+        values = {index: solver.Value(variable) for index, variable in enumerate(variables)}
+        shortfall = []
+        for net in sorted(self.ports):
+            reached = [use[("node", c, r), net] for c, r in sorted(self.crossings) if (("node", c, r), net) in use]
+            short = m.NewIntVar(0, PIN_CROSSINGS, f"short_{net}")
+            m.Add(short >= PIN_CROSSINGS - sum(reached))
+            values[len(variables)] = max(0, PIN_CROSSINGS - sum(solver.Value(lit) for lit in reached))
+            variables.append(short)
+            shortfall.append(short)
+        left_out = sum(terminals[t].variants[v].cost * lit for (t, v), lit in choose.items())
+        optimal = True
+        position = {variable.Index(): index for index, variable in enumerate(variables)}
+        goals = [(left_out, [(terminals[t].variants[v].cost, position[lit.Index()]) for (t, v), lit in choose.items()]),
+                 (sum(shortfall), [(1, position[short.Index()]) for short in shortfall])]
+        for goal, terms in goals:
+            values, least = self._least(m, goal, terms, variables, values)
+            optimal &= least
+        m.ClearHints()
+        for index, variable in enumerate(variables):
+            m.AddHint(variable, values[index])
+        m.Minimize(sum(use.values()))
+        shorter = sat.solver("shorten", cp_model_presolve=False)
+        status = shorter.Solve(m)
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            values = {index: shorter.Value(variable) for index, variable in enumerate(variables)}
+        chosen = {variable.Index(): values[index] for index, variable in enumerate(variables)}
+        used = [(key, net) for (key, net), lit in use.items() if chosen[lit.Index()]]
+        picked = {t: v for (t, v), lit in choose.items() if chosen[lit.Index()]}
+        return self._shapes(used, picked, optimal=optimal)
+
+    @staticmethod
+    def _least(m, goal, terms, variables, values):
+        """Lower a goal from the route found by bisection, each step a feasibility solve from its hint.
+
+        The value is least once the bound below it is proven infeasible; a step at its limit leaves it unproven.
+        """
+        low, high = 0, sum(coefficient * values[index] for coefficient, index in terms)
+        proven = True
+        first = True
+        while low < high:
+            # the best case first, since most goals reach it
+            bound = low if first else (low + high) // 2
+            first = False
+            m.ClearHints()
+            for index, variable in enumerate(variables):
+                m.AddHint(variable, values[index])
+            step = m.NewBoolVar(f"at_most_{bound}")
+            m.Add(goal <= bound).OnlyEnforceIf(step)
+            m.ClearAssumptions()
+            m.AddAssumption(step)
+            trial = sat.solver("improve", cp_model_presolve=False)
+            status = trial.Solve(m)
+            m.ClearAssumptions()
+            if status == cp_model.INFEASIBLE:
+                low = bound + 1
+            elif status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+                values = {index: trial.Value(variable) for index, variable in enumerate(variables)}
+                high = sum(coefficient * values[index] for coefficient, index in terms)
+            else:
+                proven = False
+                break
+        m.Add(goal <= high)
+        return values, proven
 
     def _settled(self, solver, status):
         """Whether a solve found its optimum; a limit marks the try undecided, and a broken model is an error."""
@@ -220,6 +341,7 @@ class Router:
 
         def arc(tail, head, *gates):
             flow = m.NewIntVar(0, sinks, f"f{tail}{head}{net}")
+            self.flows.append(flow)
             for gate in gates:
                 m.Add(flow <= sinks * gate)
             flows.append((tail, head, flow))
@@ -229,6 +351,8 @@ class Router:
                 a, b = self.ends(key)
                 arc(a, b, use[key, net])
                 arc(b, a, use[key, net])
+                # li1 is drawn only where flow runs, so no stray piece is left
+                m.Add(flows[-1][2] + flows[-2][2] >= use[key, net])
         for t in own:
             variants = self.plan.terminals[t].variants
             for key, box in self.items.items():
@@ -245,6 +369,12 @@ class Router:
         for tail, head, flow in flows:
             balance.setdefault(tail, []).append(-flow)
             balance.setdefault(head, []).append(flow)
+        inflow = {}
+        for tail, head, flow in flows:
+            inflow.setdefault(head, []).append(flow)
+        for key in self.items:
+            if key[0] == "node" and (key, net) in use:
+                m.Add(sum(inflow.get(key, [])) >= use[key, net])
         for point, parts in balance.items():
             if point == ("terminal", own[0]):
                 need = -sinks
@@ -256,15 +386,47 @@ class Router:
         reached = all(("terminal", t) in balance for t in own)
         return reached and (net not in self.ports or "pin" in balance)
 
-    def _shapes(self, used, picked):
+    def _closed(self, one, other, boxes):
+        """Whether a third piece that holds one of two pieces and joins the other cleanly mends their neck."""
+        def holds(outer, inner):
+            return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+        return any((holds(third, one) and bridge(third, other, self.space, self.width) is None)
+                   or (holds(third, other) and bridge(third, one, self.space, self.width) is None)
+                   for third in boxes if third not in (one, other))
+
+    def _connected(self, used, picked):
+        """The used grid items that join a terminal of their net; a loop of flow leaves others behind."""
         terminals = self.plan.terminals
+        kept = set()
+        for net in self.nets:
+            mine = {key for key, owner in used if owner == net}
+            reached = [key for key in mine if key[0] == "node" and any(
+                terminals[t].net == net and touching(self.items[key], terminals[t].variants[v].li)
+                for t, v in picked.items())]
+            seen = set(reached)
+            while reached:
+                key = reached.pop()
+                for other in mine - seen:
+                    if key in self.ends(other) or other in self.ends(key):
+                        seen.add(other)
+                        reached.append(other)
+            kept |= {(key, net) for key in seen}
+        return [pair for pair in used if pair in kept]
+
+    def _shapes(self, used, picked, optimal=True):
+        terminals = self.plan.terminals
+        used = self._connected(used, picked)
         shapes = [Shape("li1", self.items[key], net) for key, net in used]
-        cost = 0
+        licons = 0
         for t, v in sorted(picked.items()):
             variant = terminals[t].variants[v]
             shapes.append(Shape("li1", variant.li, terminals[t].net))
             shapes += [Shape("licon", cut, terminals[t].net) for cut in variant.cuts]
-            cost += variant.cost
+            if variant.poly:
+                shapes.append(Shape("poly", variant.poly, terminals[t].net))
+            else:
+                licons += len(variant.cuts)
         pins = {}
         for net in sorted(self.ports):
             spots = sorted((r, c) for key, owner in used if owner == net and key[0] == "node"
@@ -279,12 +441,14 @@ class Router:
                 by_net.setdefault(shape.net, []).append(shape.box)
         fillers = []
         for net, boxes in by_net.items():
+            boxes = merge_in_line(boxes)
             for index, one in enumerate(boxes):
                 for other in boxes[index + 1:]:
                     gap = bridge(one, other, self.space, self.width)
                     if gap:
                         fillers.append(Shape("li1", gap, net))
-                    elif gap is False:
+                    elif gap is False and not self._closed(one, other, boxes):
                         raise RouteError(f"{self.plan.name}: two li1 shapes of {net} face each other across a corner, "
                                            f"closer than li.3")
-        return Routed(shapes + fillers, pins, len(used), cost)
+        fits = sum(terminal.fits for terminal in terminals)
+        return Routed(shapes + fillers, pins, len(used), licons, fits, optimal)

@@ -3,20 +3,25 @@
 # ------------------------------------------------------------------
 from ortools.sat.python import cp_model
 
-# Every solve stops after this much deterministic time, a count of work
-# that gives the same answer on any machine and load, where seconds would not.
-# It is about ten times the longest solve of inv_1 and nand2_1 (2.5).
-LIMIT = 30.0
+# Every solve stops after a count of deterministic time, which gives the same
+# answer on any machine and load, where seconds would not.
+LIMITS = {
+    "place":   30.0,  # far above any placement solve seen, so a placement is proven least
+    "cover":   30.0,  # least rectangle cover of a LEF pin or obstruction
+    "route":    4.0,  # a route found, or proven absent; past it the try is undecided
+    "improve":  2.0,  # each step of a found route's licons and pin crossings
+    "shorten":  1.0,  # the li1 length of a found route, which is not proven least
+}
 
 SETTLED = (cp_model.OPTIMAL, cp_model.INFEASIBLE)
 
 
-def solver(**parameters):
-    """One worker, a fixed seed and the limit, with any further parameters."""
+def solver(kind="place", **parameters):
+    """One worker, a fixed seed and the limit of its kind, with any further parameters."""
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = 1
-    solver.parameters.max_deterministic_time = LIMIT
+    solver.parameters.max_deterministic_time = LIMITS[kind]
     for key, value in parameters.items():
         setattr(solver.parameters, key, value)
     return solver

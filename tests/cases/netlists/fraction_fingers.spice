@@ -1,0 +1,5 @@
+* a finger count that is not whole, given on a continuation line
+.subckt bad A VGND VNB VPB VPWR Y
+XM0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15
++ nf=2.5
+.ends bad

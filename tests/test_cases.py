@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# test_cases.py     Generator cases of 6 to 16 fingers
+# ------------------------------------------------------------------
+import json
+import tomllib
+
+import pytest
+
+from ogtop.layout.cell import load
+
+from conftest import CASES, ROOT
+
+CELLS = CASES / "cells"
+REPORTS = ROOT / "build" / "cases" / "report"
+
+# fingers, and sites as drawn by make cases
+DRAWN = {
+    "ogtop__nor3_1":    (6, 5),
+    "ogtop__o211ai_1":  (8, 6),
+    "ogtop__a22oi_1":   (8, 6),
+    "ogtop__inv_4":     (8, 5),
+}
+
+# drawn by bench/generator.py only, being too slow for CI
+BENCH_ONLY = {"ogtop__a222oi_1": 12, "ogtop__a22oi_2": 16}
+
+
+def report(name):
+    path = REPORTS / f"{name}.json"
+    if not path.exists():
+        pytest.fail(f"{path} is missing; make cases draws it")
+    return json.loads(path.read_text())[name]
+
+
+@pytest.mark.parametrize("name, fingers", [(name, fingers) for name, (fingers, _) in DRAWN.items()]
+                         + list(BENCH_ONLY.items()))
+def test_case_folds_into_its_fingers(rules, name, fingers):
+    assert len(load(name, CELLS / f"{name}.spice", rules).fingers) == fingers
+
+
+@pytest.mark.parametrize("name, fingers, sites", [(name, *figures) for name, figures in DRAWN.items()])
+def test_case_is_drawn_at_its_measured_width(name, fingers, sites):
+    stats = report(name)
+    assert (stats["fingers"], stats["sites"]) == (fingers, sites)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_case_reports_licons_and_pins(name):
+    stats = report(name)
+    assert 0 < stats["licons_drawn"] <= stats["licons_fit"]
+    assert stats["crossings"] and min(stats["crossings"].values()) >= 1
+
+
+def test_the_signed_off_cases_are_those_drawn_here():
+    """signoff/cases.toml lists the cases that make cases draws, and no other."""
+    with open(ROOT / "signoff" / "cases.toml", "rb") as file:
+        assert sorted(tomllib.load(file)["library"]["cells"]) == sorted(DRAWN)
+
+
+def test_a_missing_report_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(globals(), "REPORTS", tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="make cases draws it"):
+        report("ogtop__nor3_1")

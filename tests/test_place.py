@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------
+# test_place.py     Placement model: twins, bars, crossings, exclusion
+# ------------------------------------------------------------------
+import pytest
+from ortools.sat.python import cp_model
+
+from ogtop import netlist
+from ogtop.layout import solver
+from ogtop.layout.cell import load, models
+from ogtop.layout.fold import Finger, fold
+from ogtop.layout.place import Model, crossing_nets
+
+from conftest import CASES, ROOT
+
+CELLS = CASES / "cells"
+
+
+def fingers_of(path, rules):
+    circuit = netlist.read(path, models(rules))
+    return [finger for device in circuit.devices for finger in fold(device, rules)], circuit.ports
+
+
+def placements(model, count):
+    found = []
+    for _ in range(count):
+        placement = model.solve()
+        if placement is None:
+            break
+        found.append(placement)
+        model.exclude_last()
+    return found
+
+
+def ordering(placement):
+    """Rows as sequences of (finger, orientation), and the columns they share."""
+    rows = {row: tuple((one.finger.name, one.flipped) for one in sorted(placement.fingers, key=lambda one: one.x)
+                       if one.finger.row == row) for row in ("n", "p")}
+    return rows["n"], rows["p"], tuple(tuple(one.finger.name for one in column) for column in placement.columns)
+
+
+def test_an_excluded_ordering_never_comes_back_at_its_width(rules):
+    """Each try differs from every earlier one of its width in ordering or orientation, not merely in pads,
+    positions or crossing gaps."""
+    fingers, ports = fingers_of(ROOT / "cells" / "ogtop__nand2_1.spice", rules)
+    seen = [(placement.sites, ordering(placement)) for placement in placements(Model(fingers, ports, rules), 12)]
+    assert len(seen) == 12 and len(set(seen)) == len(seen)
+
+
+def test_an_excluded_ordering_may_come_back_wider(rules):
+    """At a greater width the same ordering has room to spread its gates, so it is tried again there."""
+    fingers, ports = fingers_of(ROOT / "cells" / "ogtop__nand2_1.spice", rules)
+    found = placements(Model(fingers, ports, rules), 12)
+    least = [ordering(placement) for placement in found if placement.sites == found[0].sites]
+    wider = [ordering(placement) for placement in found if placement.sites > found[0].sites]
+    assert wider and set(least) & set(wider)
+
+
+def test_placements_come_in_order_of_width(rules):
+    fingers, ports = fingers_of(ROOT / "cells" / "ogtop__nand2_1.spice", rules)
+    widths = [placement.sites for placement in placements(Model(fingers, ports, rules), 12)]
+    assert widths == sorted(widths)
+
+
+# ------------------------------------------------------------------
+# Poly bars
+# ------------------------------------------------------------------
+def test_fingers_on_one_gate_share_one_pad(rules):
+    """inv_4 has four columns on A; bars join them, so the leftmost column alone carries a pad."""
+    fingers, ports = fingers_of(CELLS / "ogtop__inv_4.spice", rules)
+    placement = Model(fingers, ports, rules).solve()
+    pads = [column for column in placement.columns if column[0].pad]
+    assert len(placement.columns) == 4 and len(pads) == 1
+    assert pads[0] is placement.columns[0]
+    assert all(column[0].pad == all(one.pad for one in column) for column in placement.columns)
+
+
+def test_no_bar_across_a_diffusion_break(rules):
+    """Two fingers on one gate, with no diffusion net in common, stand a break apart and keep a pad each."""
+    fingers = [Finger("M0", "n", "A", "Y", "VGND", 740), Finger("M1", "n", "A", "Z", "W", 740)]
+    placement = Model(fingers, {"A", "Y", "Z", "W", "VGND"}, rules).solve()
+    assert [one.pad for one in placement.fingers] == [True, True]
+    assert not any(one.joined for one in placement.fingers)
+
+
+# ------------------------------------------------------------------
+# Crossings of the gate track
+# ------------------------------------------------------------------
+def test_crossing_nets_have_diffusion_in_both_rows(rules):
+    fingers, ports = fingers_of(CELLS / "ogtop__a22oi_1.spice", rules)
+    assert crossing_nets(fingers, ports) == ["Y"]
+
+
+def test_supply_nets_never_cross(rules):
+    fingers = [Finger("M0", "n", "A", "Y", "VGND", 740), Finger("M1", "p", "A", "Y", "VGND", 740)]
+    assert crossing_nets(fingers, {"A", "Y", "VGND"}) == ["Y"]
+
+
+@pytest.mark.parametrize("offset, feasible", [(0, True), (-1, False)])
+def test_crossing_keeps_clear_of_a_pad(rules, offset, feasible):
+    """inv_1's Y crosses li.1 + li.3 from A's pad centre at the nearest, and one grid step nearer is refused."""
+    fingers, ports = fingers_of(ROOT / "cells" / "ogtop__inv_1.spice", rules)
+    model = Model(fingers, ports, rules)
+    grid, clear = rules.grid, (rules.nm("li.1") + rules.nm("li.3"))
+    m = model.model
+    for n in range(len(fingers)):
+        m.Add(model.shift[n][0] == 1)
+        m.Add(model.x[n] == 100)
+    m.Add(model.crossing["Y"] == 100 + clear // grid + offset)
+    status = solver.solver().Solve(m)
+    assert (status in (cp_model.OPTIMAL, cp_model.FEASIBLE)) == feasible
+
+
+@pytest.mark.parametrize("first, second", [("Y", "Z"), ("Z", "Y")])
+def test_two_crossings_stand_a_pitch_apart(rules, first, second):
+    fingers = [Finger("M0", "n", "A", "Y", "VGND", 740), Finger("M1", "p", "A", "Y", "VPWR", 740),
+               Finger("M2", "n", "B", "Z", "VGND", 740), Finger("M3", "p", "B", "Z", "VPWR", 740)]
+    model = Model(fingers, {"A", "B", "Y", "Z", "VGND", "VPWR"}, rules)
+    placement = model.solve()
+    assert abs(placement.crossings[first] - placement.crossings[second]) >= rules.nm("li.1") + rules.nm("li.3")
+
+
+def test_garbled_case_fails(rules):
+    with pytest.raises(netlist.NetlistError):
+        load("bad", CASES / "netlists" / "short_line.spice", rules)

@@ -35,26 +35,52 @@ create the Python environment in .venv on their first run.
 | `make check` | the tests and sign-off, each stage timed; this is what CI runs (.ci/run) |
 
 Other targets are `make cells` (GDS and LEF in build/), `make views` (copies the
-built LEF into lef/) and `make test` (pytest alone). The environment puts the
-repository on its Python path, so `.venv/bin/python -m ogtop.layout` runs from
-any folder.
+built LEF into lef/), `make cases` (the generator's own cases of 6 to 12
+fingers, listed in signoff/cases.toml, drawn into build/cases/),
+`make signoff-cases` (drc, lvs, lef and abutment of those cases) and `make test`
+(the cases, then pytest). `bench/generator.py` draws every cell and case one at
+a time on one core and writes reports/generator.md. It is not part of CI.
+
+The environment puts the repository on its Python path, so
+`.venv/bin/python -m ogtop.layout` runs from any folder.
 
 ## 3 Cell generator
 
-`python -m ogtop.layout NETLIST... --gds FOLDER --lef FOLDER` reads every
-netlist and the rule table, draws every cell, and only then writes the GDS and
-LEF views, each under a temporary name that is renamed into place. A bad input
-ends the run with exit status 1 and one line that names the file, the file line
-where there is one, and the cause. The output folders are then left as they
-were.
+`python -m ogtop.layout NETLIST... --gds FOLDER --lef FOLDER [--report FILE]`
+reads every netlist and the rule table, draws every cell, and only then writes
+the GDS and LEF views, each under a temporary name that is renamed into place.
+`--report` adds a JSON file of each cell's figures. A bad input ends the run
+with exit status 1 and one line that names the file, the file line where there
+is one, and the cause. The output folders are then left as they were.
 
 A cell is named ogtop__NAME after its netlist file, in lower-case letters,
 digits and underscores. Tap and fill cells are named ogtop__tap_N and
 ogtop__fill_N, where N is the width in sites, and hold no transistor. Every other
 cell must hold transistors of the kit's nfet_01v8 and pfet_01v8, with nfet bodies
-on VNB and pfet bodies on VPB. Every CP-SAT solve stops at a fixed count of
-deterministic time. A cell drawn after a routing try that reached that limit at
-a narrower width is printed with "width not proven".
+on VNB and pfet bodies on VPB. A device card gives w (the total width) and l,
+and may fix its finger count with nf. Without nf, a device wider than the
+largest finger of its row half is folded into the least count of equal fingers,
+up to max_fingers of the rule table, that lies on the grid and above the
+0.42 um floor.
+
+Placement is one CP-SAT model of the orderings and orientations of both rows.
+Fingers of one device keep a fixed order. Neighbours of one row on one gate net
+are joined by a poly bar along the gate track, and the group has one gate pad.
+Each net with diffusion in both rows must cross the gate track clear of every
+other net's pad, which prunes placements that no route can join. Placements are
+tried in order of width, and a try that does not route is excluded with its
+ordering and orientations. A width is left as proven when the placement model
+has no ordering left there. When the stated count of tries at one width runs
+out first, the cell is drawn wider and reported with "width not proven", which
+must then stand as a row of signoff/pending. Routing is a CP-SAT model on li1.
+Once a route is found, the licons left out and the pins short of two met1 track
+crossings are lowered in turn, each proven least where the solves allow.
+
+Every solve stops at a fixed count of deterministic time (ogtop/layout/solver.py),
+so a cell draws the same on any machine. A try whose routing solve reaches its
+limit is undecided. An undecided try at a narrower width also makes the width
+"not proven". Each cell is printed with its width, tries, CPU seconds, licons
+drawn beside licons that fit, and met1 track crossings per pin.
 
 ## 4 Sign-off
 
