@@ -22,3 +22,13 @@ def drawn(rules):
     """The library's cells, drawn once for the session."""
     names = ["ogtop__inv_1", "ogtop__nand2_1", "ogtop__tap_1", "ogtop__fill_1"]
     return {name: generate(name, ROOT / "cells" / f"{name}.spice", rules) for name in names}
+
+
+def pending_rows():
+    """The rows of signoff/pending by key."""
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows

@@ -6,9 +6,9 @@ import tomllib
 
 import pytest
 
-from ogtop.layout.cell import load
+from ogtop.layout.cell import draw, load
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pending_rows
 
 CELLS = CASES / "cells"
 REPORTS = ROOT / "build" / "cases" / "report"
@@ -51,6 +51,17 @@ def test_case_reports_licons_and_pins(name):
     assert stats["crossings"] and min(stats["crossings"].values()) >= 1
 
 
+@pytest.mark.parametrize("name", DRAWN)
+def test_an_unproven_case_width_is_a_pending_row(name):
+    assert (report(name)["width"] == "not proven") == (f"plan:layout:width:{name}" in pending_rows())
+
+
+@pytest.mark.parametrize("name", BENCH_ONLY)
+def test_a_case_left_to_the_bench_has_a_pending_row(name):
+    """The bench's figures of these cases are over their aims or missing, and each stands in signoff/pending."""
+    assert any(key.endswith(f":{name}") for key in pending_rows())
+
+
 def test_the_signed_off_cases_are_those_drawn_here():
     """signoff/cases.toml lists the cases that make cases draws, and no other."""
     with open(ROOT / "signoff" / "cases.toml", "rb") as file:
@@ -61,3 +72,12 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(globals(), "REPORTS", tmp_path)
     with pytest.raises(pytest.fail.Exception, match="make cases draws it"):
         report("ogtop__nor3_1")
+
+
+@pytest.mark.xfail(run=False, reason="listed miss: no placement of ogtop__a22oi_2 (16 fingers) routed in its 32 "
+                                      "tries in the bench run of reports/generator.md (pending row "
+                                      "plan:layout:case:ogtop__a22oi_2)")
+def test_sixteen_fingers_draw_within_their_tries(rules):
+    """Design review G4: with equal fingers in fixed order, a 16-finger case draws within its try count."""
+    source = load("ogtop__a22oi_2", CELLS / "ogtop__a22oi_2.spice", rules)
+    assert draw(source, rules).stats["fingers"] == 16

@@ -13,7 +13,7 @@ from ogtop.layout.fold import Finger, fold
 from ogtop.layout.place import Model, PlaceError, internal_nets, pitch
 from ogtop.netlist import NetlistError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, pending_rows
 
 GOOD = CASES / "generator" / "good"
 
@@ -151,15 +151,6 @@ def test_a_routing_solve_at_its_limit_is_not_routed(rules, monkeypatch):
     monkeypatch.setitem(solver.LIMITS, "route", 1e-3)
     with pytest.raises(LayoutError, match=r"no placement routed in (\d+) tries, \1 of them undecided at the solver's limit"):
         generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules, tries=2)
-
-
-def pending_rows():
-    rows = {}
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            rows[key] = reason.strip()
-    return rows
 
 
 @pytest.mark.parametrize("name", ["ogtop__inv_1", "ogtop__nand2_1"])

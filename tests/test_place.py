@@ -122,3 +122,26 @@ def test_two_crossings_stand_a_pitch_apart(rules, first, second):
 def test_garbled_case_fails(rules):
     with pytest.raises(netlist.NetlistError):
         load("bad", CASES / "netlists" / "short_line.spice", rules)
+
+
+# ------------------------------------------------------------------
+# Width bound
+# ------------------------------------------------------------------
+def test_least_width_of_a_row_without_internal_nets(rules):
+    """a22oi_2's n row holds 8 fingers and no net of exactly two diffusions, so every gap takes the contacted
+    pitch at least: 2 x 0.475 + 7 x 0.43 = 3.96 um, or 9 sites of 0.48 um (8 sites are 3.84 um)."""
+    fingers, ports = fingers_of(CELLS / "ogtop__a22oi_2.spice", rules)
+    model = Model(fingers, ports, rules)
+    assert model.internal == set()
+    least = 2 * rules.nm("edge_margin") + 7 * rules.nm("contacted_pitch")
+    assert least == 3960
+    model.model.Add(model.sites == least // rules.site)
+    assert solver.solver().Solve(model.model) == cp_model.INFEASIBLE
+
+
+def test_least_width_counts_each_internal_net_once(rules):
+    """nand2_1's n row has one internal net, so its bound is 2 x 0.475 + 0.36 = 1.31 um, under its 3 sites."""
+    fingers, ports = fingers_of(ROOT / "cells" / "ogtop__nand2_1.spice", rules)
+    placement = Model(fingers, ports, rules).solve()
+    assert placement.sites * rules.site >= 2 * rules.nm("edge_margin") + rules.nm("poly_pitch")
+    assert placement.sites == 3

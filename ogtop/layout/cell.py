@@ -19,7 +19,6 @@ from .route import Router
 
 TRIES = 8  # placements tried at one width
 WIDTHS = 4  # widths whose tries may run out before the generator gives up
-POLISH = 1  # further orderings tried at the routed width while licons are left out
 SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
 NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
 FIXED_KINDS = ("tap", "fill")
@@ -200,10 +199,9 @@ def logic(source, rules, tries=TRIES):
     circuit, name = source.circuit, source.name
     model = Model(source.fingers, circuit.ports, rules)
     proven, undecided, tried, sites, at_width = True, [], 0, 0, 0
-    best, polish = None, 0
     while tried < tries * WIDTHS:
         placement = model.solve()
-        if placement is None or (best and placement.sites != best[1].sites):
+        if placement is None:
             break
         if placement.sites == sites and at_width >= tries:
             # an ordering is left at this width when its tries are spent, so the width is not proven
@@ -217,26 +215,17 @@ def logic(source, rules, tries=TRIES):
         plan = planning.build(name, placement, circuit.ports, rules)
         router = Router(plan, circuit.ports, rules)
         routed = router.solve()
-        if routed and (best is None or routed.licons > best[3].licons):
-            best = (tried, placement, plan, routed)
-        if best:
-            # a later ordering of the same width may draw the licons that this one leaves out
-            polish += 1
-            if best[3].licons == best[3].fits or polish > POLISH:
-                break
-        elif router.undecided:
+        if routed:
+            # a narrower try that the solver left undecided might have routed
+            proven &= all(width >= placement.sites for width in undecided)
+            stats = {"fingers": len(source.fingers), "tries": tried, "seconds": time.process_time() - started,
+                     "undecided": len(undecided), "width": "proven" if proven else "not proven"}
+            return assemble(circuit, placement, plan, routed, rules, stats)
+        if router.undecided:
             undecided.append(placement.sites)
         model.exclude_last()
-    if best is None:
-        told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
-        raise LayoutError(f"no placement routed in {tried} tries{told}")
-    routed_at, placement, plan, routed = best
-    # a narrower try that the solver left undecided might have routed
-    proven &= all(width >= placement.sites for width in undecided)
-    stats = {"fingers": len(source.fingers), "tries": tried, "routed_at": routed_at,
-             "seconds": time.process_time() - started, "undecided": len(undecided),
-             "width": "proven" if proven else "not proven"}
-    return assemble(circuit, placement, plan, routed, rules, stats)
+    told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
+    raise LayoutError(f"no placement routed in {tried} tries{told}")
 
 
 def assemble(circuit, placement, plan, routed, rules, stats):

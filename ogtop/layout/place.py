@@ -13,8 +13,7 @@ WELL_PORTS = ("VPB", "VNB")
 BODY = {"n": "VNB", "p": "VPB"}
 SHIFTS = (-1, 0, 1)
 
-# Weights of the objective: width first, then net spans, then the packing of gates
-SITE_WEIGHT = 10 ** 9
+# Weight of net spans against the packing of gates, once the width is least
 SPAN_WEIGHT = 8
 
 
@@ -112,8 +111,10 @@ class Model:
         self._bars()
         self._pad_clearance()
         self._cell_edges()
+        self._least_width()
         self.crossing = self._crossings(crossing_nets(self.fingers, set(ports)))
-        self.model.Minimize(self.sites * SITE_WEIGHT + SPAN_WEIGHT * self._spans(ports) + sum(self.x))
+        self.arrangement = SPAN_WEIGHT * self._spans(ports) + sum(self.x)
+        self.at_width = {}
         cross_row = [lit for (n, k), lit in self.order.items()
                      if n < k and self.fingers[n].row != self.fingers[k].row]
         self.decisions = [*self.flip] + list(self.arcs.values()) + list(self.merged.values()) + cross_row
@@ -257,6 +258,24 @@ class Model:
             for lit in column_led:
                 m.AddImplication(lit, self.pad[n].Not())
 
+    def _least_width(self):
+        """A bound on the width from each row alone, which the linear relaxation cannot find by itself.
+
+        A gap between neighbours takes the poly pitch only over an internal net, and each internal net can
+        serve one gap, so every other gap takes at least the contacted pitch.
+        """
+        poly, contacted = self.units("poly_pitch"), min(self.units("contacted_pitch"), self.units("break_pitch"))
+        for row in ("n", "p"):
+            members = [finger for finger in self.fingers if finger.row == row]
+            if not members:
+                continue
+            gaps = len(members) - 1
+            internal = sum(1 for net in self.internal
+                           if sum((finger.drain == net) + (finger.source == net) for finger in members) == 2)
+            shared = min(internal, gaps)
+            least = 2 * self.units("edge_margin") + shared * min(poly, contacted) + (gaps - shared) * contacted
+            self.model.Add(self.width >= least)
+
     def _cell_edges(self):
         margin = self.units("edge_margin")
         for x in self.x:
@@ -329,9 +348,16 @@ class Model:
     # Solving
     # ------------------------------------------------------------------
     def solve(self):
-        """The least placement left, None where none is left, or an error where the limit ends the search first."""
+        """The least placement left, None where none is left, or an error where the limit ends the search first.
+
+        The width is minimised and proven first. The net spans and gate packing at that width are then improved
+        within their own limit, which needs no proof.
+        """
+        m = self.model
+        m.ClearHints()
+        m.Minimize(self.sites)
         solver = sat.solver()
-        status = solver.Solve(self.model)
+        status = solver.Solve(m)
         if status == cp_model.INFEASIBLE:
             return None
         if status == cp_model.UNKNOWN:
@@ -339,16 +365,30 @@ class Model:
                              "not proven")
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise PlaceError(f"the placement model ended with {solver.StatusName(status)}")
+        proven, sites = not sat.reached_limit(status), solver.Value(self.sites)
+
+        # arrangement at that width
+        if sites not in self.at_width:
+            self.at_width[sites] = m.NewBoolVar(f"at_width_{sites}")
+            m.Add(self.sites == sites).OnlyEnforceIf(self.at_width[sites])
+        for index in range(len(m.Proto().variables)):
+            m.AddHint(m.GetIntVarFromProtoIndex(index), solver.Value(m.GetIntVarFromProtoIndex(index)))
+        m.Minimize(self.arrangement)
+        m.AddAssumption(self.at_width[sites])
+        arranged = sat.solver("arrange")
+        if arranged.Solve(m) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            solver = arranged
+        m.ClearAssumptions()
+
         joined_right = {n for (n, k), lit in self.joined.items() if solver.Value(lit)}
         placed = [Placed(finger, solver.Value(self.x[n]) * self.grid, bool(solver.Value(self.flip[n])),
                          next(s for s, lit in self.shift[n].items() if solver.Value(lit)),
                          bool(solver.Value(self.pad[n])), n in joined_right)
                   for n, finger in enumerate(self.fingers)]
         self.last = [solver.Value(lit) for lit in self.decisions]
-        self.last_sites = solver.Value(self.sites)
+        self.last_sites = sites
         crossings = {net: solver.Value(at) * self.grid for net, at in self.crossing.items()}
-        return Placement(solver.Value(self.width) * self.grid, solver.Value(self.sites), placed, columns(placed),
-                         crossings, proven=not sat.reached_limit(status))
+        return Placement(solver.Value(self.width) * self.grid, sites, placed, columns(placed), crossings, proven=proven)
 
     def exclude_last(self):
         """Forbid the last solution's ordering and orientations at its width, whatever its pads and positions.

@@ -6,7 +6,8 @@ from ortools.sat.python import cp_model
 # Every solve stops after a count of deterministic time, which gives the same
 # answer on any machine and load, where seconds would not.
 LIMITS = {
-    "place":   30.0,  # far above any placement solve seen, so a placement is proven least
+    "place":   30.0,  # far above any placement solve seen, so a width is proven least
+    "arrange":  2.0,  # net spans and gate packing at that width, which need no proof
     "cover":   30.0,  # least rectangle cover of a LEF pin or obstruction
     "route":    4.0,  # a route found, or proven absent; past it the try is undecided
     "improve":  2.0,  # each step of a found route's licons and pin crossings

@@ -67,9 +67,12 @@ Placement is one CP-SAT model of the orderings and orientations of both rows.
 Fingers of one device keep a fixed order. Neighbours of one row on one gate net
 are joined by a poly bar along the gate track, and the group has one gate pad.
 Each net with diffusion in both rows must cross the gate track clear of every
-other net's pad, which prunes placements that no route can join. Placements are
-tried in order of width, and a try that does not route is excluded with its
-ordering and orientations. A width is left as proven when the placement model
+other net's pad, which prunes placements that no route can join. Each solve
+first proves the least width left, then shortens the nets and packs the gates
+at that width within a limit of its own. Placements are tried in order of
+width, and a try that does not route is excluded at its width with its
+ordering and orientations. The same ordering may come back at a greater width,
+where its gates have room to spread. A width is left as proven when the placement model
 has no ordering left there. When the stated count of tries at one width runs
 out first, the cell is drawn wider and reported with "width not proven", which
 must then stand as a row of signoff/pending. Routing is a CP-SAT model on li1.
