@@ -110,7 +110,6 @@ class Router:
         self.poly_space = rules.nm("poly.2")
         self.poly = [shape for shape in plan.shapes if shape.layer == "poly"]
         width, step = plan.width, rules.nm("li.1") + rules.nm("li.3")
-        wide = rules.nm("licon.1") // 2 + rules.nm("li.5") + rules.nm("li.3") + half
         tracks = set(rules.met1_x_tracks(width))
         xs = set(tracks) | {2 * half, width - 2 * half}
         for terminal in plan.terminals:
