@@ -8,12 +8,12 @@ The run is described in the following table.
 
 | Item | Value |
 |---|---|
-| Command | `.venv/bin/python bench/generator.py --core 1 --timeout 90` |
-| Commit | 7587b62 with uncommitted changes |
+| Command | `.venv/bin/python bench/generator.py --core 0 --timeout 1200` |
+| Commit | 9abcaee |
 | nproc | 8 |
 | OR-Tools | 9.15.6755 |
-| Core of each drawing | core 1 (taskset -c 1) |
-| Wall-clock limit of each drawing | 90 s |
+| Core of each drawing | core 0 (taskset -c 0) |
+| Wall-clock limit of each drawing | 1200 s |
 
 ## 2 Cells
 
@@ -21,14 +21,14 @@ The following table gives each cell's drawing statistics as the generator report
 
 | Cell | Fingers | Sites | Width | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | Pin crossings | Result |
 |---|--:|--:|---|--:|--:|--:|--:|---|---|
-| ogtop__inv_1 | 2 | 2 | proven | 1 | 0.4 | 1.2 | 10 / 10 | A 2, Y 5 | drawn, within the 20 s aim |
-| ogtop__nand2_1 | 4 | 3 | proven | 4 | 11.9 | 12.7 | 12 / 13 | A 2, B 2, Y 2 | drawn, within the 20 s aim |
-| ogtop__a222oi_1 | 12 |  |  |  |  | 57.9 |  |  | not drawn (timeout 90 s), stopped before the 120 s aim |
-| ogtop__a22oi_1 | 8 |  |  |  |  | 54.1 |  |  | not drawn (timeout 90 s), 20 s aim not met |
-| ogtop__a22oi_2 | 16 |  |  |  |  | 51.4 |  |  | not drawn (timeout 90 s), stopped before the 120 s aim |
-| ogtop__inv_4 | 8 | 5 | proven | 1 | 2.5 | 3.2 | 25 / 25 | A 1, Y 2 | drawn, within the 20 s aim |
-| ogtop__nor3_1 | 6 |  |  |  |  | 45.1 |  |  | not drawn (timeout 90 s), 20 s aim not met |
-| ogtop__o211ai_1 | 8 |  |  |  |  | 45.0 |  |  | not drawn (timeout 90 s), 20 s aim not met |
+| ogtop__inv_1 | 2 | 2 | proven | 1 | 0.5 | 1.3 | 10 / 10 | A 2, Y 5 | drawn, within the 20 s aim |
+| ogtop__nand2_1 | 4 | 3 | proven | 1 | 3.3 | 4.1 | 12 / 13 | A 2, B 2, Y 6 | drawn, within the 20 s aim |
+| ogtop__a222oi_1 | 12 | 9 | not proven | 9 | 193.0 | 193.9 | 15 / 34 | A1 1, A2 1, B1 1, B2 1, C1 1, C2 1, Y 17 | drawn with 4 undecided tries, over the 120 s aim |
+| ogtop__a22oi_1 | 8 | 6 | proven | 9 | 46.9 | 47.6 | 18 / 21 | A1 2, A2 1, B1 2, B2 2, Y 2 | drawn, over the 20 s aim |
+| ogtop__a22oi_2 | 16 |  |  |  |  | 402.3 |  |  | not drawn (exit 1: error: /work/main/tests/cases/cells/ogtop__a22oi_2.spice: ogtop__a22oi_2: no placement routed in 32 tries, 1 of them undecided at the solver's limit), 120 s aim not met |
+| ogtop__inv_4 | 8 | 5 | proven | 1 | 1.0 | 1.6 | 25 / 25 | A 1, Y 2 | drawn, within the 20 s aim |
+| ogtop__nor3_1 | 6 | 5 | proven | 5 | 23.0 | 23.7 | 12 / 14 | A 2, B 1, C 1, Y 7 | drawn, over the 20 s aim |
+| ogtop__o211ai_1 | 8 | 6 | proven | 6 | 22.3 | 23.1 | 17 / 20 | A1 2, A2 3, B1 1, C1 1, Y 8 | drawn, over the 20 s aim |
 
 ## 3 Aims
 
