@@ -360,8 +360,8 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
      - In part. Equal fingers of one device keep their index order in the
        placement model (tests/test_place.py, on inv_4 of 8 fingers). The
        16-finger case ogtop__a22oi_2 is not drawn. In the bench run of
-       reports/generator.md no placement routed in its 32 tries, eight at
-       each of four widths from its least of 9 sites, in 402 s of CPU. Its
+       reports/generator.md no placement routed in its 32 tries, from its
+       least width of 9 sites up, in 402 s of CPU. Its
        test stands as a listed miss in tests/test_cases.py, with the row
        plan:layout:case:ogtop__a22oi_2.
    * - G5
