@@ -18,7 +18,7 @@ from .plan import Shape
 from .route import Router
 
 TRIES = 8  # placements tried at one width
-WIDTHS = 4  # widths whose tries may run out before the generator gives up
+WIDTHS = 4  # the generator gives up after TRIES x WIDTHS tries in all
 SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
 NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
 FIXED_KINDS = ("tap", "fill")
@@ -247,19 +247,26 @@ def assemble(circuit, placement, plan, routed, rules, stats):
                     gate_area={net: value for net, value in area.items() if net in signals}, stats=stats)
 
 
+def li1_pieces(shapes):
+    """The joined li1 of each net, as polygons."""
+    by_net = {}
+    for shape in shapes:
+        if shape.layer == "li1":
+            by_net.setdefault(shape.net, []).append(gdstk.rectangle(shape.box[:2], shape.box[2:]))
+    return {net: gdstk.boolean(boxes, [], "or", precision=1) for net, boxes in by_net.items()}
+
+
 def crossings(shapes, pins, rules, width):
     """For each pin, the met1 track crossings where an mcon would sit wholly on its li1."""
     half = rules.nm("ct.1") // 2
+    pieces = li1_pieces(shapes)
     found = {}
     for pin in pins:
-        boxes = [gdstk.rectangle(shape.box[:2], shape.box[2:]) for shape in shapes
-                 if shape.layer == "li1" and shape.net == pin]
-        merged = gdstk.boolean(boxes, [], "or", precision=1)
         count = 0
         for x in rules.met1_x_tracks(width):
             for y in rules.met1_y_tracks():
                 cut = gdstk.rectangle((x - half, y - half), (x + half, y + half))
-                if not gdstk.boolean(cut, merged, "not", precision=1):
+                if not gdstk.boolean(cut, pieces.get(pin, []), "not", precision=1):
                     count += 1
         found[pin] = count
     return found
@@ -268,12 +275,8 @@ def crossings(shapes, pins, rules, width):
 def check_li1_area(shapes, rules):
     """Refuse li1 of any net whose joined shapes cover less than li.6."""
     least = rules.kit["li.6"] * NM ** 2
-    by_net = {}
-    for shape in shapes:
-        if shape.layer == "li1":
-            by_net.setdefault(shape.net, []).append(gdstk.rectangle(shape.box[:2], shape.box[2:]))
-    for net, boxes in sorted(by_net.items()):
-        for polygon in gdstk.boolean(boxes, [], "or", precision=1):
+    for net, polygons in sorted(li1_pieces(shapes).items()):
+        for polygon in polygons:
             if polygon.area() < least - 1e-6:
                 left, bottom = polygon.bounding_box()[0]
                 raise LayoutError(f"li1 of {net or 'an unnamed net'} at ({left / NM:g}, {bottom / NM:g}) um covers "

@@ -209,7 +209,6 @@ class Model:
         m, fingers = self.model, self.fingers
         pad, space, shift = self.units("pad_width"), self.units("poly.2"), self.units("pad_shift")
         line = self.units("poly.1a")
-        partners = {n: [] for n in range(len(fingers))}
         for n in range(len(fingers)):
             for k in range(n + 1, len(fingers)):
                 before, after = m.NewBoolVar(f"before{n}_{k}"), m.NewBoolVar(f"after{n}_{k}")
@@ -219,8 +218,6 @@ class Model:
                     same = m.NewBoolVar(f"merged{n}_{k}")
                     choices.append(same)
                     self.merged[(n, k)] = same
-                    partners[n].append(same)
-                    partners[k].append(same)
                     m.Add(self.x[n] == self.x[k]).OnlyEnforceIf(same)
                     for s in SHIFTS:
                         m.Add(self.shift[n][s] == self.shift[k][s]).OnlyEnforceIf(same)
