@@ -40,6 +40,15 @@ $(CELL_STAMP): $(CELLS) $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml 
 
 $(GDS) $(LEF): $(CELL_STAMP) ;
 
+# each cell drawn by a run of its own, the build of the gate-spacing fault
+# A cell that no longer draws keeps its earlier views and is named, so every cell that still draws is written.
+.PHONY: cells-each
+
+cells-each: | env
+	@undrawn=""; for cell in $(CELLS); do \
+	  $(PY) -m ogtop.layout $$cell --gds build/gds --lef build/lef || undrawn="$$undrawn $$(basename $$cell .spice)"; \
+	done; echo "cells-each: not drawn:$${undrawn:- none}"
+
 # netlists extracted by signoff, characterised at every corner of the specification
 CORNERS := $(shell $(PYTHON) -c 'import tomllib; print(*[c["name"] for c in tomllib.load(open("signoff/ogtop.limits.toml", "rb"))["corner"]])')
 TYPICAL := $(firstword $(CORNERS))

@@ -132,12 +132,13 @@ section 2 as row S2.
        that family, and the generator still writes the layout. (3.2, 6)
      - Fault entry with ``fails = "drc"``, and a check in the build of the
        fault that the drawing differs from the clean one.
-     - Exists, caught by the build since a22oi_1 joined the library.
-       tests/faults/drop_gate_spacing.patch removes the family from
-       ogtop/layout/place.py. Its ``[[fault]]`` entry in signoff/ogtop.toml
-       runs ``make cells`` on the patched copy and expects it to stop with
-       "ogtop__a22oi_1: no placement routed". The generator no longer writes
-       every layout under the fault, as the fix assumed (see the note below).
+     - Open, caught by lvs and not by drc. tests/faults/drop_gate_spacing.patch
+       removes the family from ogtop/layout/place.py and keeps the pads'
+       clearance. Both ``[[fault]]`` entries in signoff/ogtop.toml build with
+       ``make cells-each``, which draws each cell by a run of its own. The
+       entry that names drc is a listed miss (row
+       ogtop:faults:drop_gate_spacing), and the entry that names lvs catches
+       the fault on nand2_1. Section 5 gives the run.
    * - 7
      - Folding into equal fingers can give fingers below the 0.42 um model
        floor. An nfet of 0.80 um folds into two fingers of 0.40 um, and
@@ -210,13 +211,8 @@ Before the generator repair, the fault closed the contacted gap of nand2_1 to
 0.36 um and the drawing broke licon.11, so drc caught it. Since the repair, the
 placement also keeps each net's crossing of the gate track clear of the pads,
 and the fault instead closes the diffusion break between the two pfets of
-nand2_1 to the pad spacing of 0.48 um. The diffusions of Y and VPWR then merge,
-which the kit's DRC allows and lvs refuses. This was seen in the fault's run of
-``signoff run signoff/ogtop.toml`` at step 1, when the entry named lvs. At step
-2 the same run stopped in the fault's build, because no placement of a22oi_1
-routed in its 32 tries once pads alone held the gates apart. A build that
-fails is no catch for an entry that names a check, so the entry now runs
-``make cells`` as its command and expects that error.
+nand2_1 to the pad spacing of 0.48 um. Section 5 gives what drc and lvs make of
+that drawing.
 
 
 2 Cases from a second reading of the plan
@@ -412,3 +408,76 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
        answer not proven. tests/test_enumerate.py stops a22oi_2 at a count
        of 50 pairs. The full run is step 7 (row
        plan:layout:enumerate:ogtop__a22oi_2).
+
+
+5 Review of the generator and study changes after step 6
+========================================================
+
+Section 4 of the design review read the plan's changes after step 6. Its
+finding H1 concerns the planted fault of finding 6 and is listed in the
+following table. Its other findings belong to step 7 of the build order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 25 15 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - H1
+     - With the gate-spacing family removed and the pads' clearance kept,
+       nand2_1 draws its two pfets 0.48 um apart across a VPWR and Y break
+       that needs 0.95 um. The diffusions merge, drc passes the cell and lvs
+       fails it. inv_4, whose fingers share one pad, was refused by the
+       generator's own li.3 test, so no layout reached drc. a22oi_1 stops
+       after 32 tries.
+     - high
+     - The fault keeps the pads' clearance and its build draws each cell on
+       its own. The entry names drc, and if drc does not fail, it is a listed
+       miss and a pending row with what was seen, beside a second entry that
+       names the check that catches the fault. The generator's own tests of
+       kit rules go, because drc is signoff's. The design is not changed.
+       (3.2, 3.5, 6)
+     - Run: the fault entries in ``signoff run``, and the pending row if drc
+       does not fail.
+     - Open, as a listed miss. The generator no longer refuses li1 that
+       breaks li.3 or li.6, and leaves both rules to drc. The run below gave
+       the result that the review found.
+
+The run was made on a copy of the working tree after the lock commit
+(485d853), with the patch applied, ``make cells-each``, and
+``signoff run signoff/ogtop.toml --only drc,lvs -v``. Its results are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Cell
+     - Build under the patch
+     - drc
+     - lvs
+   * - ogtop__inv_1
+     - drawn, unchanged (one gate)
+     - pass
+     - pass
+   * - ogtop__nand2_1
+     - drawn in one try, 12 of 16 licons
+     - pass
+     - fail, VPWR and Y shorted
+   * - ogtop__a22oi_1
+     - no placement routed in 32 tries (5 min 40 s for the whole build); the
+       earlier clean drawing stays in build/gds
+     - pass (clean drawing)
+     - pass (clean drawing)
+   * - ogtop__tap_1, ogtop__fill_1
+     - drawn, no transistor
+     - pass
+     - pass
+
+The library's first cells whose neighbouring fingers share a gate net and one
+pad (nand2_2 and a22oi_2, step 7) are held apart by the gate-spacing family
+alone, so the drc entry is run again when they join the library.

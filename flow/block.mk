@@ -19,7 +19,8 @@ $(BLOCK)/1_synth.v: $(wildcard block/rtl/*.v) block/synth.tcl block/constraints.
 	$(PY) -m ogtop.block check $@ --cells $(LOGIC_CELLS)
 
 # the platform folder: the kit's technology files and the library's own views
-build/platform/setup.tcl: flow/block.py flow/pin_access.py $(GDS) $(LEF) lef/site.lef $(BLOCK_LIB) rules/row.toml | env
+build/platform/setup.tcl: flow/block.py flow/pin_access.py $(GDS) $(LEF) lef/site.lef $(BLOCK_LIB) rules/row.toml \
+                          signoff/ogtop.toml | env
 	$(PY) flow/block.py --out build/platform
 
 $(BLOCK)/6_final.odb: $(BLOCK)/1_synth.v build/platform/setup.tcl flow/block.tcl flow/tracks.tcl \

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # files.py          Views written whole or not at all
 # ------------------------------------------------------------------
+import contextlib
 import filecmp
 import os
 import shutil
@@ -32,8 +33,10 @@ def publish(views):
             else:
                 view(temporary)
     except BaseException:
+        # a path under a file fails again here, and that must not hide the first error
         for temporary, _ in written:
-            temporary.unlink(missing_ok=True)
+            with contextlib.suppress(OSError):
+                temporary.unlink(missing_ok=True)
         for folder in made:
             shutil.rmtree(folder, ignore_errors=True)
         raise

@@ -11,9 +11,11 @@ from pathlib import Path
 
 from ogtop import rules as rule_table
 from ogtop.errors import OgtopError
+from ogtop.layout.cell import FIXED
 
 HS_LEF = "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 PREFIX = "ogtop__"
+NUMBERS = ("sites", "seconds", "listed", "tries")
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
@@ -40,29 +42,56 @@ def hs_widths(lef_text, names, site_um):
     return found
 
 
-def load(path):
+def read(path):
     try:
-        return json.loads(Path(path).read_text())
+        return Path(path).read_text(encoding="utf-8")
     except FileNotFoundError:
         raise ReportError(f"{path} is missing") from None
+    except UnicodeDecodeError:
+        raise ReportError(f"{path}: is not UTF-8 text") from None
+    except OSError as error:
+        raise ReportError(f"{path}: cannot be read ({error.strerror})") from None
+
+
+def load(path):
+    """A report's figures by cell."""
+    try:
+        figures = json.loads(read(path))
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: not JSON ({error})") from None
+    if not isinstance(figures, dict) or not all(isinstance(cell, dict) for cell in figures.values()):
+        raise ReportError(f"{path}: not an object of each cell's figures")
+    return figures
 
 
-def rows(drawn, enumerated, hs, site_um, height_um):
+def figures(stats, keys, path, cell, nullable=()):
+    """A cell's figures, once each of keys is there and its counts, times and rows are of their kind."""
+    for key in keys:
+        if key not in stats:
+            raise ReportError(f"{path}: {cell} lacks {key}")
+    for key in keys:
+        value = stats[key]
+        if key == "rows":
+            if not isinstance(value, dict) or not all(isinstance(text, str) for text in value.values()):
+                raise ReportError(f"{path}: {cell}: rows is not an object of row orderings")
+        elif key in NUMBERS and not (value is None and key in nullable):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ReportError(f"{path}: {cell}: {key} is {json.dumps(value)}, not a number")
+    return stats
+
+
+def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files):
+    """The table's rows, one a logic cell, from the drawing figures of drawn_file and the enumeration figures
+    of each cell's file in enumerated_files."""
     table = []
     for cell, stats in sorted(drawn.items()):
-        if "tries" not in stats:
+        if FIXED.fullmatch(cell):
             continue
+        stats = figures(stats, ("sites", "width", "seconds", "tries", "rows"), drawn_file, cell)
         if cell not in enumerated:
-            raise ReportError(f"{cell} has no enumeration report")
-        listed = enumerated[cell]
-        for key in ("sites", "proven", "seconds", "listed", "tries"):
-            if key not in listed:
-                raise ReportError(f"the enumeration report of {cell} lacks {key}")
-        for key in ("sites", "width", "seconds", "tries", "rows"):
-            if key not in stats:
-                raise ReportError(f"the drawing report of {cell} lacks {key}")
+            raise ReportError(f"{drawn_file}: {cell} has no enumeration report")
+        listed = figures(enumerated[cell], ("sites", "proven", "seconds", "listed", "tries"),
+                         enumerated_files[cell], cell, nullable=("sites",))
         short = cell.removeprefix(PREFIX)
         least = listed["sites"] if listed["sites"] is not None else "none"
         table.append({
@@ -74,7 +103,7 @@ def rows(drawn, enumerated, hs, site_um, height_um):
             "solver_rows": stats["rows"], "least_rows": listed.get("rows", {}),
         })
     if not table:
-        raise ReportError("the drawing report holds no logic cell")
+        raise ReportError(f"{drawn_file}: holds no logic cell")
     return table
 
 
@@ -122,13 +151,20 @@ def main(argv=None):
         if not hs_lef.exists():
             raise ReportError(f"{hs_lef} is missing")
         drawn = load(options.drawn)
-        enumerated = {}
-        for path in sorted(Path(options.enumerated).glob("*.json")):
-            enumerated |= load(path)
+        folder = Path(options.enumerated)
+        if not folder.is_dir():
+            raise ReportError(f"{folder}: no such folder of enumeration reports")
+        enumerated, enumerated_files = {}, {}
+        for path in sorted(folder.glob("*.json")):
+            for cell, stats in load(path).items():
+                if cell in enumerated:
+                    raise ReportError(f"{path}: {cell} is reported in {enumerated_files[cell]} already")
+                enumerated[cell], enumerated_files[cell] = stats, path
         rules = rule_table.load()
         site, height = rules.site / rule_table.NM, rules.height / rule_table.NM
         names = [cell.removeprefix(PREFIX) for cell in drawn]
-        table = rows(drawn, enumerated, hs_widths(hs_lef.read_text(), names, site), site, height)
+        hs = hs_widths(read(hs_lef), names, site)
+        table = rows(drawn, enumerated, hs, site, height, options.drawn, enumerated_files)
     except (ReportError, OgtopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -3,15 +3,52 @@
 # ------------------------------------------------------------------
 import os
 import re
+import shutil
 
 import pytest
 
 from ogtop import rules as rule_table
 
-from conftest import ROOT, script
+from conftest import CASES, ROOT, script
 
 block = script("flow/block.py")
 FLOW_HOME = os.environ.get("FLOW_HOME", "")
+LIBRARY = ["ogtop__a22oi_1", "ogtop__fill_1", "ogtop__inv_1", "ogtop__nand2_1", "ogtop__tap_1"]
+
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() if path.is_file() else None for path in folder.rglob("*")}
+
+
+@pytest.fixture
+def views(tmp_path, monkeypatch):
+    """A made-up flow of empty kit files, the committed LEF, empty GDS and an old platform folder."""
+    flow = tmp_path / "flow"
+    for relative in [*block.KIT_FILES.values(), block.KIT_TECH]:
+        (flow / relative).parent.mkdir(parents=True, exist_ok=True)
+        (flow / relative).write_text("")
+    monkeypatch.setenv("FLOW_HOME", str(flow))
+    lef, gds = tmp_path / "lef", tmp_path / "gds"
+    lef.mkdir()
+    gds.mkdir()
+    for cell in LIBRARY:
+        shutil.copyfile(ROOT / "lef" / f"{cell}.lef", lef / f"{cell}.lef")
+        (gds / f"{cell}.gds").write_bytes(b"")
+    old = tmp_path / "platform"
+    (old / "lef").mkdir(parents=True)
+    (old / "setup.tcl").write_text("# an earlier run's set-up\n")
+    (old / "lef" / "ogtop__inv_1.lef").write_text("MACRO ogtop__inv_1\nEND ogtop__inv_1\n")
+    return tmp_path
+
+
+def run_fails(views, capsys, *options):
+    before, listed = snapshot(views / "platform"), sorted(views.iterdir())
+    assert block.main(["--out", str(views / "platform"), "--lef", str(views / "lef"), "--gds", str(views / "gds"),
+                       *options]) == 1
+    assert snapshot(views / "platform") == before and sorted(views.iterdir()) == listed
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.count("\n") == 1
+    return captured.err
 
 
 def test_platform_holds_the_kit_s_files_and_the_library_s(tmp_path):
@@ -38,6 +75,40 @@ def test_routing_lands_on_the_kit_s_layers(tmp_path):
 def test_a_flow_without_the_kit_s_platform_fails(tmp_path):
     with pytest.raises(block.PinAccessError, match="missing from the flow"):
         block.platform(tmp_path / "platform", tmp_path / "nokit", rule_table.load())
+
+
+def test_a_missing_liberty_leaves_the_platform_as_it_was(views, capsys):
+    error = run_fails(views, capsys, "--config", str(CASES / "platform" / "no_liberty.toml"))
+    liberty = CASES / "platform" / "ogtop_tt_025C_1v80.lib"
+    assert error == f"error: {liberty} is missing; make views writes it\n"
+
+
+def test_a_cell_missing_from_the_lef_leaves_the_platform_as_it_was(views, capsys):
+    (views / "lef" / "ogtop__nand2_1.lef").unlink()
+    error = run_fails(views, capsys)
+    assert error == f"error: {views / 'lef' / 'ogtop__nand2_1.lef'} is missing; make cells draws ogtop__nand2_1\n"
+
+
+def test_a_cell_missing_from_the_gds_leaves_the_platform_as_it_was(views, capsys):
+    (views / "gds" / "ogtop__tap_1.gds").unlink()
+    error = run_fails(views, capsys)
+    assert error == f"error: {views / 'gds' / 'ogtop__tap_1.gds'} is missing; make cells draws ogtop__tap_1\n"
+
+
+def test_a_kit_file_missing_from_the_flow_leaves_the_platform_as_it_was(views, capsys):
+    (views / "flow" / block.KIT_FILES["set_rc"]).unlink()
+    error = run_fails(views, capsys)
+    assert error == f"error: {views / 'flow' / block.KIT_FILES['set_rc']} is missing from the flow\n"
+
+
+def test_a_new_platform_replaces_the_old_one_whole(views):
+    """The folder is swapped in whole, so a file of the earlier run does not survive."""
+    (views / "platform" / "stale.tcl").write_text("")
+    block.platform(views / "platform", FLOW_HOME, rule_table.load(), lef_folder=views / "lef",
+                   gds_folder=views / "gds")
+    assert not (views / "platform" / "stale.tcl").exists()
+    assert "set_rc" in (views / "platform" / "setup.tcl").read_text()
+    assert sorted(path.name for path in views.iterdir()) == ["flow", "gds", "lef", "platform"]
 
 
 def test_command_needs_flow_home(monkeypatch, capsys):

@@ -73,9 +73,8 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
         report("ogtop__nor3_1")
 
 
-@pytest.mark.xfail(run=False, reason="listed miss: no placement of ogtop__a22oi_2 (16 fingers) routed in its 32 "
-                                      "tries in the bench run of reports/generator.md (pending row "
-                                      "plan:layout:case:ogtop__a22oi_2)")
+@pytest.mark.xfail(run=False, reason="listed miss (plan:layout:case:ogtop__a22oi_2): no placement of ogtop__a22oi_2 (16 fingers) routed in its 32 "
+                                      "tries in the bench run of reports/generator.md")
 def test_sixteen_fingers_draw_within_their_tries(rules):
     """Design review G4: with equal fingers in fixed order, a 16-finger case draws within its try count."""
     source = load("ogtop__a22oi_2", CELLS / "ogtop__a22oi_2.spice", rules)

@@ -2,7 +2,10 @@
 # test_charlib.py   Characterisation: logic, grid, picks and benches
 # ------------------------------------------------------------------
 import itertools
+import json
 import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,12 +13,14 @@ import pytest
 from ogtop import netlist
 from ogtop.charlib import CharlibError, bench, characterise, logic
 from ogtop.charlib.__main__ import corners, main
+from ogtop.errors import OgtopError
 from ogtop.layout.cell import models
 from ogtop.netlist import Device
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 PDK = os.environ.get("PDK_ROOT", "")
+NETLISTS = CASES / "charlib" / "netlists"
 
 
 def table_of(inputs, rule):
@@ -32,7 +37,7 @@ def table_of(inputs, rule):
 ])
 def test_function_from_the_transistors(rules, name, inputs, function):
     circuit = netlist.read(ROOT / "cells" / f"{name}.spice", models(rules))
-    assert logic.function(logic.truth_table(circuit.devices, inputs, "Y"), inputs) == function
+    assert logic.function(logic.truth_table(circuit.devices, inputs, "Y", name), inputs) == function
 
 
 def test_buffer_and_exclusive_or_functions():
@@ -43,28 +48,34 @@ def test_buffer_and_exclusive_or_functions():
 def test_a22oi_has_three_side_states_a_pin():
     inputs = ["A1", "A2", "B1", "B2"]
     table = table_of(inputs, lambda a1, a2, b1, b2: 1 - ((a1 & a2) | (b1 & b2)))
-    states, sense = logic.side_states(table, inputs, "A1")
+    states, sense = logic.side_states(table, inputs, "A1", "ogtop__a22oi_1")
     assert sense == "negative_unate"
     assert states == [{"A2": 1, "B1": 0, "B2": 0}, {"A2": 1, "B1": 0, "B2": 1}, {"A2": 1, "B1": 1, "B2": 0}]
     assert logic.when(states[1]) == "A2&!B1&B2"
 
 
 def test_a_pin_the_output_ignores_is_refused():
-    with pytest.raises(CharlibError, match="does not depend on B"):
-        logic.side_states(table_of(["A", "B"], lambda a, b: 1 - a), ["A", "B"], "B")
+    with pytest.raises(CharlibError, match=r"^case\.spice: ogtop__case_1: the output does not depend on B$"):
+        logic.side_states(table_of(["A", "B"], lambda a, b: 1 - a), ["A", "B"], "B", "ogtop__case_1", "case.spice")
 
 
 def test_a_floating_output_is_refused():
     devices = [Device("M0", "n", "Y", "A", "VGND", "VNB", 0.74, 0.15, 1)]
-    with pytest.raises(CharlibError, match="Y floats"):
-        logic.truth_table(devices, ["A"], "Y")
+    with pytest.raises(CharlibError, match=r"^case\.spice: ogtop__case_1: Y floats at \{'A': 0\}$"):
+        logic.truth_table(devices, ["A"], "Y", "ogtop__case_1", "case.spice")
 
 
 def test_an_output_on_both_rails_is_refused():
     devices = [Device("M0", "n", "Y", "A", "VGND", "VNB", 0.74, 0.15, 1),
                Device("M1", "p", "Y", "B", "VPWR", "VPB", 1.12, 0.15, 2)]
-    with pytest.raises(CharlibError, match="reaches both rails"):
-        logic.evaluate(devices, ["A", "B"], (1, 0))
+    with pytest.raises(CharlibError, match=r"^case\.spice: ogtop__case_1: Y reaches both rails at "
+                                           r"\{'A': 1, 'B': 0\}$"):
+        logic.evaluate(devices, ["A", "B"], (1, 0), "ogtop__case_1", "case.spice")
+
+
+def test_a_cell_without_a_netlist_is_named_alone():
+    with pytest.raises(CharlibError, match=r"^ogtop__case_1: the output does not depend on B$"):
+        logic.side_states(table_of(["A", "B"], lambda a, b: a), ["A", "B"], "B", "ogtop__case_1")
 
 
 # ------------------------------------------------------------------
@@ -87,12 +98,13 @@ def test_search_points_are_the_corners_and_the_middle():
     ([[3, 1, 1], [1, 2, 3], [2, 2, 1]], 1),
 ])
 def test_slowest_side_state(delays, slowest):
-    assert characterise.slowest(delays) == slowest
+    assert characterise.slowest(delays, "ogtop__case_1: A to Y rise") == slowest
 
 
 def test_a_delay_that_is_no_number_is_refused():
-    with pytest.raises(CharlibError, match="not a number"):
-        characterise.slowest([[1, 2, 3], [1, float("nan"), 3]])
+    with pytest.raises(CharlibError, match=r"^ogtop__case_1: A to Y rise: side state 1 has a delay that is not a "
+                                           r"number$"):
+        characterise.slowest([[1, 2, 3], [1, float("nan"), 3]], "ogtop__case_1: A to Y rise")
 
 
 @pytest.mark.parametrize("error, added", [(0.0203, False), (0.0206, True)])
@@ -188,6 +200,22 @@ def test_missing_models_fail(rules, tmp_path):
                       ["A"], "Y", corner, tmp_path / "run", tmp_path / "nokit")
 
 
+def test_a_cell_without_transistors_that_is_no_tap_or_fill_fails(rules, tmp_path):
+    netlist = NETLISTS / "ogtop__spare_1.spice"
+    with pytest.raises(CharlibError, match=f"^{netlist}: ogtop__spare_1 holds no transistor and is named as neither "
+                                           f"a tap nor a fill cell$"):
+        characterise.characterise("ogtop__spare_1", netlist, tmp_path / "gone.spice", ROOT / "lef" / "ogtop__tap_1.lef",
+                                  corners()[0], tmp_path / "run", PDK, models(rules))
+
+
+def test_a_floating_output_names_the_netlist(rules, tmp_path):
+    netlist = NETLISTS / "ogtop__pulldown_1.spice"
+    with pytest.raises(CharlibError, match=f"^{netlist}: ogtop__pulldown_1: Y floats at {{'A': 0}}$"):
+        characterise.characterise("ogtop__pulldown_1", netlist, tmp_path / "gone.spice",
+                                  ROOT / "lef" / "ogtop__inv_1.lef", corners()[0], tmp_path / "run", PDK,
+                                  models(rules))
+
+
 def test_an_unknown_corner_fails(capsys):
     assert main(["cells/ogtop__inv_1.spice", "--corner", "nokit_corner"]) == 1
     assert "no corner nokit_corner" in capsys.readouterr().err
@@ -217,3 +245,112 @@ def test_inv_1_charges_a_large_load_with_c_v_squared(tmp_path):
     load_energy = 0.1e-12 * 1.8 ** 2
     assert edges["rise"].energy == pytest.approx(load_energy, rel=0.05)
     assert abs(edges["fall"].energy) < 0.05 * load_energy
+
+
+# ------------------------------------------------------------------
+# Command line, with a stand-in for the runs
+# ------------------------------------------------------------------
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+def stand_in(monkeypatch, failing=None):
+    """Runs that record their cell, netlist and corner instead of simulating; the failing one raises.
+
+    The workers are threads of this process, so they call the stand-in.
+    """
+    calls = []
+
+    def run(cell, schematic, extracted, lef, corner, folder, pdk_root, models):
+        calls.append((cell, Path(schematic), corner.name))
+        if (cell, corner.name) == failing:
+            raise CharlibError(f"{extracted} is missing; signoff extract writes it")
+        return {"cell": cell, "corner": corner.name, "netlist": str(schematic)}
+
+    monkeypatch.setattr("ogtop.charlib.__main__.characterise", run)
+    monkeypatch.setattr("ogtop.charlib.__main__.ProcessPoolExecutor", ThreadPoolExecutor)
+    return calls
+
+
+def contents(folder):
+    return {path.relative_to(folder): path.read_text() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def test_the_given_netlist_is_characterised(monkeypatch, tmp_path, capsys):
+    calls = stand_in(monkeypatch)
+    buffer, inverter = NETLISTS / "ogtop__buf_1.spice", ROOT / "cells" / "ogtop__inv_1.spice"
+    assert main([str(inverter), str(buffer), "--out", str(tmp_path), "--jobs", "1"]) == 0
+    assert calls == [("ogtop__buf_1", buffer, corner) for corner in CORNERS] + \
+        [("ogtop__inv_1", inverter, corner) for corner in CORNERS]
+    record = json.loads((tmp_path / "ss_100C_1v60" / "ogtop__buf_1.json").read_text())
+    assert record == {"cell": "ogtop__buf_1", "corner": "ss_100C_1v60", "netlist": str(buffer)}
+    assert sorted(map(str, contents(tmp_path))) == [f"{corner}/{cell}.json" for corner in sorted(CORNERS)
+                                                    for cell in ("ogtop__buf_1", "ogtop__inv_1")]
+    assert "ogtop__buf_1 at tt_025C_1v80: " in capsys.readouterr().out
+
+
+def test_a_failed_run_publishes_no_record(monkeypatch, tmp_path, capsys):
+    stand_in(monkeypatch, failing=("ogtop__nand2_1", "ss_100C_1v60"))
+    earlier = tmp_path / "tt_025C_1v80" / "ogtop__inv_1.json"
+    earlier.parent.mkdir()
+    earlier.write_text("earlier\n")
+    before = contents(tmp_path)
+    cells = [str(ROOT / "cells" / f"{name}.spice") for name in ("ogtop__inv_1", "ogtop__nand2_1")]
+    assert main([*cells, "--out", str(tmp_path)]) == 1
+    extracted = ROOT / "build" / "extracted" / "ogtop__nand2_1.spice"
+    assert capsys.readouterr().err == (f"error: ogtop__nand2_1 at ss_100C_1v60: {extracted} is missing; "
+                                       f"signoff extract writes it\n")
+    assert contents(tmp_path) == before
+    assert [path.name for path in tmp_path.iterdir()] == ["tt_025C_1v80"]
+
+
+def test_a_missing_netlist_is_refused_before_any_run(monkeypatch, tmp_path, capsys):
+    calls = stand_in(monkeypatch)
+    missing = tmp_path / "ogtop__gone_1.spice"
+    assert main([str(ROOT / "cells" / "ogtop__inv_1.spice"), str(missing), "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"error: {missing}: no such netlist\n"
+    assert calls == [] and not (tmp_path / "out").exists()
+
+
+def test_a_cell_given_twice_is_refused(monkeypatch, tmp_path, capsys):
+    stand_in(monkeypatch)
+    copy = tmp_path / "ogtop__inv_1.spice"
+    copy.write_text((ROOT / "cells" / "ogtop__inv_1.spice").read_text())
+    assert main([str(ROOT / "cells" / "ogtop__inv_1.spice"), str(copy), "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == (f"error: {copy}: ogtop__inv_1 is given by "
+                                       f"{ROOT / 'cells' / 'ogtop__inv_1.spice'} already\n")
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_a_job_count_below_one_is_refused(capsys, jobs):
+    with pytest.raises(SystemExit) as exit:
+        main([str(ROOT / "cells" / "ogtop__inv_1.spice"), "--jobs", jobs])
+    assert exit.value.code == 2
+    printed = capsys.readouterr()
+    assert printed.err.splitlines()[-1] == (f"python -m ogtop.charlib: error: argument --jobs: {jobs} is not a count "
+                                            f"of one or more")
+    assert "Traceback" not in printed.err and not printed.out
+
+
+# ------------------------------------------------------------------
+# Corners of the limits file
+# ------------------------------------------------------------------
+def test_the_corners_are_read_from_the_limits_file():
+    assert [(corner.name, corner.process) for corner in corners()] == [("tt_025C_1v80", "tt"), ("ss_100C_1v60", "ss")]
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[corner]]\nname = "tt_025C_1v80"\nprocess = "tt"\ntemp = 25\n', r"corner 1 lacks vdd, or it is not a number"),
+    ('[[corner]]\nname = "tt_025C_1v80"\nprocess = 7\nvdd = 1.8\ntemp = 25\n', r"corner 1 lacks process, or it is not a name"),
+    ('kind = "cells"\n', r"no \[\[corner\]\] table"),
+    ('[[corner]\n', r"limits.toml: "),
+])
+def test_a_garbled_limits_file_names_the_file_and_corner(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(OgtopError, match=says):
+        corners(path)
+
+
+def test_a_missing_limits_file_is_named(tmp_path):
+    with pytest.raises(OgtopError, match=r"absent.toml: cannot be read"):
+        corners(tmp_path / "absent.toml")

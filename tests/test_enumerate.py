@@ -213,3 +213,50 @@ def test_command_line_reports_and_refuses(tmp_path, capsys):
     assert enumeration.main([str(tmp_path / "ogtop__gone_1.spice")]) == 1
     assert enumeration.main([str(CASES / "netlists" / "bad_number.spice")]) == 1
     assert capsys.readouterr().err.count("error:") == 2
+
+
+@pytest.mark.parametrize("name, kind", [("ogtop__tap_2", "tap"), ("ogtop__fill_4", "fill")])
+def test_a_tap_or_fill_cell_is_named_with_its_file(tmp_path, capsys, name, kind):
+    path = CASES / "generator" / "good" / f"{name}.spice"
+    report = tmp_path / "report.json"
+    assert enumeration.main([str(path), "--report", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"error: {path}: {name} is a {kind} cell, which has no fingers to order\n"
+    assert not report.exists()
+
+
+def test_a_report_under_a_file_fails_in_one_line(tmp_path, capsys):
+    (tmp_path / "file").write_text("kept\n")
+    report = tmp_path / "file" / "twins.json"
+    assert enumeration.main([str(HAND / "ogtop__twins_1.spice"), "--report", str(report)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err == f"error: {report}: cannot be written, {tmp_path / 'file'} is not a folder\n"
+    assert "twins" not in captured.out
+    assert (tmp_path / "file").read_text() == "kept\n"
+
+
+def test_no_width_routed_fails_and_writes_no_report(tmp_path, capsys, monkeypatch):
+    """twins_1 hands its 16 pairs to a router that routes none."""
+    monkeypatch.setattr(enumeration.Router, "routes", lambda self: False)
+    report = tmp_path / "twins.json"
+    path = HAND / "ogtop__twins_1.spice"
+    assert enumeration.main([str(path), "--report", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error == (f"error: {path}: ogtop__twins_1: not routed, no ordering routed at any width in 16 tries\n")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_a_search_at_its_count_limit_fails_and_keeps_the_old_report(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(enumeration.LIMITS, "candidates", 3)
+    report = tmp_path / "twins.json"
+    report.write_text("{}\n")
+    path = HAND / "ogtop__twins_1.spice"
+    assert enumeration.main([str(path), "--report", str(report)]) == 1
+    error = capsys.readouterr().err
+    assert error == f"error: {path}: ogtop__twins_1: not proven, the search stopped at its limit of 3 candidates\n"
+    assert report.read_text() == "{}\n" and list(tmp_path.iterdir()) == [report]
+
+
+def test_a_narrower_undecided_try_is_told():
+    result = enumeration.Result("ogtop__pair_1", 3, {}, None, 64, 10, 2, undecided=[2])
+    assert result.failure() == "3 sites not proven, the router left 1 narrower try undecided"

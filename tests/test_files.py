@@ -32,3 +32,10 @@ def test_a_failing_view_leaves_nothing(tmp_path):
     with pytest.raises(OSError, match="disk full"):
         publish({tmp_path / "new" / "a.lib": "whole\n", tmp_path / "new" / "b.lib": broken})
     assert not (tmp_path / "new").exists()
+
+
+def test_a_path_under_a_file_reports_its_own_error(tmp_path):
+    (tmp_path / "plain").write_text("not a folder\n")
+    with pytest.raises(NotADirectoryError, match="plain/.a.lib"):
+        publish({tmp_path / "plain" / "a.lib": "whole\n"})
+    assert (tmp_path / "plain").read_text() == "not a folder\n"

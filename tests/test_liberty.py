@@ -343,6 +343,52 @@ def test_command_writes_the_library(tmp_path, capsys, good):
 
 
 # ------------------------------------------------------------------
+# Runs against the cells of the library
+# ------------------------------------------------------------------
+def test_logic_cells_are_told_from_tap_and_fill_by_name(tmp_path):
+    for name in ("ogtop__tap_2", "ogtop__fill_4", "ogtop__xor2_1", "ogtop__tapered_1"):
+        (tmp_path / f"{name}.spice").touch()
+    assert liberty.library_cells(tmp_path) == (
+        ["ogtop__fill_4", "ogtop__tap_2", "ogtop__tapered_1", "ogtop__xor2_1"], ["ogtop__tapered_1", "ogtop__xor2_1"])
+
+
+def test_a_library_without_netlists_fails(tmp_path):
+    with pytest.raises(CharlibError, match=re.escape(f"{tmp_path}: holds no cell netlist")):
+        liberty.load(GOOD, tmp_path)
+
+
+@pytest.mark.parametrize("left_out", [["ogtop__inv_1"], ["ogtop__a22oi_1", "ogtop__inv_1"]])
+def test_a_missing_logic_cell_fails_and_keeps_the_earlier_library(tmp_path, capsys, left_out):
+    folder = runs(tmp_path / "runs")
+    for name in left_out:
+        (folder / f"{name}.json").unlink()
+    out = tmp_path / "lib" / "ogtop_tt_025C_1v80.lib"
+    out.parent.mkdir()
+    out.write_text("earlier\n")
+    assert liberty.main([str(folder), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"error: {folder}: holds no record of the library's {', '.join(left_out)}\n"
+    assert out.read_text() == "earlier\n" and list(out.parent.iterdir()) == [out]
+
+
+def test_tap_and_fill_may_be_left_out(tmp_path):
+    folder = runs(tmp_path / "runs")
+    for name in ("ogtop__tap_1", "ogtop__fill_1"):
+        (folder / f"{name}.json").unlink()
+    found, _ = liberty.load(folder)
+    assert [cell["name"] for cell in found] == ["ogtop__a22oi_1", "ogtop__inv_1", "ogtop__nand2_1"]
+
+
+def test_a_record_of_no_library_cell_fails(tmp_path, capsys):
+    or2 = records()["ogtop__nand2_1"] | {"cell": "ogtop__or2_1"}
+    folder = runs(tmp_path / "runs", {"ogtop__or2_1": or2})
+    out = tmp_path / "ogtop_tt_025C_1v80.lib"
+    assert liberty.main([str(folder), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == (f"error: {folder / 'ogtop__or2_1.json'}: ogtop__or2_1 is no cell of the "
+                                       f"library, which has no cells/ogtop__or2_1.spice\n")
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------
 # OpenSTA and Yosys
 # ------------------------------------------------------------------
 def tool(command):

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------
 # test_objectives_report.py  Tables of reports/objectives.md
 # ------------------------------------------------------------------
+import tomllib
+
 import pytest
 
 from ogtop.study import StudyError
 from ogtop.study.objectives import Figures, Spread, setup
 
-from conftest import script
+from conftest import ROOT, script
 
 report = script("reports/objectives.py")
 
@@ -28,3 +30,61 @@ def test_a_missing_extracted_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(report, "ROOT", tmp_path)
     with pytest.raises(StudyError, match="make extract writes it"):
         report.subjects()
+
+
+# ------------------------------------------------------------------
+# Extraction tolerances on the committed report
+# ------------------------------------------------------------------
+OBJECTIVES = ROOT / "reports" / "objectives.md"
+TOLERANCES = {"t_pd (ps)": ("t_pd_pct", "pct"), "E (fJ)": ("energy_pct", "pct"),
+              "P_stat (nW)": ("p_stat_pct", "pct"), "NM (mV)": ("nm_mV", "mV")}
+
+
+def nominal(text, cell, corner, figure):
+    """The nominal value of one row of the report's table."""
+    found = [line for line in text.splitlines()
+             if line.startswith(f"| {cell} | {corner} |") and f"| {figure} |" in line]
+    if len(found) != 1:
+        raise ValueError(f"reports/objectives.md has {len(found)} rows of {cell} at {corner} for {figure}")
+    try:
+        return float(found[0].split("|")[5])
+    except ValueError:
+        raise ValueError(f"reports/objectives.md: {found[0]!r} has no nominal number") from None
+
+
+def departure(text, corner, figure):
+    schematic = nominal(text, "Ogtop, schematic", corner, figure)
+    extracted = nominal(text, "Ogtop, extracted", corner, figure)
+    return 100 * (extracted - schematic) / schematic if figure != "NM (mV)" else extracted - schematic
+
+
+ENERGY_MISS = pytest.mark.xfail(strict=True, reason="listed miss (plan:study:extraction_energy): the library's "
+                                                    "a22oi_1 draws 11.9 % more energy at tt and 12.6 % more at ss "
+                                                    "after extraction than its schematic, past the 10 % tolerance")
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("figure", [pytest.param("E (fJ)", marks=ENERGY_MISS), "t_pd (ps)", "P_stat (nW)", "NM (mV)"])
+def test_extraction_keeps_each_objective_within_its_tolerance(figure, corner):
+    """Nominal runs of the library's a22oi_1, schematic against its C-only extraction."""
+    with open(ROOT / "study" / "criteria.toml", "rb") as file:
+        extraction = tomllib.load(file)["extraction"]
+    key, _ = TOLERANCES[figure]
+    assert abs(departure(OBJECTIVES.read_text(), corner, figure)) <= extraction[key]
+
+
+def test_departure_is_worked_in_percent_and_in_millivolts():
+    """202.8 ps to 221.2 ps is 9.07 %, and 627.6 mV to 617.6 mV is -10 mV."""
+    text = ("| Ogtop, schematic | ss | B1 B2 = 10 | t_pd (ps) | 202.8 | 0 | 0 | 0 |\n"
+            "| Ogtop, extracted | ss | B1 B2 = 10 | t_pd (ps) | 221.2 | 0 | 0 | 0 |\n"
+            "| Ogtop, schematic | ss | B1 B2 = 10 | NM (mV) | 627.6 | 0 | 0 | 0 |\n"
+            "| Ogtop, extracted | ss | B1 B2 = 10 | NM (mV) | 617.6 | 0 | 0 | 0 |\n")
+    assert departure(text, "ss", "t_pd (ps)") == pytest.approx(9.073, abs=1e-3)
+    assert departure(text, "ss", "NM (mV)") == pytest.approx(-10.0)
+
+
+def test_a_missing_or_garbled_row_fails():
+    with pytest.raises(ValueError, match="has 0 rows of Ogtop, extracted at ss for E"):
+        nominal("| Ogtop, schematic | ss | B1 B2 = 10 | E (fJ) | 39 | 0 | 0 | 0 |\n", "Ogtop, extracted", "ss", "E (fJ)")
+    with pytest.raises(ValueError, match="has no nominal number"):
+        nominal("| Ogtop, extracted | ss | B1 B2 = 10 | E (fJ) | n/a | 0 | 0 | 0 |\n", "Ogtop, extracted", "ss", "E (fJ)")

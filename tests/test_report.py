@@ -2,10 +2,11 @@
 # test_report.py    Cell table of reports/cells.md
 # ------------------------------------------------------------------
 import json
+from pathlib import Path
 
 import pytest
 
-from conftest import script
+from conftest import CASES, script
 
 cells = script("reports/cells.py")
 
@@ -33,6 +34,11 @@ def listed(sites=2, proven=True):
                              "rows": {"p": "Y [A] VPWR", "n": "Y [A] VGND"}}}
 
 
+def table(drawn_figures, listed_figures, hs=None):
+    files = {cell: Path(f"{cell}.json") for cell in listed_figures}
+    return cells.rows(drawn_figures, listed_figures, hs or {}, 0.48, 3.33, Path("cells.json"), files)
+
+
 def test_hs_width_in_sites():
     assert cells.hs_widths(LEF, ["inv_1", "gone_1"], 0.48) == {"inv_1": 3, "gone_1": None}
 
@@ -45,35 +51,50 @@ def test_a_bad_hs_macro_fails(name, message):
 
 def test_area_is_sites_by_row_height():
     """Two sites of 0.48 um in a 3.33 um row: 3.1968 um2."""
-    row = cells.rows(drawn(), listed(), {"inv_1": 3}, 0.48, 3.33)[0]
+    row = table(drawn(), listed(), {"inv_1": 3})[0]
     assert row["area"] == pytest.approx(3.1968)
     assert (row["sites"], row["least"], row["hs"], row["equal"]) == (2, 2, 3, True)
 
 
 @pytest.mark.parametrize("solver, least", [(3, 2), (2, 3)])
 def test_unequal_widths_are_told_either_way(solver, least):
-    row = cells.rows(drawn(solver), listed(least), {}, 0.48, 3.33)[0]
+    row = table(drawn(solver), listed(least))[0]
     assert not row["equal"] and row["hs"] == "none"
     assert "| no |" in cells.markdown([row], "make report")
 
 
 def test_a_diffusion_break_does_not_split_the_table():
-    table = cells.rows(drawn(), listed(), {}, 0.48, 3.33)
-    table[0]["solver_rows"] = {"p": "Y [A] VPWR | Y [B] VPWR", "n": "Y [A] VGND"}
-    line = next(line for line in cells.markdown(table, "make report").splitlines() if "Y [B] VPWR" in line)
+    rows = table(drawn(), listed())
+    rows[0]["solver_rows"] = {"p": "Y [A] VPWR | Y [B] VPWR", "n": "Y [A] VGND"}
+    line = next(line for line in cells.markdown(rows, "make report").splitlines() if "Y [B] VPWR" in line)
     assert line.count("|") - line.count("\\|") == 5
 
 
 def test_a_cell_without_enumeration_fails():
-    with pytest.raises(cells.ReportError, match="ogtop__inv_1 has no enumeration report"):
-        cells.rows(drawn(), {}, {}, 0.48, 3.33)
+    with pytest.raises(cells.ReportError, match=r"^cells\.json: ogtop__inv_1 has no enumeration report$"):
+        table(drawn(), {})
 
 
 def test_a_missing_figure_fails():
     figures = listed()
     del figures["ogtop__inv_1"]["proven"]
-    with pytest.raises(cells.ReportError, match="lacks proven"):
-        cells.rows(drawn(), figures, {}, 0.48, 3.33)
+    with pytest.raises(cells.ReportError, match=r"^ogtop__inv_1\.json: ogtop__inv_1 lacks proven$"):
+        table(drawn(), figures)
+
+
+def test_a_logic_cell_without_tries_fails():
+    """Only a cell named as a tap or fill cell may have no drawing tries."""
+    figures = drawn()
+    del figures["ogtop__inv_1"]["tries"]
+    with pytest.raises(cells.ReportError, match=r"^cells\.json: ogtop__inv_1 lacks tries$"):
+        table(figures, listed())
+
+
+def test_a_figure_of_the_wrong_kind_fails():
+    figures = drawn()
+    figures["ogtop__inv_1"]["seconds"] = "0.5"
+    with pytest.raises(cells.ReportError, match=r'^cells\.json: ogtop__inv_1: seconds is "0.5", not a number$'):
+        table(figures, listed())
 
 
 def test_missing_and_garbled_reports_fail(tmp_path):
@@ -83,6 +104,18 @@ def test_missing_and_garbled_reports_fail(tmp_path):
     garbled.write_text("{\"ogtop__inv_1\": ")
     with pytest.raises(cells.ReportError, match="not JSON"):
         cells.load(garbled)
+
+
+def test_a_report_that_is_not_utf8_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    enumerated = tmp_path / "enumerate"
+    enumerated.mkdir()
+    latin = CASES / "report" / "latin1.json"
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    lef = tmp_path / cells.HS_LEF
+    lef.parent.mkdir(parents=True)
+    lef.write_text(LEF)
+    assert cells.main([str(latin), str(enumerated)]) == 1
+    assert capsys.readouterr().err == f"error: {latin}: is not UTF-8 text\n"
 
 
 def test_command_line_needs_the_flow(tmp_path, monkeypatch, capsys):

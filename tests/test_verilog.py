@@ -263,3 +263,50 @@ def test_command_writes_every_model(tmp_path, capsys, library, written):
     assert verilog.main([str(library), "--out", str(tmp_path / "verilog")]) == 0
     assert capsys.readouterr().out == f"{tmp_path / 'verilog'}: 5 models from {library}\n"
     assert {path.stem: path.read_text() for path in sorted((tmp_path / "verilog").glob("*.v"))} == written
+
+
+# ------------------------------------------------------------------
+# Models of cells the library no longer holds
+# ------------------------------------------------------------------
+def earlier_models(folder):
+    """A folder of an earlier build: a model of a cell since removed, beside files the writer never writes."""
+    folder.mkdir()
+    files = {"ogtop__or2_1.v": "module ogtop__or2_1 ();\nendmodule\n", "ogtop__inv_1.v": "earlier\n",
+             "chain.v": "module chain ();\nendmodule\n", "ogtop__or2_1.txt": "notes\n"}
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    return files
+
+
+def test_a_model_of_a_cell_no_longer_held_is_removed(tmp_path, capsys, library, written):
+    out = tmp_path / "verilog"
+    earlier = earlier_models(out)
+    assert verilog.main([str(library), "--out", str(out)]) == 0
+    assert capsys.readouterr().out == (f"{out}: 5 models from {library}\n"
+                                       f"{out}: removed ogtop__or2_1.v, of cells the library no longer holds\n")
+    kept = {name: earlier[name] for name in ("chain.v", "ogtop__or2_1.txt")}
+    assert {path.name: path.read_text() for path in out.iterdir()} == \
+        kept | {f"{name}.v": text for name, text in written.items()}
+
+
+def test_a_failed_build_keeps_every_earlier_model(tmp_path, capsys):
+    out = tmp_path / "verilog"
+    earlier = earlier_models(out)
+    path = tmp_path / "or2.lib"
+    path.write_text(OR2)
+    assert verilog.main([str(path), "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith(f"error: {path}: line 9: ogtop__or2_1 pin Y: ")
+    assert {path.name: path.read_text() for path in out.iterdir()} == earlier
+
+
+def test_a_failed_publish_puts_the_stale_models_back(tmp_path, monkeypatch, library):
+    out = tmp_path / "verilog"
+    earlier = earlier_models(out)
+
+    def full(views):
+        raise OSError(28, "No space left on device", str(next(iter(views))))
+
+    monkeypatch.setattr(verilog, "publish", full)
+    with pytest.raises(OSError):
+        verilog.build(library, out)
+    assert {path.name: path.read_text() for path in out.iterdir()} == earlier

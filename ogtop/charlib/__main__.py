@@ -8,10 +8,12 @@ import resource
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from .. import ROOT
+from .. import netlist
 from .. import rules as rule_table
 from ..errors import OgtopError
 from ..files import publish
@@ -22,11 +24,28 @@ from .characterise import characterise
 LIMITS = ROOT / "signoff" / "ogtop.limits.toml"
 
 
+CORNER_KEYS = {"name": str, "process": str, "vdd": (int, float), "temp": (int, float)}
+
+
 def corners(path=LIMITS):
     """The specification's corners."""
-    with open(path, "rb") as file:
-        table = tomllib.load(file)
-    return [Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"]) for entry in table["corner"]]
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+    except OSError as error:
+        raise OgtopError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise OgtopError(f"{path}: {error}") from None
+    entries = table.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise OgtopError(f"{path}: no [[corner]] table")
+    found = []
+    for index, entry in enumerate(entries, 1):
+        for key, kind in CORNER_KEYS.items():
+            if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
+                raise OgtopError(f"{path}: corner {index} lacks {key}, or it is not a {'name' if kind is str else 'number'}")
+        found.append(Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"]))
+    return found
 
 
 def cpu():
@@ -35,21 +54,69 @@ def cpu():
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
-def job(cell, corner, out):
+def job(cell, schematic, corner, out):
+    """One cell at one corner, as the text of its record and the CPU seconds it took."""
     started = cpu()
     rules = rule_table.load()
-    result = characterise(cell, ROOT / "cells" / f"{cell}.spice", ROOT / "build" / "extracted" / f"{cell}.spice",
+    result = characterise(cell, schematic, ROOT / "build" / "extracted" / f"{cell}.spice",
                           ROOT / "build" / "lef" / f"{cell}.lef", corner, out / "run" / corner.name / cell,
                           os.environ.get("PDK_ROOT", ""), models(rules))
-    publish({out / corner.name / f"{cell}.json": json.dumps(result, indent=1, sort_keys=True) + "\n"})
-    return cell, corner.name, cpu() - started
+    return json.dumps(result, indent=1, sort_keys=True) + "\n", cpu() - started
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a count of one or more")
+    return value
+
+
+def netlists(paths, rules):
+    """(cell, netlist) of every netlist given, each read before any run, those of most transistors first."""
+    found, seen = [], {}
+    for path in map(Path, paths):
+        cell = path.stem
+        if cell in seen:
+            raise OgtopError(f"{path}: {cell} is given by {seen[cell]} already")
+        seen[cell] = path
+        circuit = netlist.read(path, models(rules), cell)
+        found.append((-len(circuit.devices), cell, path))
+    return [(cell, path) for _, cell, path in sorted(found)]
+
+
+def gather(tasks, jobs, out):
+    """The record of every task by its path, or an error naming the cell and corner of the first failure."""
+    records = {}
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(job, cell, path, corner, out): (cell, corner.name) for cell, path, corner in tasks}
+        for future in as_completed(futures):
+            cell, corner = futures[future]
+            try:
+                text, seconds = future.result()
+            except (OgtopError, OSError, BrokenProcessPool) as error:
+                pool.shutdown(cancel_futures=True)
+                raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
+            records[out / corner / f"{cell}.json"] = text
+            print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
+    return records
+
+
+def cause(error):
+    if isinstance(error, BrokenProcessPool):
+        return "a worker process ended before its run did"
+    if isinstance(error, OSError) and error.filename:
+        return f"{error.filename}: {error.strerror}"
+    return str(error)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogtop.charlib", description="Characterise cells with ngspice.")
     parser.add_argument("cells", nargs="+", help="cell netlists, cells/NAME.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "charlib")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once")
+    parser.add_argument("--jobs", type=count, default=2, help="ngspice processes at once")
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: every one)")
     options = parser.parse_args(argv)
     started = time.time()
@@ -60,18 +127,18 @@ def main(argv=None):
             if unknown:
                 raise OgtopError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
             chosen = [corner for corner in chosen if corner.name in options.corner]
-        names = [Path(path).stem for path in options.cells]
-        # the widest cells first, so two workers finish together
-        tasks = sorted(((name, corner) for name in names for corner in chosen),
-                       key=lambda task: (-Path(ROOT / "cells" / f"{task[0]}.spice").read_text().count("\nX"),
-                                         task[0], task[1].name))
-        with ProcessPoolExecutor(max_workers=options.jobs) as pool:
-            futures = [pool.submit(job, name, corner, options.out) for name, corner in tasks]
-            for future in futures:
-                cell, corner, seconds = future.result()
-                print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
-    except (OgtopError, OSError) as error:
+
+        # cells of most transistors first, so two workers finish together
+        tasks = [(cell, path, corner) for cell, path in netlists(options.cells, rule_table.load())
+                 for corner in chosen]
+
+        # Records are held until every run has ended, so a failure leaves the earlier ones in place.
+        publish(gather(tasks, options.jobs, options.out))
+    except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {cause(error)}", file=sys.stderr)
         return 1
     print(f"characterisation: {time.time() - started:.1f} s on {options.jobs} workers")
     return 0

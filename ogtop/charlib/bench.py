@@ -63,7 +63,13 @@ class Session:
         lines += [f"vin_{name.lower()} {name} 0 pwl(0 0 1 0)" for name in self.inputs]
         lines += [f"cload {output} 0 1f", f"xdut {' '.join(ports)} {cell}", ".end"]
         self.pipe = Pipe("\n".join(lines) + "\n", self.folder, f"{cell} at {corner.name}", error=CharlibError)
-        self.command("echo loaded")
+
+        # load, ending the process on a fault
+        try:
+            self.command("echo loaded")
+        except CharlibError:
+            self.close()
+            raise
 
     def command(self, *lines):
         """Send commands and return what ngspice printed; any error line ends the run."""

@@ -40,14 +40,14 @@ def search_points(count_slews, count_loads):
     return [(0, 0), (count_slews // 2, count_loads // 2), (count_slews - 1, count_loads - 1)]
 
 
-def slowest(delays):
+def slowest(delays, where):
     """Index of the side state with the greatest summed delay over the search points; the first of equals."""
     if not delays:
-        raise CharlibError("no side state to compare")
+        raise CharlibError(f"{where}: no side state to compare")
     best = 0
     for index, values in enumerate(delays):
         if any(math.isnan(value) for value in values):
-            raise CharlibError(f"side state {index} has a delay that is not a number")
+            raise CharlibError(f"{where}: side state {index} has a delay that is not a number")
         if sum(values) > sum(delays[best]):
             best = index
     return best
@@ -104,6 +104,9 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
               "leakage_nw": [], "arcs": []}
     if not circuit.devices:
         kind = cell.removeprefix("ogtop__").split("_")[0]
+        if kind not in ("tap", "fill"):
+            raise CharlibError(f"{schematic}: {cell} holds no transistor and is named as neither a tap nor a fill "
+                               f"cell")
         result["kind"] = kind
         return result
     result["kind"] = "logic"
@@ -112,9 +115,10 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
     outputs = [port for port in signals if port in diffusions]
     inputs = [port for port in signals if port not in diffusions]
     if len(outputs) != 1:
-        raise CharlibError(f"{cell}: one output is characterised, not {len(outputs)}")
+        raise CharlibError(f"{schematic}: {cell}: one output is characterised, not {len(outputs)} "
+                           f"({', '.join(outputs) or 'none'})")
     output = outputs[0]
-    table = logic.truth_table(circuit.devices, inputs, output)
+    table = logic.truth_table(circuit.devices, inputs, output, cell, schematic)
     ports = extracted_ports(extracted, cell)
     session = Session(cell, extracted, ports, inputs, output, corner, folder, pdk_root)
     try:
@@ -125,7 +129,7 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
             result["leakage_nw"].append({"when": logic.when(levels), "value": leakage[values] * 1e9})
         result["pins"][output] = {"direction": "output", "function": logic.function(table, inputs)}
         for pin in inputs:
-            arc, capacitance = characterise_pin(session, table, inputs, output, pin, leakage)
+            arc, capacitance = characterise_pin(session, table, inputs, output, pin, leakage, schematic)
             result["arcs"].append(arc)
             result["pins"][pin] = {"direction": "input", **capacitance}
     finally:
@@ -145,9 +149,10 @@ def extracted_ports(path, cell):
     return match[1].split()
 
 
-def characterise_pin(session, table, inputs, output, pin, leakage):
+def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     """The arc from pin to the output at its slowest side state for each output edge, on the grid with bends."""
-    states, sense = logic.side_states(table, inputs, pin)
+    states, sense = logic.side_states(table, inputs, pin, session.cell, schematic)
+    where = f"{session.cell}: {pin} to {output}"
     slews = [value * 1e-9 for value in geometric(*SLEW_RANGE_NS, POINTS)]
     loads = [value * 1e-12 for value in geometric(*LOAD_RANGE_PF, POINTS)]
 
@@ -165,7 +170,8 @@ def characterise_pin(session, table, inputs, output, pin, leakage):
         points = search_points(len(slews), len(loads))
         found = [[run(state, slews[i], loads[j]) for i, j in points] for state in states]
         for direction in chosen:
-            chosen[direction] = slowest([[edges[direction].delay for edges in runs] for runs in found])
+            chosen[direction] = slowest([[edges[direction].delay for edges in runs] for runs in found],
+                                        f"{where} {direction}")
 
     # full grid, then the bends
     grids = {}
@@ -212,5 +218,5 @@ def characterise_pin(session, table, inputs, output, pin, leakage):
         edge = grid[point][direction]
         charges["rise" if edge.input_rising else "fall"] = edge.charge / vdd * 1e12
     if set(charges) != {"rise", "fall"}:
-        raise CharlibError(f"{pin}: both output edges came from one input edge, so no capacitance of each")
+        raise CharlibError(f"{where}: both output edges came from one input edge, so no capacitance of each")
     return arc, {"rise_capacitance_pf": charges["rise"], "fall_capacitance_pf": charges["fall"]}

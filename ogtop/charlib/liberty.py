@@ -11,6 +11,7 @@ from pathlib import Path
 from .. import ROOT
 from ..errors import OgtopError
 from ..files import publish
+from ..layout import PREFIX
 from . import CharlibError
 
 COMMAND = "python -m ogtop.charlib.liberty"
@@ -21,6 +22,18 @@ POWERS = {"rise_power": "rise_power_pj", "fall_power": "fall_power_pj"}
 LEAST_POINTS = 7
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 WORD = re.compile(r"[A-Za-z0-9_]+")
+
+
+def library_cells(folder=ROOT / "cells"):
+    """(every cell, the logic cells) of the library, by the names of its netlists.
+
+    A cell is a tap or fill cell by its name alone, as the generator decides.
+    """
+    names = sorted(path.stem for path in Path(folder).glob("*.spice"))
+    if not names:
+        raise CharlibError(f"{folder}: holds no cell netlist")
+    logic = [name for name in names if name.removeprefix(PREFIX).split("_")[0] not in KINDS[1:]]
+    return names, logic
 
 
 def supplies(vdd):
@@ -271,17 +284,25 @@ def told(corner):
     return f"{corner['name']} ({corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C)"
 
 
-def load(folder):
-    """Every cell of one corner's folder, in name order, with the corner they share."""
+def load(folder, netlists=ROOT / "cells"):
+    """Every cell of one corner's folder, in name order, with the corner they share.
+
+    Every logic cell of the library must be there. A tap or fill cell may be left out, and a cell the library
+    does not hold is refused, so a record left from a cell since removed cannot reach the Liberty.
+    """
     folder = Path(folder)
     if not folder.is_dir():
         raise CharlibError(f"{folder}: no such folder")
     paths = sorted(folder.glob("*.json"))
     if not paths:
         raise CharlibError(f"{folder}: holds no CELL.json")
+    known, logic = library_cells(netlists)
     cells, seen = {}, {}
     for path in paths:
         cell = read(path)
+        if cell["name"] not in known:
+            raise CharlibError(f"{path}: {cell['name']} is no cell of the library, which has no "
+                               f"{shown(Path(netlists) / (cell['name'] + '.spice'))}")
         if cell["name"] in seen:
             raise CharlibError(f"{path}: {cell['name']} is given by {seen[cell['name']]} already")
         first = next(iter(cells.values()), None)
@@ -290,6 +311,9 @@ def load(folder):
                                f"of {seen[first['name']]}")
         seen[cell["name"]] = path
         cells[cell["name"]] = cell
+    missing = [name for name in logic if name not in cells]
+    if missing:
+        raise CharlibError(f"{folder}: holds no record of the library's {', '.join(missing)}")
     cells = [cells[name] for name in sorted(cells)]
     return cells, cells[0]["corner"]
 

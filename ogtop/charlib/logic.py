@@ -9,13 +9,20 @@ POWER, GROUND = "VPWR", "VGND"
 SUPPLIES = (POWER, GROUND, "VPB", "VNB")
 
 
-def evaluate(devices, inputs, values):
+def named(cell, path):
+    """The cell, and its netlist where there is one, as an error begins."""
+    return f"{path}: {cell}" if path else str(cell)
+
+
+def evaluate(devices, inputs, values, cell, path=None):
     """Logic level of every net for one input vector, by switch-level evaluation.
 
-    A net pulled to one rail alone takes its level; a net reaching both rails, or neither, is refused. Stages
-    are settled in turn, so a gate driven by an inner net takes that net's level once it is known.
+    A net pulled to one rail alone takes its level, a net reaching both rails is refused, and a net reaching
+    neither is left out. Stages are settled in turn, so a gate driven by an inner net takes that net's level
+    once it is known.
     """
     levels = {POWER: 1, GROUND: 0, **dict(zip(inputs, values))}
+    vector = dict(zip(inputs, values))
     nets = {net for device in devices for net in (device.drain, device.source, device.gate)}
     for _ in range(len(nets) + 1):
         reached = {}
@@ -36,7 +43,7 @@ def evaluate(devices, inputs, values):
         known = dict(levels)
         for net, found in reached.items():
             if len(found) == 2:
-                raise CharlibError(f"{net} reaches both rails at {dict(zip(inputs, values))}")
+                raise CharlibError(f"{named(cell, path)}: {net} reaches both rails at {vector}")
             known[net] = next(iter(found))
         if known == levels:
             break
@@ -44,13 +51,13 @@ def evaluate(devices, inputs, values):
     return levels
 
 
-def truth_table(devices, inputs, output):
+def truth_table(devices, inputs, output, cell, path=None):
     """Output level for every input vector, inputs taken in the given order, the first as the most significant."""
     table = {}
     for values in itertools.product((0, 1), repeat=len(inputs)):
-        levels = evaluate(devices, inputs, values)
+        levels = evaluate(devices, inputs, values, cell, path)
         if output not in levels:
-            raise CharlibError(f"{output} floats at {dict(zip(inputs, values))}")
+            raise CharlibError(f"{named(cell, path)}: {output} floats at {dict(zip(inputs, values))}")
         table[values] = levels[output]
     return table
 
@@ -122,7 +129,7 @@ def function(table, inputs):
 # ------------------------------------------------------------------
 # Arcs
 # ------------------------------------------------------------------
-def side_states(table, inputs, pin):
+def side_states(table, inputs, pin, cell, path=None):
     """States of the other inputs at which the output follows pin, and the sense of the arc."""
     k = inputs.index(pin)
     states, senses = [], set()
@@ -134,7 +141,7 @@ def side_states(table, inputs, pin):
             states.append({name: value for name, value in zip(inputs, values) if name != pin})
             senses.add("positive_unate" if table[high] > level else "negative_unate")
     if not states:
-        raise CharlibError(f"the output does not depend on {pin}")
+        raise CharlibError(f"{named(cell, path)}: the output does not depend on {pin}")
     return states, senses.pop() if len(senses) == 1 else "non_unate"
 
 

@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------
 import argparse
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import OgtopError
-from . import CharlibError
 from ..files import publish
+from ..layout import PREFIX
+from . import CharlibError
 from .liberty import shown
 
 COMMAND = "python -m ogtop.charlib.verilog"
@@ -366,10 +368,28 @@ def models(path):
 
 
 def build(path, out):
+    """Every model of the library in out, and no model of a cell it no longer holds."""
     listed = models(path)
     source = shown(path)
-    publish({Path(out) / f"{model.name}.v": module(model, source) for model in listed})
-    return listed
+    out = Path(out)
+    views = {out / f"{model.name}.v": module(model, source) for model in listed}
+    stale = sorted(found for found in out.glob(f"{PREFIX}*.v") if found not in views and found.is_file())
+
+    # Stale models are moved aside under hidden names, and moved back if any model cannot be written.
+    aside = []
+    try:
+        for found in stale:
+            hidden = found.with_name(f".{found.name}.{os.getpid()}.stale")
+            os.replace(found, hidden)
+            aside.append((hidden, found))
+        publish(views)
+    except BaseException:
+        for hidden, found in aside:
+            os.replace(hidden, found)
+        raise
+    for hidden, _ in aside:
+        hidden.unlink()
+    return listed, [found.name for found in stale]
 
 
 def main(argv=None):
@@ -378,7 +398,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="folder for CELL.v")
     options = parser.parse_args(argv)
     try:
-        listed = build(options.liberty, options.out)
+        listed, removed = build(options.liberty, options.out)
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -387,6 +407,8 @@ def main(argv=None):
         print(f"error: {message}", file=sys.stderr)
         return 1
     print(f"{options.out}: {len(listed)} models from {options.liberty}")
+    if removed:
+        print(f"{options.out}: removed {', '.join(removed)}, of cells the library no longer holds")
     return 0
 
 

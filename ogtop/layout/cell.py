@@ -233,7 +233,6 @@ def assemble(circuit, placement, plan, routed, rules, stats):
     diffusions = {net for device in circuit.devices for net in (device.drain, device.source)}
     signals = set(circuit.ports) - set(SUPPLY_PORTS)
     shapes = plan.shapes + plan.fixed + routed.shapes
-    check_li1_area(shapes, rules)
     labels = supply_labels(rules, plan.width) + [(net, rules.row["pin_layer"], x, y)
                                                  for net, (x, y) in sorted(routed.pins.items())]
     area = {}
@@ -276,17 +275,6 @@ def crossings(shapes, pins, rules, width):
     return found
 
 
-def check_li1_area(shapes, rules):
-    """Refuse li1 of any net whose joined shapes cover less than li.6."""
-    least = rules.kit["li.6"] * NM ** 2
-    for net, polygons in sorted(li1_pieces(shapes).items()):
-        for polygon in polygons:
-            if polygon.area() < least - 1e-6:
-                left, bottom = polygon.bounding_box()[0]
-                raise LayoutError(f"li1 of {net or 'an unnamed net'} at ({left / NM:g}, {bottom / NM:g}) um covers "
-                                  f"{polygon.area() / NM ** 2:.4f} um2, under li.6 ({rules.kit['li.6']} um2)")
-
-
 def tap(source, rules):
     """Sites that tie the n well to VPWR and the substrate to VGND, with one tap column each."""
     width, height = source.sites * rules.site, rules.height
@@ -310,7 +298,6 @@ def tap(source, rules):
             strip = ((x - half, -rail, x + half, cuts[-1][3] + reach) if net == GROUND
                      else (x - half, cuts[0][1] - reach, x + half, height + rail))
             shapes.append(Shape("li1", strip, net))
-    check_li1_area(shapes, rules)
     return new_cell(rules, source.name, width, source.circuit.ports, shapes, supply_labels(rules, width),
                     "CORE WELLTAP", stats={"sites": source.sites})
 

@@ -49,11 +49,25 @@ class Result:
     tries: int  # candidates handed to the router
     undecided: list = field(default_factory=list)  # sites of candidates left undecided by the router
     finished: bool = True  # every candidate that could beat the answer was decided
+    limit: str | None = None  # the count limit that stopped the search, as "COUNT KIND"
     seconds: float = 0.0
 
     @property
     def proven(self):
         return self.finished and self.sites is not None and all(sites >= self.sites for sites in self.undecided)
+
+    def failure(self):
+        """Why the least width is not known, or None where it is proven."""
+        if self.proven:
+            return None
+        if not self.finished:
+            return f"not proven, the search stopped at its limit of {self.limit}"
+        narrower = sum(1 for sites in self.undecided if self.sites is None or sites < self.sites)
+        if self.sites is None:
+            told = f", {narrower} of them undecided by the router" if narrower else ""
+            return f"not routed, no ordering routed at any width in {self.tries} tries{told}"
+        return (f"{self.sites} sites not proven, the router left {narrower} narrower "
+                f"{'try' if narrower == 1 else 'tries'} undecided")
 
 
 # ------------------------------------------------------------------
@@ -278,13 +292,15 @@ def least_width(source, rules, limits=None):
     fingers, ports = source.fingers, set(source.circuit.ports)
     internal, nets = shared_nets(fingers, ports), through_nets(fingers)
     members = {row: [k for k, finger in enumerate(fingers) if finger.row == row] for row in ("p", "n")}
+    if source.kind != "logic":
+        raise EnumerationError(f"{source.path}: {source.name} is a {source.kind} cell, which has no fingers to order")
     if not all(members.values()):
-        raise EnumerationError(f"{source.name}: a static CMOS cell needs fingers in both rows")
+        raise EnumerationError(f"{source.path}: {source.name}: a static CMOS cell needs fingers in both rows")
     listed = math.prod(count_orderings([fingers[k] for k in ks]) for ks in members.values())
     result = Result(source.name, None, {}, None, listed, 0, 0)
 
-    def stop():
-        result.finished = False
+    def stop(limit):
+        result.finished, result.limit = False, f"{limits[limit]} {limit}"
         result.seconds = time.process_time() - started
         return result
 
@@ -302,7 +318,7 @@ def least_width(source, rules, limits=None):
         limit = sites * rules.site
         rows = {row: listing(row, limit) for row in members}
         if None in rows.values():
-            return stop()
+            return stop("rows")
         fits = []
         for p_width, p_order in rows["p"]:
             for n_width, n_order in rows["n"]:
@@ -310,14 +326,14 @@ def least_width(source, rules, limits=None):
                     continue
                 result.packed += 1
                 if result.packed > limits["candidates"]:
-                    return stop()
+                    return stop("candidates")
                 found = Packing(fingers, {"p": p_order, "n": n_order}, arithmetic, internal, nets).least(limit)
                 if found:
                     fitted.add((p_order, n_order))
                     fits.append((found[0], p_order, n_order, found[1]))
         for width, p_order, n_order, path in sorted(fits):
             if result.tries >= limits["tries"]:
-                return stop()
+                return stop("tries")
             result.tries += 1
             placement = place(fingers, {"p": p_order, "n": n_order}, path, sites, rules, arithmetic)
             plan = planning.build(source.name, placement, source.circuit.ports, rules)
@@ -355,15 +371,29 @@ def place(fingers, orderings, path, sites, rules, arithmetic):
     return Placement(sites * rules.site, sites, ordered, columns(ordered), crossings)
 
 
+def writable(path):
+    """Refuse a report whose folder cannot be made, before the search is run."""
+    if path.is_dir():
+        raise EnumerationError(f"{path}: cannot be written, it is a folder")
+    for folder in path.parents:
+        if folder.exists():
+            if not folder.is_dir():
+                raise EnumerationError(f"{path}: cannot be written, {folder} is not a folder")
+            return
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogtop.layout.enumerate",
                                      description="Least width of each cell by listing every finger ordering.")
     parser.add_argument("netlists", nargs="+", type=Path)
-    parser.add_argument("--report", type=Path, help="JSON file of each cell's result")
+    parser.add_argument("--report", type=Path,
+                        help="JSON file of each cell's result, written only when every cell's least width is proven")
     options = parser.parse_args(argv)
-    rules = rule_table.load()
     report = {}
     try:
+        if options.report:
+            writable(options.report)
+        rules = rule_table.load()
         for path in options.netlists:
             source = load(path.stem, path, rules)
             result = least_width(source, rules)
@@ -378,11 +408,22 @@ def main(argv=None):
                   f"undecided, {result.seconds:.1f} s of CPU")
             for row, text in rows.items():
                 print(f"  {row}: {text}")
+
+            # An unproven width leaves the report unwritten, so the next make runs the enumeration again
+            # rather than finding its target up to date.
+            failure = result.failure()
+            if failure:
+                raise EnumerationError(f"{path}: {source.name}: {failure}")
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
     if options.report:
-        publish({options.report: json.dumps(report, indent=2, sort_keys=True) + "\n"})
+        try:
+            publish({options.report: json.dumps(report, indent=2, sort_keys=True) + "\n"})
+        except OSError as error:
+            print(f"error: {options.report}: cannot be written ({error.strerror})", file=sys.stderr)
+            return 1
     return 0
 
 

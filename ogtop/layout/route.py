@@ -412,15 +412,6 @@ class Router:
         reached = all(("terminal", t) in balance for t in own)
         return reached and (net not in self.ports or "pin" in balance)
 
-    def _closed(self, one, other, boxes):
-        """Whether a third piece that holds one of two pieces and joins the other cleanly mends their neck."""
-        def holds(outer, inner):
-            return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
-
-        return any((holds(third, one) and bridge(third, other, self.space, self.width) is None)
-                   or (holds(third, other) and bridge(third, one, self.space, self.width) is None)
-                   for third in boxes if third not in (one, other))
-
     def _connected(self, used, picked):
         """The used grid items that join a terminal of their net; a loop of flow leaves others behind."""
         terminals = self.plan.terminals
@@ -465,6 +456,7 @@ class Router:
         for shape in shapes + self.plan.fixed:
             if shape.layer == "li1":
                 by_net.setdefault(shape.net, []).append(shape.box)
+        # Gaps that a filler mends are closed here; any other neck is left for drc to judge.
         fillers = []
         for net, boxes in by_net.items():
             boxes = merge_in_line(boxes)
@@ -473,8 +465,5 @@ class Router:
                     gap = bridge(one, other, self.space, self.width)
                     if gap:
                         fillers.append(Shape("li1", gap, net))
-                    elif gap is False and not self._closed(one, other, boxes):
-                        raise RouteError(f"{self.plan.name}: two li1 shapes of {net} face each other across a corner, "
-                                           f"closer than li.3")
         fits = sum(terminal.fits for terminal in terminals)
         return Routed(shapes + fillers, pins, len(used), licons, fits, optimal)

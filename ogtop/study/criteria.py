@@ -42,6 +42,12 @@ def load(path=CRITERIA):
     except tomllib.TOMLDecodeError as error:
         raise StudyError(f"{path}: {error}") from None
 
+    # Every number finite
+    for name, key, value in _numbers(table):
+        if not math.isfinite(value):
+            where = f"[{name}] {key}" if name else key
+            raise StudyError(f"{path}: {where} = {value} is not a finite number")
+
     search = _section(table, "search", SEARCH_KEYS, path)
     spread = _section(table, "spread", SPREAD_KEYS, path)
 
@@ -74,6 +80,17 @@ def _is_kind(value, kind):
     if kind is float:
         return isinstance(value, (int, float)) and math.isfinite(value)
     return isinstance(value, kind)
+
+
+def _numbers(table, name=""):
+    """(table, key, value) of every float in the file, in tables and arrays at any depth."""
+    for key, value in table.items():
+        if isinstance(value, dict):
+            yield from _numbers(value, f"{name}.{key}" if name else key)
+        elif isinstance(value, list):
+            yield from _numbers({f"{key}[{index}]": item for index, item in enumerate(value)}, name)
+        elif isinstance(value, float):
+            yield name, key, value
 
 
 def _section(table, name, keys, path):

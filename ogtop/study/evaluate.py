@@ -183,7 +183,15 @@ def _grid(grid):
 
 
 def _coordinates(point):
-    values = [float(value) for value in point]
+    try:
+        given = tuple(point) if not isinstance(point, (str, bytes)) else None
+    except TypeError:
+        given = None
+    if given is None:
+        raise StudyError(f"point {point!r} is not a sequence of coordinates")
+    if any(isinstance(value, bool) or not isinstance(value, Real) for value in given):
+        raise StudyError(f"point {given!r} must have numbers for coordinates")
+    values = [float(value) for value in given]
     if not values or not all(math.isfinite(value) for value in values):
         raise StudyError(f"point {tuple(values)} must have finite coordinates")
     return values

@@ -165,6 +165,31 @@ def subcircuit(netlist, cell):
     return [port.upper() for port in ports], parameters
 
 
+def width_rows(netlist, cell, models):
+    """Rows ("n" or "p") of the devices whose whole w is each width parameter, by parameter. models maps a device
+    model to its row."""
+    _, parameters = subcircuit(netlist, cell)
+    names = {name.lower(): name for name in parameters}
+    models = {model.lower(): row for model, row in models.items()}
+    rows = {}
+    inside = False
+    for line in re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            row = next((models[word.lower()] for word in words[1:] if word.lower() in models), None)
+            width = re.search(r"(?:^|\s)w\s*=\s*[{'\"]?\s*(\w+)\s*[}'\"]?(?:\s|$)", line, re.I)
+            if row and width and width.group(1).lower() in names:
+                rows.setdefault(names[width.group(1).lower()], set()).add(row)
+    return {name: tuple(sorted(found)) for name, found in rows.items()}
+
+
 def deck(netlist, cell, corner, models, section, copies, widths, load, seed=None):
     """Text of the Monte Carlo deck: copies of the cell on shared inputs, each with its own supply, input ammeter and
     load, drawing their mismatch in index order. A seed writes `.option seed`, which a resident deck must leave out

@@ -4,13 +4,17 @@
 import atexit
 import contextlib
 import itertools
+import math
 import os
 import re
+from dataclasses import dataclass
+from numbers import Integral, Real
 from pathlib import Path
 
 import numpy as np
 
 from .. import ROOT
+from .. import rules as rule_table
 from ..charlib.__main__ import LIMITS, corners
 from ..charlib.bench import MODELS
 from ..ngspice import Pipe
@@ -39,11 +43,16 @@ def kit_models(pdk_root=None, kit=KIT):
 
 
 def check_section(path, section):
-    """Refuse a missing model file or section here, because ngspice only prints a fatal error and exits."""
+    """Refuse a missing model file or section here, before ngspice starts."""
+    path = Path(path)
+    if path.is_dir():
+        raise StudyError(f"models file {path} is a folder, not a models file")
     try:
-        text = Path(path).read_text(errors="replace")
-    except OSError:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
         raise StudyError(f"models file {path} is missing") from None
+    except OSError as error:
+        raise StudyError(f"models file {path} cannot be read ({error.strerror or error})") from None
     if section.lower() not in {name.lower() for name in re.findall(r"^\.lib\s+(\S+)\s*$", text, re.M | re.I)}:
         raise StudyError(f"models file {path} has no section {section}")
 
@@ -59,6 +68,87 @@ def table(path):
     return data[:, 0], data[:, 1::2].T
 
 
+# ------------------------------------------------------------------
+# Width limits
+# ------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sizing:
+    """The width parameters of a cell, in netlist order, with the limits of the row of every device whose w each
+    one sets. A w is the total over the fingers that the generator folds it into, so it must lie between count
+    times the floor and count times the largest finger for some count up to max_fingers. A parameter of no nfet or
+    pfet (a stand-in's R or C_in) has no limits."""
+
+    defaults: dict
+    limits:   dict     # parameter: ((floor, largest finger, max_fingers, row), ...)
+    table:    str
+
+    @classmethod
+    def of(cls, netlist, cell, rules=None):
+        rules = rule_table.load() if rules is None else rules
+        _, defaults = objectives.subcircuit(netlist, cell)
+        models = {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
+        limits = {name: tuple((rules.devices[f"{row}fet_min_width_um"], rules.derived[f"{row}fet_max_finger"],
+                               rules.devices["max_fingers"], row) for row in rows)
+                  for name, rows in objectives.width_rows(netlist, cell, models).items()}
+        path = Path(rules.path)
+        table = str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+        return cls(defaults, limits, table)
+
+    def widths(self, point):
+        """The point's widths by parameter, or a StudyError that gives the cause alone."""
+        try:
+            point = tuple(point) if not isinstance(point, (str, bytes)) else None
+        except TypeError:
+            point = None
+        if point is None:
+            raise StudyError("a point must be a sequence of widths")
+        if len(point) != len(self.defaults):
+            raise StudyError(f"a point of {len(point)} widths for the {len(self.defaults)} parameters "
+                             f"{', '.join(self.defaults) or '(none)'}")
+        widths = {}
+        for name, value in zip(self.defaults, point):
+            if isinstance(value, bool) or not isinstance(value, Real):
+                raise StudyError(f"{name} = {value!r} is not a number")
+            if not math.isfinite(value):
+                raise StudyError(f"{name} = {value} is not a finite width")
+            for floor, largest, greatest, row in self.limits.get(name, ()):
+                if value < floor - rule_table.TOLERANCE:
+                    raise StudyError(f"{name} = {value:g} um is below the {floor:g} um {row}fet floor "
+                                     f"({row}fet_min_width_um of {self.table})")
+                if value > greatest * largest + rule_table.TOLERANCE:
+                    raise StudyError(f"{name} = {value:g} um is above the {greatest * largest:g} um of {greatest} "
+                                     f"{row}fet fingers of {largest:g} um (max_fingers and {row}fet_max_finger of "
+                                     f"{self.table})")
+                if not any(count * floor - rule_table.TOLERANCE <= value <= count * largest + rule_table.TOLERANCE
+                           for count in range(1, greatest + 1)):
+                    raise StudyError(f"{name} = {value:g} um cannot be folded into equal {row}fet fingers of "
+                                     f"{floor:g} to {largest:g} um ({self.table})")
+            widths[name] = float(value)
+        return widths
+
+    def label(self, point):
+        """The point by parameter name, or as given when it is no count of numbers."""
+        try:
+            values = tuple(point) if not isinstance(point, (str, bytes)) else None
+        except TypeError:
+            values = None
+        if values is None:
+            return repr(point)
+        if len(values) != len(self.defaults) or not all(isinstance(value, Real) and not isinstance(value, bool)
+                                                        for value in values):
+            return repr(values)
+        return " ".join(f"{name}={value:g}" for name, value in zip(self.defaults, values)) if values else "fixed"
+
+
+def check_seed(seed):
+    if isinstance(seed, bool) or not isinstance(seed, Integral):
+        raise StudyError(f"seed {seed!r} is not a whole number")
+    return int(seed)
+
+
+# ------------------------------------------------------------------
+# Session
+# ------------------------------------------------------------------
 class Resident:
     """One ngspice in pipe mode holding one cell at one corner, moved from point to point with alterparam and reset.
 
@@ -74,11 +164,12 @@ class Resident:
         self.step, self.coarse, self.fine = step, coarse, fine
         self.name = f"{cell} at {corner.name}"
         self.setup = objectives.setup(criteria)
-        _, self.defaults = objectives.subcircuit(netlist, cell)
+        self.sizing = Sizing.of(netlist, cell)
+        self.defaults = self.sizing.defaults
         self.mismatch = mismatch
         self.section = f"{corner.process}_mm" if mismatch else corner.process
         self.copies = self.setup.samples if mismatch else 1
-        self.fresh = None if fresh is None else (tuple(self.widths(fresh[0]).values()), int(fresh[1]))
+        self.fresh = None if fresh is None else (tuple(self.widths(fresh[0]).values()), self._seed(fresh[1]))
         path = Path(models) if models is not None else kit_models()
         check_section(path, self.section)
         widths = self.defaults if fresh is None else self.widths(fresh[0])
@@ -112,32 +203,40 @@ class Resident:
     # Points
     # ------------------------------------------------------------------
     def widths(self, point):
-        point = tuple(float(value) for value in point)
-        if len(point) != len(self.defaults):
-            raise StudyError(f"{self.name}: a point of {len(point)} widths for the {len(self.defaults)} parameters "
-                             f"{', '.join(self.defaults) or '(none)'}")
-        return dict(zip(self.defaults, point))
+        """The point's widths by parameter. A point that is not a count of finite numbers, or a width outside the
+        floor and largest finger of its device's row, is refused before it reaches ngspice."""
+        try:
+            return self.sizing.widths(point)
+        except StudyError as error:
+            raise StudyError(f"{self.name}, point {self.label(point)}: {error}") from None
 
     def label(self, point):
-        if len(tuple(point)) != len(self.defaults):
-            return repr(tuple(point))
-        widths = self.widths(point)
-        return " ".join(f"{name}={value:g}" for name, value in widths.items()) if widths else "fixed"
+        return self.sizing.label(point)
+
+    def _seed(self, seed, point=None):
+        try:
+            return check_seed(seed)
+        except StudyError as error:
+            where = "" if point is None else f", point {self.label(point)}"
+            raise StudyError(f"{self.name}{where}: {error}") from None
 
     def move(self, point, seed):
-        widths = self.widths(point)
+        widths, seed = self.widths(point), self._seed(seed, point)
         if self.fresh is not None:
-            if self.fresh != (tuple(widths.values()), int(seed)):
+            if self.fresh != (tuple(widths.values()), seed):
                 raise StudyError(f"{self.name}: a fresh deck holds one point and seed")
             return
         lines = [f"alterparam {name.lower()}={value:.12g}" for name, value in widths.items()]
-        self.pipe.command(*lines, f"setseed {int(seed)}", "reset")
+        self.pipe.command(*lines, f"setseed {seed}", "reset")
 
     @contextlib.contextmanager
     def judging(self, point, seed):
-        """Move to the point, and end its evaluation on any fault with an error that names the point."""
+        """Move to the point, and end its evaluation on any fault with an error that names the point. A point or
+        seed refused before the move leaves the session open."""
         if self.pipe is None:
             raise StudyError(f"{self.name}, point {self.label(point)}: the ngspice session is closed")
+        self.widths(point)
+        self._seed(seed, point)
         try:
             self.move(point, seed)
             yield
@@ -289,12 +388,18 @@ class Objective:
         self.folder = Path(folder).resolve()
         self.models = None if models is None else Path(models).resolve()
         self.criteria = Path(criteria).resolve()
+        self.sizing = Sizing.of(self.netlist, cell)
 
     def __call__(self, point, corner, seed):
         try:
+            self.sizing.widths(point)
+            check_seed(seed)
+        except StudyError as error:
+            raise StudyError(f"{self.cell} at {corner}, point {self.sizing.label(point)}: {error}") from None
+        try:
             session = self.resident(corner)
         except StudyError as error:
-            raise StudyError(f"{self.cell} at {corner}, point {tuple(point)}: {error}") from None
+            raise StudyError(f"{self.cell} at {corner}, point {self.sizing.label(point)}: {error}") from None
         return session.figures(point, self.side, seed).judged()
 
     def key(self, name):

@@ -248,10 +248,10 @@ def dtlz2(point, corner, seed):
             radius * math.sin(angles[0]))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with four objectives in four variables at eps = L/8 the sampler "
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:study:gaio_forecast): with four objectives in four variables at eps = L/8 the sampler "
                                        "made 2051 evaluations against the 1262 that equation 6.1 forecasts for its "
                                        "levels, because it tests both halves of every kept box and four objectives "
-                                       "drop few boxes; pending row plan:study:gaio_forecast")
+                                       "drop few boxes")
 def test_the_forecast_bounds_a_four_objective_run():
     lower, upper, eps = [0.0] * 4, [1.0] * 4, 1 / 8
     expected = forecast([1.0] * 4, [eps] * 4, 4).sampling

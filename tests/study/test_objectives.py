@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------
 import math
 import pickle
+import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from ogtop import rules as rule_table
 from ogtop.study import StudyError, objectives, resident
 from ogtop.study.evaluate import Evaluator
 
@@ -28,8 +30,9 @@ RAMP    = 100e-12
 LINE    = 40e-12
 LOAD    = 10e-15
 
+# W_n1, W_n and W_p, each within its row's floor and largest finger
 SIZES  = (0.74, 0.74, 1.12)
-OTHERS = [(0.6, 1.2, 2.0), (1.5, 0.5, 0.8), (0.9, 0.9, 3.0)]
+OTHERS = [(0.6, 0.7, 1.4), (0.745, 0.5, 0.8), (0.45, 0.65, 1.3)]
 
 
 def standin(cell, folder, **options):
@@ -230,12 +233,24 @@ def test_the_library_cell_as_a_fixed_netlist_matches_the_topology_without_mismat
         assert found[0][name] > 0, name
 
 
-def test_a_width_the_models_do_not_bin_ends_the_point_and_its_session(a22oi):
+def test_a_width_below_the_floor_is_refused_before_ngspice_and_keeps_the_session(a22oi):
     session = a22oi()
-    with pytest.raises(StudyError, match=r"a22oi_out at ss_100C_1v60, point W_n1=0.2 W_n=0.74 W_p=1.12, seed 1: "
-                                         r"ngspice: .*could not find a valid modelname"):
+    with pytest.raises(StudyError, match=r"a22oi_out at ss_100C_1v60, point W_n1=0.2 W_n=0.74 W_p=1.12: "
+                                         r"W_n1 = 0.2 um is below the 0.42 um nfet floor"):
         session.samples((0.2, 0.74, 1.12), "10")
-    assert not session.alive
+    with pytest.raises(StudyError, match=r"a22oi_out at ss_100C_1v60, point W_n1=nan W_n=0.74 W_p=1.12: "
+                                         r"W_n1 = nan is not a finite width"):
+        session.slowest((math.nan, 0.74, 1.12))
+    assert session.alive
+
+
+def test_the_floor_itself_reaches_ngspice(a22oi):
+    """The reset after alterparam binds the models again, and ngspice refuses a width of no bin there."""
+    devices = rule_table.load().devices
+    session = a22oi()
+    session.move((devices["nfet_min_width_um"], devices["nfet_min_width_um"], devices["pfet_min_width_um"]), 1)
+    session.move(SIZES, 1)
+    assert session.alive
 
 
 # ------------------------------------------------------------------
@@ -265,7 +280,7 @@ def test_the_objective_runs_in_a_process_pool_with_one_session_a_worker(tmp_path
 
 def test_the_copy_count_comes_from_the_criteria(tmp_path):
     path = tmp_path / "criteria.toml"
-    path.write_text(CRITERIA.read_text().replace("samples      = 8 ", "samples      = 3 ", 1))
+    path.write_text(edited("samples", "3"))
     session = standin("switched", tmp_path / "run", criteria=path)
     try:
         samples = session.samples((), "00")
@@ -302,8 +317,14 @@ def test_a_missing_model_section_fails_and_names_the_point(tmp_path):
     with pytest.raises(StudyError, match=r"models file .*models.lib has no section ss_mm"):
         resident.Resident(STANDINS, "switched", resident.corner(SLOW), tmp_path, models=MODELS)
     objective = resident.Objective(STANDINS, "loaded", "00", folder=tmp_path, models=MODELS)
-    with pytest.raises(StudyError, match=r"loaded at ss_100C_1v60, point \(5.0,\): models file .* no section ss_mm"):
+    with pytest.raises(StudyError, match=r"loaded at ss_100C_1v60, point C_in=5: models file .* no section ss_mm"):
         objective((5.0,), SLOW, 1)
+
+
+def test_a_models_folder_is_named_as_a_folder(tmp_path):
+    with pytest.raises(StudyError, match=rf"models file {tmp_path} is a folder, not a models file"):
+        resident.Resident(STANDINS, "switched", resident.corner(TYPICAL), tmp_path / "run", models=tmp_path)
+    assert not (tmp_path / "run").exists()
 
 
 def test_an_unknown_corner_fails(tmp_path):
@@ -321,18 +342,25 @@ def test_an_unknown_side_state_or_cell_fails(tmp_path):
         standin("nosuch", tmp_path)
 
 
-@pytest.mark.parametrize("old, new, says", [
-    ("[spread]", "[spread", "criteria.toml"),
-    ("[objectives]", "[objective_list]", r"no \[objectives\] table"),
-    ('late_input   = "A1"', 'late_input   = "B1"', "the bench switches A1"),
-    ("load_fF      = 10.0", 'load_fF      = "ten"', "load_fF = 'ten' must be a number"),
-    ("samples      = 8 ", "samples      = 1 ", "no sample standard deviation"),
+def edited(key, value):
+    """The criteria with the first entry of that key set to a new value."""
+    text, count = re.subn(rf"^{re.escape(key)}\s*=[^#\n]*", f"{key} = {value} ", CRITERIA.read_text(), count=1,
+                          flags=re.M)
+    assert count == 1, key
+    return text
+
+
+@pytest.mark.parametrize("text, says", [
+    (CRITERIA.read_text().replace("[spread]", "[spread", 1), "criteria.toml"),
+    (CRITERIA.read_text().replace("[objectives]", "[objective_list]", 1), r"no \[objectives\] table"),
+    (edited("late_input", '"B1"'), "the bench switches A1"),
+    (edited("load_fF", '"ten"'), "load_fF = 'ten' must be a number"),
+    (edited("samples", "1"), "no sample standard deviation"),
+    (edited("ramp_ps", "inf"), r"\[objectives\] ramp_ps = inf is not a finite number"),
 ])
-def test_a_garbled_criteria_file_fails(tmp_path, old, new, says):
-    text = CRITERIA.read_text()
-    assert old in text
+def test_a_garbled_criteria_file_fails(tmp_path, text, says):
     path = tmp_path / "criteria.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text)
     with pytest.raises(StudyError, match=says):
         objectives.setup(path)
     with pytest.raises(StudyError, match=says):

@@ -40,6 +40,7 @@ Other targets are listed in the following table.
 | Target | What it does |
 |---|---|
 | `make cells` | GDS and LEF in build/, and each cell's drawing figures in build/report/cells.json |
+| `make cells-each` | each cell drawn by a run of its own into build/, naming those that do not draw; the build of the gate-spacing fault |
 | `make extract` | the netlists that `signoff extract` writes, in build/extracted/ |
 | `make charlib` | ngspice characterisation of every cell at every corner, in build/charlib/ |
 | `make libs` | Liberty of each corner in build/lib/, and Verilog models in build/verilog/ |
@@ -113,7 +114,9 @@ the next width is opened, and the first width where one routes is the least. A
 routing solve at its limit is undecided, and an undecided pair at a narrower
 width leaves the answer not proven. The rows, pairs and routing tries are each
 limited by a count. The test requires the solver's width to equal this least
-width for every library cell.
+width for every library cell. A cell whose width is not routed or not proven
+ends the run with status 1 and writes no report, so an earlier report stays as it
+was and make runs the enumeration again.
 
 `make pin-access` places every logic cell in four rows (N, FS, FN and S),
 abutting each other and the tap and fill cells, with the rule table's met1
@@ -131,7 +134,8 @@ ngspice process in pipe mode for each cell and corner, which loads the models
 once and moves between grid points with `alter`. Each process has its own run
 folder under build/charlib/run/, one thread, and the kit's .spiceinit settings
 (`ngbehavior=hsa`). The runs are spread over N workers, and the result does not
-depend on N.
+depend on N. The records are written only when every run has ended
+well, so a failed run leaves build/charlib/CORNER/ as it was.
 
 Each transient drives one input with a straight ramp, up and then down, with the
 other inputs at a side state. The window and the largest time step follow the
@@ -150,8 +154,11 @@ over the swing at the middle slew and the least load. Leakage is drawn from VPWR
 and VPB in each input state, and the cell's figure is their mean.
 
 `python -m ogtop.charlib.liberty` writes the Liberty of one corner from those
-figures, and `python -m ogtop.charlib.verilog` writes each cell's Verilog model,
-whose specify delays are the typical Liberty's tables at their middle point.
+figures. It refuses a folder that lacks a logic cell of cells/ or holds the
+record of a cell that is not there. `python -m ogtop.charlib.verilog` writes each
+cell's Verilog model, whose specify delays are the typical Liberty's tables at
+their middle point, and removes the models of cells that the Liberty no longer
+holds.
 Committed copies stand in lib/ and verilog/, and `signoff run` compares them
 with the ones just built.
 
@@ -197,7 +204,12 @@ A point is judged by ogtop.study.resident, which keeps one ngspice in pipe mode
 for each worker, topology and corner. The session holds 8 copies of the cell on
 the kit's tt_mm or ss_mm models, each drawing its own mismatch, with the widths
 as parameters, and moves from point to point with `alterparam`, `setseed` and
-`reset`, so the models load once and every point is judged on the same draws.
+`reset`, so the models load once and every point is judged on the same draws. A point
+is refused before it reaches ngspice when a width is not a finite number, lies
+below the floor of its row, or cannot be folded into equal fingers between the
+floor and the largest finger of its row half, up to max_fingers. ngspice's own
+cause line is given when it fails to load a deck, and a session that gives no
+answer for 600 s is stopped as hung.
 It measures t_pd, the energy of one rise and one fall of A1, the static power
 over the 16 input states and the noise margin of the transfer curve (with V_OH
 and V_OL taken at the unity-gain points), in the slowest side state of B1 and
