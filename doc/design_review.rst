@@ -481,3 +481,53 @@ the following table.
 The library's first cells whose neighbouring fingers share a gate net and one
 pad (nand2_2 and a22oi_2, step 7) are held apart by the gate-spacing family
 alone, so the drc entry is run again when they join the library.
+
+
+6 Liberty figures and RC extraction
+===================================
+
+The plan's sections 4.1 and 4.2 were changed after step 6. Cells with
+transistors are now extracted with resistance, and every input pin carries
+hidden-power tables for its edges that leave the outputs unchanged. signoff
+re-simulates the delay and slew tables closely, but pin capacitance, leakage
+and each pin's rise plus fall energy only within a factor of 1.35, so the
+project's tests compare each of those kinds with a deck of their own. The
+following table gives each figure and how it is compared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 30 18
+
+   * - Figure
+     - Compared by
+     - Point
+     - Tolerance
+   * - Delay and slew
+     - signoff's arcs check
+     - one grid point and each sharp bend
+     - 5% or 2 ps
+   * - Pin capacitance, rise and fall
+     - tests/test_second_simulation.py
+     - nand2_1 A at the middle slew and the least load, at tt
+     - 2% + 0.02 fF
+   * - Leakage
+     - tests/test_second_simulation.py
+     - a22oi_1 in two input states whose leakage differs, so that swapped
+       states fail, at tt
+     - 2% + 2 pW
+   * - Arc energy of each edge
+     - tests/test_second_simulation.py
+     - a22oi_1 A1 to Y rise_power and fall_power at one grid point, in the
+       slowest side state, at tt
+     - 3% + 0.05 fJ
+   * - Hidden power
+     - tests/test_hidden_power.py
+     - a22oi_1 A1 rise with A2, B1 and B2 low at the middle slew, at tt
+     - 5% or 0.1 fJ
+
+Each test writes its own deck and reads the figure from the committed Liberty
+of lib/, so a swapped edge, a swapped state or a factor of 2 fails. The rise
+energy of an a22oi_1 A1 edge depends on the window, because an inner node of
+the B nfet stack keeps charging below threshold after Y has risen (14.45 fJ
+over the characterisation's window against 14.56 fJ over 8.5 ns, on the C-only
+netlist). The tolerances hold this spread.

@@ -10,7 +10,7 @@ from pathlib import Path
 from ogtop import ROOT
 from ogtop.study import StudyError
 from ogtop.study import objectives as study_objectives
-from ogtop.study.kit import REFERENCE, extract
+from ogtop.study.kit import REFERENCE, extract, extract_c_only
 from ogtop.study.resident import Resident, corner
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -24,9 +24,10 @@ def subjects():
     library = ROOT / "build" / "extracted" / "ogtop__a22oi_1.spice"
     if not library.exists():
         raise StudyError(f"{library} is missing; make extract writes it")
-    return [("kit, extracted", extract(REFERENCE), REFERENCE),
+    return [("kit, extracted RC", extract(REFERENCE), REFERENCE),
             ("Ogtop, schematic", ROOT / "cells" / "ogtop__a22oi_1.spice", "ogtop__a22oi_1"),
-            ("Ogtop, extracted", library, "ogtop__a22oi_1")]
+            ("Ogtop, extracted C-only", extract_c_only("ogtop__a22oi_1"), "ogtop__a22oi_1"),
+            ("Ogtop, extracted RC", library, "ogtop__a22oi_1")]
 
 
 def judge(netlist, cell, name):
@@ -51,7 +52,9 @@ def markdown(rows, setup, command):
              f"and {setup.samples} copies drawing mismatch from seed {setup.seed}. The judged value is the mean plus "
              f"{setup.k_sigma:g} sigma,", "or the mean less it for NM. Each cell is judged in its slowest side state "
              "of B1 and B2 (A2 high), by judged t_pd.", "The kit's cell uses pfet_01v8_hvt, the library's "
-             "pfet_01v8.", "",
+             "pfet_01v8.", "Both cells are extracted by signoff extract with resistance (RC), and the library's "
+             "cell also with", "capacitance alone (C-only), which is what the schematic is compared with against "
+             "the study's extraction tolerances.", "",
              "The following table gives the figures.", "",
              "| Cell | Corner | Side state | Figure | Nominal | Mean | Sigma | Judged |",
              "|---|---|---|---|--:|--:|--:|--:|"]

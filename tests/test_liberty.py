@@ -13,6 +13,8 @@ from ogtop.charlib.verilog import grid, read_liberty
 
 from conftest import CASES
 
+# The hidden_power entries of these records were written by running characterise.hidden_power on the extracted
+# netlists at tt and rounding to four significant figures.
 GOOD = CASES / "charlib" / "tt_025C_1v80"
 CHAIN = CASES / "charlib" / "chain.v"
 NAMES = ["ogtop__a22oi_1", "ogtop__fill_1", "ogtop__inv_1", "ogtop__nand2_1", "ogtop__tap_1"]
@@ -88,14 +90,19 @@ def test_every_table_size_has_its_template(good):
     library = read_liberty(good)
     delays = {group.args[0] for group in library.children("lu_table_template")}
     powers = {group.args[0] for group in library.children("power_lut_template")}
-    assert delays == {"delay_7x7", "delay_8x7"} and powers == {"power_7x7", "power_8x7"}
+    assert delays == {"delay_7x7", "delay_8x7"} and powers == {"power_7x7", "power_8x7", "power_inputs_7"}
     for cell in cells(good).values():
         for output in cell.children("pin"):
+            if output.simple["direction"] != "output":
+                continue
             for timing in output.children("timing") + output.children("internal_power"):
                 for group in timing.groups:
                     slews, loads, _ = grid(group, "test", group.kind)
                     kind = "delay" if timing.kind == "timing" else "power"
                     assert group.args == [f"{kind}_{len(slews)}x{len(loads)}"]
+    inputs = next(group for group in library.children("power_lut_template") if group.args == ["power_inputs_7"])
+    assert inputs.simple == {"variable_1": "input_transition_time"}
+    assert inputs.complex == {"index_1": [["1, 2, 3, 4, 5, 6, 7"]]}
 
 
 def test_table_value_reads_back_as_in_the_run(good):
@@ -181,6 +188,52 @@ def test_tap_and_fill_are_kept_out_of_synthesis(good, name):
     assert [group.kind for group in cell.groups] == ["pg_pin"] * 4
 
 
+# ------------------------------------------------------------------
+# Hidden power
+# ------------------------------------------------------------------
+def curve(group, key):
+    """index_1 and values of a one-dimensional table."""
+    table = group.children(key)
+    assert len(table) == 1 and table[0].args == ["power_inputs_7"]
+    assert set(table[0].complex) == {"index_1", "values"}
+    return [[float(value) for value in table[0].complex[name][0][0].split(",")] for name in ("index_1", "values")]
+
+
+def test_an_input_with_hidden_power_has_one_group_of_both_edges(good):
+    entry = records()["ogtop__nand2_1"]["pins"]["A"]["hidden_power"]
+    groups = pin(cells(good)["ogtop__nand2_1"], "A").children("internal_power")
+    assert len(groups) == 1 and groups[0].simple == {} and groups[0].args == []
+    assert [group.kind for group in groups[0].groups] == ["fall_power", "rise_power"]
+    assert curve(groups[0], "rise_power") == [entry["slews_ns"], entry["rise_power_pj"]]
+    assert curve(groups[0], "fall_power") == [entry["slews_ns"], entry["fall_power_pj"]]
+    assert "/* internal energy in pJ of an edge that leaves Y unchanged, taken at !B */" in good.read_text()
+
+
+def test_an_input_without_hidden_power_has_no_group(good, tmp_path):
+    assert pin(cells(good)["ogtop__inv_1"], "A").children("internal_power") == []
+    nand2 = records()["ogtop__nand2_1"]
+    nand2["pins"]["B"]["hidden_power"] = None
+    changed = cells(written(tmp_path, {"ogtop__nand2_1": nand2}))["ogtop__nand2_1"]
+    assert pin(changed, "B").children("internal_power") == []
+    assert len(pin(changed, "A").children("internal_power")) == 1
+
+
+def without_hidden_power():
+    changed = records()
+    for record in changed.values():
+        for entry in record.get("pins", {}).values():
+            if entry["direction"] == "input":
+                entry["hidden_power"] = None
+    return changed
+
+
+def test_no_input_template_without_hidden_power(tmp_path):
+    path = written(tmp_path, without_hidden_power())
+    assert "power_inputs" not in path.read_text()
+    assert {group.args[0] for group in read_liberty(path).children("power_lut_template")} == {"power_7x7",
+                                                                                             "power_8x7"}
+
+
 def test_same_runs_give_the_same_bytes(tmp_path, good):
     liberty.build(GOOD, tmp_path / "again.lib")
     assert (tmp_path / "again.lib").read_bytes() == good.read_bytes()
@@ -221,6 +274,10 @@ def fewer_loads(record):
         each["loads_pf"] = each["loads_pf"][:6]
         for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power_pj", "fall_power_pj"):
             each[key] = drop_last(each[key])
+
+
+def hidden(record, name="A"):
+    return record["pins"][name]["hidden_power"]
 
 
 def swap_slews(record):
@@ -265,6 +322,27 @@ GARBLED = {
     "unknown timing sense": (lambda run: arc(run).update(timing_sense="negative"),
                              ARC + r"timing_sense 'negative' is none of positive_unate, negative_unate, non_unate"),
     "arc given twice": (lambda run: run["arcs"].append(arc(run)), r"the arc A to Y is given twice"),
+    "missing hidden power": (lambda run: run["pins"]["A"].pop("hidden_power"), r"pin A has no 'hidden_power'"),
+    "hidden power not an object": (lambda run: run["pins"]["A"].update(hidden_power=[0.004]),
+                                   r"pin A hidden_power is neither an object nor null"),
+    "hidden power value missing": (lambda run: hidden(run)["rise_power_pj"].pop(),
+                                   r"pin A hidden_power rise_power_pj has 6 values for 7 slews"),
+    "hidden power value added": (lambda run: hidden(run)["fall_power_pj"].append(0.0043),
+                                 r"pin A hidden_power fall_power_pj has 8 values for 7 slews"),
+    "hidden power edge missing": (lambda run: hidden(run).pop("fall_power_pj"),
+                                  r"pin A hidden_power has no 'fall_power_pj'"),
+    "hidden power not a number": (lambda run: hidden(run)["fall_power_pj"].__setitem__(2, "0.0043"),
+                                  r"pin A hidden_power fall_power_pj\[2\] is not a number: '0\.0043'"),
+    "hidden power slews short": (lambda run: hidden(run)["slews_ns"].pop(),
+                                 r"pin A hidden_power slews_ns has 6 points, fewer than 7"),
+    "hidden power side state missing": (lambda run: hidden(run).pop("side_state"),
+                                        r"pin A hidden_power has no 'side_state'"),
+    "hidden power side state of the pin": (lambda run: hidden(run).update(side_state={"A": 0}),
+                                           r"pin A hidden_power side_state is not a level, 0 or 1, of each other "
+                                           r"input \(B\)"),
+    "hidden power side state not a level": (lambda run: hidden(run).update(side_state={"B": True}),
+                                            r"pin A hidden_power side_state is not a level, 0 or 1, of each other "
+                                            r"input \(B\)"),
 }
 
 
@@ -416,6 +494,26 @@ def test_opensta_reads_the_library_and_times_a_chain(tmp_path):
     printed = tool(["sta", "-no_init", "-exit", str(script)])
     assert "cells: 5" in printed
     assert re.search(r"\^ third/Y \(ogtop__a22oi_1\)", printed) and "data arrival time" in printed, printed
+
+
+def internal_power(tmp_path, path):
+    script = tmp_path / f"{path.stem}.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"read_verilog {CHAIN}\n"
+                      "link_design chain\n"
+                      "set_input_transition 0.05 [all_inputs]\n"
+                      "set_load 0.005 [all_outputs]\n"
+                      "report_power\n")
+    printed = tool(["sta", "-no_init", "-exit", str(script)])
+    total = re.search(r"^Total\s+(\S+)", printed, re.M)
+    assert total, printed
+    return float(total[1])
+
+
+def test_opensta_counts_the_hidden_power(tmp_path):
+    plain = internal_power(tmp_path, written(tmp_path, without_hidden_power(), name="plain.lib"))
+    hidden = internal_power(tmp_path, written(tmp_path, name="hidden.lib"))
+    assert hidden > plain > 0
 
 
 def test_yosys_reads_the_library(tmp_path):

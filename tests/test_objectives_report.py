@@ -54,19 +54,21 @@ def nominal(text, cell, corner, figure):
 
 def departure(text, corner, figure):
     schematic = nominal(text, "Ogtop, schematic", corner, figure)
-    extracted = nominal(text, "Ogtop, extracted", corner, figure)
+    extracted = nominal(text, "Ogtop, extracted C-only", corner, figure)
     return 100 * (extracted - schematic) / schematic if figure != "NM (mV)" else extracted - schematic
 
 
 ENERGY_MISS = pytest.mark.xfail(strict=True, reason="listed miss (plan:study:extraction_energy): the library's "
                                                     "a22oi_1 draws 11.9 % more energy at tt and 12.6 % more at ss "
-                                                    "after extraction than its schematic, past the 10 % tolerance")
+                                                    "in its C-only extraction than its schematic, past the 10 % "
+                                                    "tolerance")
 
 
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 @pytest.mark.parametrize("figure", [pytest.param("E (fJ)", marks=ENERGY_MISS), "t_pd (ps)", "P_stat (nW)", "NM (mV)"])
 def test_extraction_keeps_each_objective_within_its_tolerance(figure, corner):
-    """Nominal runs of the library's a22oi_1, schematic against its C-only extraction."""
+    """Nominal runs of the library's a22oi_1, schematic against its C-only extraction, which is what the study's
+    templates model; the RC extraction adds series resistance that no template holds."""
     with open(ROOT / "study" / "criteria.toml", "rb") as file:
         extraction = tomllib.load(file)["extraction"]
     key, _ = TOLERANCES[figure]
@@ -76,9 +78,9 @@ def test_extraction_keeps_each_objective_within_its_tolerance(figure, corner):
 def test_departure_is_worked_in_percent_and_in_millivolts():
     """202.8 ps to 221.2 ps is 9.07 %, and 627.6 mV to 617.6 mV is -10 mV."""
     text = ("| Ogtop, schematic | ss | B1 B2 = 10 | t_pd (ps) | 202.8 | 0 | 0 | 0 |\n"
-            "| Ogtop, extracted | ss | B1 B2 = 10 | t_pd (ps) | 221.2 | 0 | 0 | 0 |\n"
+            "| Ogtop, extracted C-only | ss | B1 B2 = 10 | t_pd (ps) | 221.2 | 0 | 0 | 0 |\n"
             "| Ogtop, schematic | ss | B1 B2 = 10 | NM (mV) | 627.6 | 0 | 0 | 0 |\n"
-            "| Ogtop, extracted | ss | B1 B2 = 10 | NM (mV) | 617.6 | 0 | 0 | 0 |\n")
+            "| Ogtop, extracted C-only | ss | B1 B2 = 10 | NM (mV) | 617.6 | 0 | 0 | 0 |\n")
     assert departure(text, "ss", "t_pd (ps)") == pytest.approx(9.073, abs=1e-3)
     assert departure(text, "ss", "NM (mV)") == pytest.approx(-10.0)
 

@@ -231,7 +231,7 @@ def test_unreadable_library_fails_with_the_line(tmp_path, old, new, words):
 
 def test_table_that_does_not_match_its_indices_fails(tmp_path, library):
     text = library.read_text()
-    garbled = re.sub(r'(values\("[^"]*), [0-9.]+"', r'\1"', text, count=1)
+    garbled = re.sub(r'(cell_rise \("[^"]*"\) \{[^}]*?values\("[^"]*), [0-9.]+"', r'\1"', text, count=1)
     path = tmp_path / "short.lib"
     path.write_text(garbled)
     with pytest.raises(CharlibError, match=re.escape(f"{path}: line ") +
@@ -241,7 +241,7 @@ def test_table_that_does_not_match_its_indices_fails(tmp_path, library):
 
 def test_table_value_that_is_not_finite_fails(tmp_path, library):
     text = library.read_text()
-    garbled = re.sub(r'(values\("[^"]*, )[0-9.]+"', r'\1nan"', text, count=1)
+    garbled = re.sub(r'(cell_rise \("[^"]*"\) \{[^}]*?values\("[^"]*, )[0-9.]+"', r'\1nan"', text, count=1)
     path = tmp_path / "nan.lib"
     path.write_text(garbled)
     with pytest.raises(CharlibError, match=re.escape(f"{path}: line ") +

@@ -22,9 +22,9 @@ module ogtop__a22oi_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A1 => Y) = (0.3188752507, 0.1933484288);
-        (A2 => Y) = (0.3350279837, 0.1833261726);
-        (B1 => Y) = (0.3367989675, 0.2162030669);
-        (B2 => Y) = (0.2491815635, 0.151835202);
+        (A1 => Y) = (0.3472227324, 0.2008549977);
+        (A2 => Y) = (0.3675100208, 0.190899308);
+        (B1 => Y) = (0.3655897373, 0.2234946844);
+        (B2 => Y) = (0.2681063586, 0.1570227214);
     endspecify
 endmodule

@@ -20,7 +20,7 @@ module ogtop__nand2_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A => Y) = (0.2099941962, 0.1896885037);
-        (B => Y) = (0.2179818821, 0.1793455151);
+        (A => Y) = (0.2224983634, 0.1966276936);
+        (B => Y) = (0.2284203881, 0.186346753);
     endspecify
 endmodule

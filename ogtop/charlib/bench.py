@@ -107,6 +107,28 @@ class Session:
         Returns {"rise": Edge, "fall": Edge} keyed by the output's direction. leak holds the static power in W
         with pin high and with pin low, which the energy of the edge into that state leaves out.
         """
+        found = {}
+        for window, rising_input, static in self.transient(pin, side, slew, load, leak):
+            edge, direction = measure(window, self.corner.vdd, rising_input, static, self.cell, pin)
+            found[direction] = edge
+        return found
+
+    def hidden(self, pin, side, slew, load, leak):
+        """Supply energy in J of a rise then a fall of pin that leave the output where it is, keyed by the input's
+        direction, with the other inputs at side and leak as in edges."""
+        found = {}
+        for window, rising_input, static in self.transient(pin, side, slew, load, leak):
+            found["rise" if rising_input else "fall"] = held(window, self.corner.vdd, rising_input, static,
+                                                             self.cell, pin)
+        return found
+
+    def transient(self, pin, side, slew, load, leak):
+        """One transient of a rise then a fall of pin, cut into the two half windows.
+
+        Each half is (time, input, output, supply current, input current), with its input direction and the
+        static power of the state it enters. The window is doubled until the output rests at a rail at the end
+        of both halves.
+        """
         vdd, ramp = self.corner.vdd, slew / SLEW_SHARE
         half = ramp + SETTLE_TAUS * DRIVE_OHM * (load + SELF_FARAD)
         for attempt in range(WIDEN):
@@ -134,13 +156,12 @@ class Session:
         else:
             raise CharlibError(f"{self.cell} at {self.corner.name}: {self.output} did not settle after {pin} "
                                f"switched at slew {slew:.4g} s and load {load:.4g} F")
-        found = {}
+        halves = []
         for first, last, rising_input, static in ((start, back, True, leak[0]), (back, stop, False, leak[1])):
             inside = (time >= first) & (time <= last + 1e-18)
-            window = (time[inside], source[inside], output[inside], supply[inside], drive[inside])
-            edge, direction = measure(window, vdd, rising_input, static, self.cell, pin)
-            found[direction] = edge
-        return found
+            halves.append(((time[inside], source[inside], output[inside], supply[inside], drive[inside]),
+                           rising_input, static))
+        return halves
 
 
 def crossing(time, wave, level, rising, after):
@@ -157,6 +178,11 @@ def integral(time, values):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
 
 
+def drawn(time, supply, vdd, static):
+    """Energy drawn from VPWR over the window, less static power over the same time."""
+    return integral(time, -supply * vdd) - static * (time[-1] - time[0])
+
+
 def measure(window, vdd, rising_input, static, cell, pin):
     """Delay, slew, supply energy and input charge of one output edge in one half window."""
     time, source, output, supply, drive = window
@@ -171,6 +197,15 @@ def measure(window, vdd, rising_input, static, cell, pin):
     if None in (into, out, low, high):
         raise CharlibError(f"{cell}: a threshold of the edge after {pin} {'rose' if rising_input else 'fell'} "
                            f"was not crossed")
-    energy = integral(time, -supply * vdd) - static * (time[-1] - time[0])
+    energy = drawn(time, supply, vdd, static)
     charge = integral(time, -drive if rising_input else drive)
     return Edge(out - into, abs(high - low), energy, charge, rising_input), "rise" if rising_output else "fall"
+
+
+def held(window, vdd, rising_input, static, cell, pin):
+    """Supply energy of one input edge in one half window, refused if the output moved from its rail."""
+    time, _, output, supply, _ = window
+    if abs(output[-1] - output[0]) > 2 * SETTLED * vdd:
+        raise CharlibError(f"{cell}: the output switched when {pin} {'rose' if rising_input else 'fell'}, "
+                           f"where it should hold")
+    return drawn(time, supply, vdd, static)

@@ -131,7 +131,8 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
         for pin in inputs:
             arc, capacitance = characterise_pin(session, table, inputs, output, pin, leakage, schematic)
             result["arcs"].append(arc)
-            result["pins"][pin] = {"direction": "input", **capacitance}
+            result["pins"][pin] = {"direction": "input", **capacitance,
+                                   "hidden_power": hidden_power(session, table, inputs, pin, leakage)}
     finally:
         session.close()
     result["pins"] = {name: result["pins"][name] for name in sorted(result["pins"])}
@@ -149,6 +150,13 @@ def extracted_ports(path, cell):
     return match[1].split()
 
 
+def static(leakage, inputs, pin, state):
+    """Static power in W with pin high and with pin low, the other inputs at state."""
+    high = tuple(1 if name == pin else state.get(name, 0) for name in inputs)
+    low = tuple(0 if name == pin else state.get(name, 0) for name in inputs)
+    return leakage[high], leakage[low]
+
+
 def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     """The arc from pin to the output at its slowest side state for each output edge, on the grid with bends."""
     states, sense = logic.side_states(table, inputs, pin, session.cell, schematic)
@@ -156,13 +164,8 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     slews = [value * 1e-9 for value in geometric(*SLEW_RANGE_NS, POINTS)]
     loads = [value * 1e-12 for value in geometric(*LOAD_RANGE_PF, POINTS)]
 
-    def static(state):
-        high = tuple(1 if name == pin else state.get(name, 0) for name in inputs)
-        low = tuple(0 if name == pin else state.get(name, 0) for name in inputs)
-        return leakage[high], leakage[low]
-
     def run(state, slew, load):
-        return session.edges(pin, state, slew, load, static(state))
+        return session.edges(pin, state, slew, load, static(leakage, inputs, pin, state))
 
     # slowest side state of each output edge
     chosen = {"rise": 0, "fall": 0}
@@ -220,3 +223,29 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     if set(charges) != {"rise", "fall"}:
         raise CharlibError(f"{where}: both output edges came from one input edge, so no capacitance of each")
     return arc, {"rise_capacitance_pf": charges["rise"], "fall_capacitance_pf": charges["fall"]}
+
+
+# ------------------------------------------------------------------
+# Hidden power
+# ------------------------------------------------------------------
+def hidden_power(session, table, inputs, pin, leakage):
+    """Internal energy in pJ of the edges of pin that leave the output unchanged, over the grid's slews at its
+    least load, or None where every state of the other inputs lets pin switch the output.
+
+    The other inputs are held at the first state in binary order that holds the output, which is the state with
+    all of them low wherever that one qualifies. The energy is drawn from VPWR less leakage, as for the arcs.
+    """
+    state = logic.quiet_state([table], inputs, pin)
+    if state is None:
+        return None
+    slews = geometric(*SLEW_RANGE_NS, POINTS)
+    load = geometric(*LOAD_RANGE_PF, POINTS)[0] * 1e-12
+
+    # A rise that connects a stack node to the high output keeps charging that node below threshold after the
+    # window closes, so a longer window gives a figure nearer zero (a22oi_1 A1 at tt and the middle slew:
+    # -3.04 fJ over the 0.9 ns window of the arcs, -2.91 fJ over 5 ns). The window of the arcs is kept.
+    leak = static(leakage, inputs, pin, state)
+    energies = [session.hidden(pin, state, slew * 1e-9, load, leak) for slew in slews]
+    return {"side_state": state, "slews_ns": slews,
+            "rise_power_pj": [energy["rise"] * 1e12 for energy in energies],
+            "fall_power_pj": [energy["fall"] * 1e12 for energy in energies]}

@@ -13,6 +13,7 @@ from ..errors import OgtopError
 from ..files import publish
 from ..layout import PREFIX
 from . import CharlibError
+from .logic import when as condition
 
 COMMAND = "python -m ogtop.charlib.liberty"
 KINDS = ("logic", "tap", "fill")
@@ -153,6 +154,32 @@ def pg_pins_of(record, kind):
     return pg_pins
 
 
+def hidden_of(pin, name, inputs, where):
+    """Energy of the edges of an input that leave the outputs unchanged, or None where the pin has no such edge."""
+    given = field(pin, "hidden_power", where)
+    if given is None:
+        return None
+    where = f"{where} hidden_power"
+    if not isinstance(given, dict):
+        raise Fault(f"{where} is neither an object nor null")
+    others = [other for other in inputs if other != name]
+    state = field(given, "side_state", where)
+    if not isinstance(state, dict) or sorted(state) != others or \
+            any(isinstance(level, bool) or level not in (0, 1) for level in state.values()):
+        raise Fault(f"{where} side_state is not a level, 0 or 1, of each other input "
+                    f"({', '.join(others) or 'there is none'})")
+    slews = axis(given, "slews_ns", where)
+    curves = {}
+    for key, source in POWERS.items():
+        values = field(given, source, where)
+        if not isinstance(values, list):
+            raise Fault(f"{where} {source} is not a list")
+        if len(values) != len(slews):
+            raise Fault(f"{where} {source} has {len(values)} values for {len(slews)} slews")
+        curves[key] = [real(value, f"{where} {source}[{index}]") for index, value in enumerate(values)]
+    return {"side_state": {other: state[other] for other in others}, "slews": slews, "tables": curves}
+
+
 def pins_of(record):
     given = field(record, "pins", "the record")
     if not isinstance(given, dict):
@@ -172,6 +199,8 @@ def pins_of(record):
             outputs[name] = {"function": string(field(pin, "function", where), f"{where} function")}
         else:
             raise Fault(f"{where} direction is {direction!r}, not 'input' or 'output'")
+    for name, pin in inputs.items():
+        pin["hidden"] = hidden_of(given[name], name, sorted(inputs), f"pin {name}")
     for name, pin in outputs.items():
         names_in(pin["function"], inputs, f"pin {name} function")
     return inputs, outputs
@@ -354,6 +383,12 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
+    def curve(self, name, template, slews, values):
+        self.open(f'{name} ("{template}")')
+        self.line(f"index_1({listed(slews)});")
+        self.line(f"values({listed(values)});")
+        self.close()
+
     def table(self, name, template, arc, values):
         self.open(f'{name} ("{template}")')
         self.line(f"index_1({listed(arc['slews'])});")
@@ -365,7 +400,7 @@ class Writer:
         self.close()
 
 
-def header(out, corner, source, sizes):
+def header(out, corner, source, sizes, curves):
     name = corner["name"]
     vdd = corner["vdd"]
     out.lines += ["/* ------------------------------------------------------------------",
@@ -421,6 +456,11 @@ def header(out, corner, source, sizes):
             out.line(f'index_1("{", ".join(str(point) for point in range(1, slews + 1))}");')
             out.line(f'index_2("{", ".join(str(point) for point in range(1, loads + 1))}");')
             out.close()
+    for slews in curves:
+        out.open(f'power_lut_template ("power_inputs_{slews}")')
+        out.attribute("variable_1", "input_transition_time")
+        out.line(f'index_1("{", ".join(str(point) for point in range(1, slews + 1))}");')
+        out.close()
 
 
 def pg_pins(out, cell):
@@ -461,6 +501,14 @@ def cell_text(out, cell):
         out.attribute("fall_capacitance", number(pin["fall"]))
         out.attribute("related_power_pin", '"VPWR"')
         out.attribute("related_ground_pin", '"VGND"')
+        hidden = pin["hidden"]
+        if hidden:
+            out.line(f"/* internal energy in pJ of an edge that leaves {' and '.join(cell['outputs'])} unchanged, "
+                     f"taken at {condition(hidden['side_state'])} */")
+            out.open("internal_power ()")
+            for key in reversed(POWERS):
+                out.curve(key, f"power_inputs_{len(hidden['slews'])}", hidden["slews"], hidden["tables"][key])
+            out.close()
         out.close()
 
     for name, pin in cell["outputs"].items():
@@ -498,7 +546,9 @@ def library(cells, corner, source):
     """The Liberty text of one corner's cells, in name order."""
     out = Writer()
     sizes = sorted({size(arc) for cell in cells for arc in cell["arcs"]})
-    header(out, corner, source, sizes)
+    curves = sorted({len(pin["hidden"]["slews"]) for cell in cells for pin in cell["inputs"].values()
+                     if pin["hidden"]})
+    header(out, corner, source, sizes, curves)
     for cell in sorted(cells, key=lambda cell: cell["name"]):
         cell_text(out, cell)
     out.close()

@@ -148,3 +148,20 @@ def side_states(table, inputs, pin, cell, path=None):
 def when(state):
     """A side state as a Liberty condition."""
     return "&".join(name if value else f"!{name}" for name, value in state.items()) or "1"
+
+
+def quiet_state(tables, inputs, pin):
+    """The first state of the other inputs, in binary order, at which an edge of pin leaves every output unchanged,
+    or None where there is none.
+
+    Binary order takes the other inputs in the given order, the first as the most significant, so the state with
+    all of them low comes first whenever it holds every output.
+    """
+    k = inputs.index(pin)
+    others = [name for name in inputs if name != pin]
+    for values in itertools.product((0, 1), repeat=len(others)):
+        low = values[:k] + (0,) + values[k:]
+        high = values[:k] + (1,) + values[k:]
+        if all(table[low] == table[high] for table in tables):
+            return dict(zip(others, values))
+    return None

@@ -16,26 +16,49 @@ OUT = ROOT / "build" / "study"
 
 
 def configuration(out=OUT):
-    """The study's sign-off configuration: the specification's kind, kit and corners, and no cell of its own."""
+    """The study's sign-off configuration: the specification's kind, kit and corners, and the reference cell
+    extracted with resistance, as the library's cells are."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / "kit.toml"
     path.write_text("# kit.toml: written by python -m ogtop.study.kit, to extract the kit's reference cell\n"
-                    'include = "signoff/ogtop.limits.toml"\n\n[library]\ncells = []\n')
+                    'include = "signoff/ogtop.limits.toml"\n\n[library]\ncells = []\n\n'
+                    f'[[cell]]\nname       = "{REFERENCE}"\nparasitics = "rc"\n')
     return path
 
 
-def extract(cell=REFERENCE, out=OUT):
-    """The extracted netlist of a kit cell, written by signoff extract into out/extracted."""
-    config = configuration(out)
-    done = subprocess.run(["signoff", "extract", str(config), cell, "--to",
-                           str(Path(out) / "extracted"), "--out", str(Path(out) / "signoff")],
-                          cwd=ROOT, capture_output=True, text=True)
-    netlist = Path(out) / "extracted" / f"{cell}.spice"
+def c_only_configuration(cells, out=OUT):
+    """A configuration that extracts library cells with capacitance alone, which is what the study's templates
+    model, so that pre-layout runs are compared with it."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / "c_only.toml"
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    path.write_text("# c_only.toml: written by ogtop.study.kit, to extract library cells with capacitance alone\n"
+                    'include = "signoff/ogtop.limits.toml"\n\n[library]\n'
+                    f'cells      = [{listed}]\nlayout     = "build/gds/{{cell}}.gds"\n'
+                    'schematic  = "cells/{cell}.spice"\nparasitics = "c"\n')
+    return path
+
+
+def run_extract(config, cell, folder, out=OUT):
+    done = subprocess.run(["signoff", "extract", str(config), cell, "--to", str(folder),
+                           "--out", str(Path(out) / "signoff")], cwd=ROOT, capture_output=True, text=True)
+    netlist = Path(folder) / f"{cell}.spice"
     if done.returncode or not netlist.exists():
         told = (done.stdout + done.stderr).strip().splitlines()
         raise StudyError(f"signoff extract of {cell} failed: {told[-1] if told else 'no output'}")
     return netlist
+
+
+def extract(cell=REFERENCE, out=OUT):
+    """The extracted netlist of a kit cell, with resistance, written by signoff extract into out/extracted."""
+    return run_extract(configuration(out), cell, Path(out) / "extracted", out)
+
+
+def extract_c_only(cell, out=OUT):
+    """The C-only extracted netlist of a library cell, written into out/extracted_c."""
+    return run_extract(c_only_configuration([cell], out), cell, Path(out) / "extracted_c", out)
 
 
 def main(argv=None):

@@ -129,7 +129,11 @@ unreadable line, or a router message of a pin left without access.
 
 Every cell is characterised on the netlist that `signoff extract` writes, with
 the kit's models from libs.tech/combined, at the corners of
-signoff/ogtop.limits.toml. `python -m ogtop.charlib NETLIST... --jobs N` runs one
+signoff/ogtop.limits.toml. Cells with transistors are extracted with resistance
+(`parasitics = "rc"` in signoff/ogtop.toml), because the C-only netlist was 8
+to 12% faster on the library's cells. Tap and fill keep C only, as Magic's
+resistance extraction is not made for cells with no MOS. signoff's model checks
+simulate the same netlists. `python -m ogtop.charlib NETLIST... --jobs N` runs one
 ngspice process in pipe mode for each cell and corner, which loads the models
 once and moves between grid points with `alter`. Each process has its own run
 folder under build/charlib/run/, one thread, and the kit's .spiceinit settings
@@ -151,7 +155,25 @@ most three on each axis.
 Internal energy is the energy drawn from VPWR over the edge, less leakage, and
 less the load's C VDD^2 on a rising output. Pin capacitance is the input's charge
 over the swing at the middle slew and the least load. Leakage is drawn from VPWR
-and VPB in each input state, and the cell's figure is their mean.
+and VPB in each input state, and the cell's figure is their mean. Every input pin
+with an edge that leaves the outputs unchanged also carries hidden-power tables
+(`internal_power` over the input slew, at the least load), in the first such
+state of the other inputs in binary order, which is all of them low where that
+state serves. inv_1's A has none.
+
+The Liberty figures are compared with fresh simulations as the following table
+shows. signoff re-simulates the delay and slew tables closely, but pin
+capacitance, three leakage states and each pin's rise plus fall energy only
+within a factor of 1.35, so the project's tests compare each of those kinds at
+one point with a deck of their own on the extracted netlist at tt.
+
+| Figure | Compared by | Point | Tolerance |
+|---|---|---|---|
+| delay and slew | signoff arcs | one grid point and each sharp bend | 5% or 2 ps |
+| pin capacitance, rise and fall | tests/test_second_simulation.py | nand2_1 A, middle slew, least load | 2% + 0.02 fF |
+| leakage | tests/test_second_simulation.py | a22oi_1 in two states of unequal leakage | 2% + 2 pW |
+| arc energy, each edge | tests/test_second_simulation.py | a22oi_1 A1 to Y rise_power and fall_power at one grid point | 3% + 0.05 fJ |
+| hidden power | tests/test_hidden_power.py | a22oi_1 A1 with A2, B1 and B2 low, middle slew | 5% or 0.1 fJ |
 
 `python -m ogtop.charlib.liberty` writes the Liberty of one corner from those
 figures. It refuses a folder that lacks a logic cell of cells/ or holds the
@@ -216,8 +238,11 @@ and V_OL taken at the unity-gain points), in the slowest side state of B1 and
 B2. The judged value is the mean plus 3 sigma, or the mean less it for NM.
 `make study-smoke` evaluates one point of a22oi_1 at ss and prints its CPU cost
 against the ceiling of 3 core-seconds. `make objectives` writes
-reports/objectives.md for the kit's a22oi_1, extracted by `signoff extract`
-through a configuration under build/study/, and the library's a22oi_1.
+reports/objectives.md for the kit's a22oi_1 and the library's a22oi_1, both
+extracted with resistance by `signoff extract`, the kit's through a configuration
+under build/study/. The library's cell is also extracted with capacitance alone
+and given beside its schematic, because the study's extraction tolerances
+compare a schematic with its C-only layout, which is what the templates model.
 bench/evaluation.py compares the resident session with one deck a point and
 writes reports/evaluation.md.
 

@@ -6,19 +6,21 @@ The four objectives of the study for the kit's sky130_fd_sc_hd__a22oi_1 and the 
 a straight ramp of 100 ps into 10 fF, and 8 copies drawing mismatch from seed 1. The judged value is the mean plus 3 sigma,
 or the mean less it for NM. Each cell is judged in its slowest side state of B1 and B2 (A2 high), by judged t_pd.
 The kit's cell uses pfet_01v8_hvt, the library's pfet_01v8.
+Both cells are extracted by signoff extract with resistance (RC), and the library's cell also with
+capacitance alone (C-only), which is what the schematic is compared with against the study's extraction tolerances.
 
 The following table gives the figures.
 
 | Cell | Corner | Side state | Figure | Nominal | Mean | Sigma | Judged |
 |---|---|---|---|--:|--:|--:|--:|
-| kit, extracted | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 279.2 | 278 | 7.16 | 299.4 |
-| kit, extracted | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 60.12 | 60.13 | 0.113 | 60.47 |
-| kit, extracted | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.01203 | 0.01206 | 0.000104 | 0.01237 |
-| kit, extracted | tt_025C_1v80 | B1 B2 = 10 | NM (mV) | 650.3 | 653.4 | 30.8 | 560.8 |
-| kit, extracted | ss_100C_1v60 | B1 B2 = 10 | t_pd (ps) | 401.9 | 399.8 | 11.7 | 434.9 |
-| kit, extracted | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 48.32 | 48.33 | 0.0917 | 48.6 |
-| kit, extracted | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 0.01779 | 0.01824 | 0.00114 | 0.02165 |
-| kit, extracted | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 614.9 | 617.4 | 27 | 536.2 |
+| kit, extracted RC | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 332.4 | 331.8 | 7.68 | 354.9 |
+| kit, extracted RC | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 59.58 | 60.52 | 0.0952 | 60.8 |
+| kit, extracted RC | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.01203 | 0.01206 | 0.000104 | 0.01237 |
+| kit, extracted RC | tt_025C_1v80 | B1 B2 = 10 | NM (mV) | 644.4 | 647.4 | 31.9 | 551.7 |
+| kit, extracted RC | ss_100C_1v60 | B1 B2 = 10 | t_pd (ps) | 463.4 | 460.9 | 12.5 | 498.3 |
+| kit, extracted RC | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 48.29 | 48.3 | 0.0943 | 48.59 |
+| kit, extracted RC | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 0.01779 | 0.01824 | 0.00114 | 0.02165 |
+| kit, extracted RC | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 612.2 | 614.6 | 27.6 | 531.9 |
 | Ogtop, schematic | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 157.8 | 157.1 | 1.8 | 162.5 |
 | Ogtop, schematic | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 49.29 | 49.29 | 0.0346 | 49.39 |
 | Ogtop, schematic | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.2865 | 0.323 | 0.0508 | 0.4754 |
@@ -27,11 +29,19 @@ The following table gives the figures.
 | Ogtop, schematic | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 39.05 | 39.05 | 0.0309 | 39.14 |
 | Ogtop, schematic | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 1.718 | 1.885 | 0.249 | 2.633 |
 | Ogtop, schematic | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 627.6 | 617.6 | 18.5 | 562.1 |
-| Ogtop, extracted | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 170.6 | 170.7 | 3.4 | 180.9 |
-| Ogtop, extracted | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 55.17 | 55.11 | 0.12 | 55.47 |
-| Ogtop, extracted | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.2864 | 0.2963 | 0.0478 | 0.4397 |
-| Ogtop, extracted | tt_025C_1v80 | B1 B2 = 10 | NM (mV) | 637.1 | 649.4 | 25 | 574.3 |
-| Ogtop, extracted | ss_100C_1v60 | B1 B2 = 10 | t_pd (ps) | 221.2 | 221.2 | 4.9 | 235.9 |
-| Ogtop, extracted | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 43.96 | 43.9 | 0.115 | 44.25 |
-| Ogtop, extracted | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 1.722 | 1.753 | 0.234 | 2.454 |
-| Ogtop, extracted | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 627.6 | 626.3 | 13.3 | 586.5 |
+| Ogtop, extracted C-only | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 170.6 | 170.7 | 3.4 | 180.9 |
+| Ogtop, extracted C-only | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 55.17 | 55.11 | 0.12 | 55.47 |
+| Ogtop, extracted C-only | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.2864 | 0.2963 | 0.0478 | 0.4397 |
+| Ogtop, extracted C-only | tt_025C_1v80 | B1 B2 = 10 | NM (mV) | 637.1 | 649.4 | 25 | 574.3 |
+| Ogtop, extracted C-only | ss_100C_1v60 | B1 B2 = 10 | t_pd (ps) | 221.2 | 221.2 | 4.9 | 235.9 |
+| Ogtop, extracted C-only | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 43.96 | 43.9 | 0.115 | 44.25 |
+| Ogtop, extracted C-only | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 1.722 | 1.753 | 0.234 | 2.454 |
+| Ogtop, extracted C-only | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 627.6 | 626.3 | 13.3 | 586.5 |
+| Ogtop, extracted RC | tt_025C_1v80 | B1 B2 = 10 | t_pd (ps) | 191 | 191 | 3.66 | 202 |
+| Ogtop, extracted RC | tt_025C_1v80 | B1 B2 = 10 | E (fJ) | 55.17 | 55.1 | 0.123 | 55.47 |
+| Ogtop, extracted RC | tt_025C_1v80 | B1 B2 = 10 | P_stat (nW) | 0.2864 | 0.2963 | 0.0478 | 0.4397 |
+| Ogtop, extracted RC | tt_025C_1v80 | B1 B2 = 10 | NM (mV) | 630.1 | 642.6 | 25.8 | 565.3 |
+| Ogtop, extracted RC | ss_100C_1v60 | B1 B2 = 10 | t_pd (ps) | 242.7 | 242.6 | 5.2 | 258.2 |
+| Ogtop, extracted RC | ss_100C_1v60 | B1 B2 = 10 | E (fJ) | 43.86 | 43.79 | 0.121 | 44.16 |
+| Ogtop, extracted RC | ss_100C_1v60 | B1 B2 = 10 | P_stat (nW) | 1.722 | 1.753 | 0.234 | 2.453 |
+| Ogtop, extracted RC | ss_100C_1v60 | B1 B2 = 10 | NM (mV) | 623 | 624.6 | 15.1 | 579.2 |
