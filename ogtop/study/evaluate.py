@@ -3,12 +3,10 @@
 # ------------------------------------------------------------------
 import math
 from concurrent.futures import Executor, Future, ProcessPoolExecutor
+from decimal import Decimal
 from numbers import Integral, Real
 
 from . import StudyError
-
-# Decimals kept of a grid point, so that 3 x 0.1 is passed on as 0.3
-DECIMALS = 12
 
 
 class Inline(Executor):
@@ -81,8 +79,9 @@ class Evaluator:
         return tuple(int(round(value / step)) for value, step in zip(coordinates, spacing))
 
     def point(self, steps):
+        # decimal product of the count and the step as written, so that 3 x 0.1 is passed on as 0.3 at any magnitude
         spacing = self.spacing(len(steps))
-        return tuple(round(count * step, DECIMALS) for count, step in zip(steps, spacing))
+        return tuple(float(int(count) * Decimal(repr(step))) for count, step in zip(steps, spacing))
 
     # ------------------------------------------------------------------
     # Evaluation

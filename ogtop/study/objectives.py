@@ -6,6 +6,7 @@ import re
 import string
 import tomllib
 from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
@@ -221,17 +222,19 @@ def deck(netlist, cell, corner, models, section, copies, widths, load, seed=None
 def crossing(time, wave, level, rising, after):
     """First time at or after 'after' at which the wave crosses the level in the given direction, linearly
     interpolated, or None."""
+    time, wave = _trace(time, wave, "time", "wave")
     above = wave >= level if rising else wave <= level
     steps = np.flatnonzero(above[1:] & ~above[:-1]) + 1
-    steps = steps[time[steps] >= after]
-    if not steps.size:
-        return None
-    k = steps[0]
-    share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
-    return float(time[k - 1] + share * (time[k] - time[k - 1]))
+
+    # interpolated times are compared with 'after', because a sample past it can end a step that crossed before it
+    share = (level - wave[steps - 1]) / (wave[steps] - wave[steps - 1])
+    times = time[steps - 1] + share * (time[steps] - time[steps - 1])
+    times = times[times >= after]
+    return float(times[0]) if times.size else None
 
 
 def integral(time, values):
+    time, values = _trace(time, values, "time", "values")
     return float(np.sum((values[1:] + values[:-1]) * np.diff(time)) / 2)
 
 
@@ -261,6 +264,12 @@ def edges(time, source, outputs, supplies, inputs, vdd, back, static, delay_shar
     thesis (section 1.1.2): the energy drawn from VPWR over the window less this static power, plus VDD times the
     charge that the source delivers while A1 rises.
     """
+    time, source = _trace(time, source, "time", "A1")
+    outputs = _table(outputs, "Y waves", width=len(time))
+    supplies = _table(supplies, "VPWR currents", shape=outputs.shape)
+    inputs = _table(inputs, "A1 currents", shape=outputs.shape)
+    static = _table(static, "static powers", shape=(len(outputs), 2))
+
     level = delay_share * vdd
     rose = crossing(time, source, level, True, time[0])
     fell = crossing(time, source, level, False, back)
@@ -292,12 +301,13 @@ def edges(time, source, outputs, supplies, inputs, vdd, back, static, delay_shar
 def static_power(currents, vdd):
     """VDD times the supply current of every copy, averaged over its states; currents has one row per copy and one
     column per state, as ngspice gives the current of a VPWR source (negative when drawn)."""
-    return -vdd * np.mean(np.asarray(currents, dtype=float), axis=1)
+    return -vdd * np.mean(_table(currents, "supply currents"), axis=1)
 
 
 def unity_gain(sweep, output, first=True):
     """Input voltage at which the transfer curve's slope falls through -1 (first=True, V_IL) or last rises back
     through -1 (first=False, V_IH), from differences between neighbouring sweep points, or None."""
+    sweep, output = _trace(sweep, output, "sweep", "output", rising=True)
     slope = np.diff(output) / np.diff(sweep)
     middle = (sweep[1:] + sweep[:-1]) / 2
     steep = slope < -1
@@ -342,6 +352,10 @@ def margins(low_sweep, low_outputs, high_sweep, high_outputs):
     and at V_IH, the points of unity gain, because the symmetry condition U_OL = U_dd - U_OH that the thesis cites
     in section 1.2 has meaning only for them.
     """
+    low_outputs = _table(low_outputs, "Y waves of the low sweep", width=len(low_sweep))
+    high_outputs = _table(high_outputs, "Y waves of the high sweep", width=len(high_sweep))
+    if len(low_outputs) != len(high_outputs):
+        raise StudyError(f"{len(low_outputs)} copies on the low sweep and {len(high_outputs)} on the high sweep")
     found = {name: [] for name in ("v_il", "v_ih", "v_oh", "v_ol")}
     for index, (low, high) in enumerate(zip(low_outputs, high_outputs)):
         v_il, v_ih = unity_gain(low_sweep, low, first=True), unity_gain(high_sweep, high, first=False)
@@ -359,6 +373,10 @@ def margins(low_sweep, low_outputs, high_sweep, high_outputs):
 
 def windows(sweep, outputs, step, vdd):
     """Input ranges, one around every copy's V_IL and one around every V_IH, that a finer sweep must cover."""
+    for name, value in (("fine step", step), ("VDD", vdd)):
+        if isinstance(value, bool) or not isinstance(value, Real) or not (math.isfinite(value) and value > 0):
+            raise StudyError(f"{name} {value!r} must be a positive number")
+    outputs = _table(outputs, "Y waves", width=len(sweep))
     ranges = []
     for first in (True, False):
         points = []
@@ -374,3 +392,45 @@ def windows(sweep, outputs, step, vdd):
         high = min(vdd, max(points) + REFINE_MARGIN * spacing)
         ranges.append((math.floor(low / step) * step, math.ceil(high / step) * step))
     return ranges
+
+
+# ------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------
+def _trace(axis, values, axis_name, name, rising=False):
+    """The axis and the values as float arrays of one length, finite, and the axis in order (rising strictly with
+    rising set)."""
+    try:
+        axis, values = np.asarray(axis, dtype=float), np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise StudyError(f"{axis_name} or {name} is not a row of numbers") from None
+    if axis.ndim != 1 or values.ndim != 1:
+        raise StudyError(f"{axis_name} and {name} must each be one row of values")
+    if len(values) != len(axis):
+        raise StudyError(f"{name} has {len(values)} points and {axis_name} has {len(axis)}")
+    if len(axis) < 2:
+        raise StudyError(f"{axis_name} has {len(axis)} points, and a trace needs at least 2")
+    if not (np.all(np.isfinite(axis)) and np.all(np.isfinite(values))):
+        raise StudyError(f"{axis_name} or {name} holds a value that is not finite")
+    steps = np.diff(axis)
+    if rising and np.any(steps <= 0):
+        raise StudyError(f"{axis_name} does not rise from point to point")
+    if np.any(steps < 0):
+        raise StudyError(f"{axis_name} runs backwards")
+    return axis, values
+
+
+def _table(values, name, shape=None, width=None):
+    """The values as a finite float table of one or more rows and columns, of the given shape or row length."""
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise StudyError(f"{name} are not a table of numbers") from None
+    if shape is not None and table.shape != shape:
+        raise StudyError(f"{name} hold {table.shape} values, not {shape}")
+    if table.ndim != 2 or not table.size or (width is not None and table.shape[1] != width):
+        rows = "one or more values" if width is None else f"{width} values"
+        raise StudyError(f"{name} hold {table.shape} values, not rows of {rows} for one or more copies")
+    if not np.all(np.isfinite(table)):
+        raise StudyError(f"{name} hold a value that is not finite")
+    return table

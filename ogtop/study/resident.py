@@ -96,10 +96,7 @@ class Sizing:
 
     def widths(self, point):
         """The point's widths by parameter, or a StudyError that gives the cause alone."""
-        try:
-            point = tuple(point) if not isinstance(point, (str, bytes)) else None
-        except TypeError:
-            point = None
+        point = sequence(point)
         if point is None:
             raise StudyError("a point must be a sequence of widths")
         if len(point) != len(self.defaults):
@@ -128,16 +125,23 @@ class Sizing:
 
     def label(self, point):
         """The point by parameter name, or as given when it is no count of numbers."""
-        try:
-            values = tuple(point) if not isinstance(point, (str, bytes)) else None
-        except TypeError:
-            values = None
+        values = sequence(point)
         if values is None:
             return repr(point)
         if len(values) != len(self.defaults) or not all(isinstance(value, Real) and not isinstance(value, bool)
                                                         for value in values):
             return repr(values)
         return " ".join(f"{name}={value:g}" for name, value in zip(self.defaults, values)) if values else "fixed"
+
+
+def sequence(point):
+    """The point as a tuple, or None where it is a string or no sequence."""
+    if isinstance(point, (str, bytes)):
+        return None
+    try:
+        return tuple(point)
+    except TypeError:
+        return None
 
 
 def check_seed(seed):

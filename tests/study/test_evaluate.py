@@ -79,12 +79,76 @@ def test_records_hold_one_corner_in_order():
     assert [point for point, _ in cache.records(corner="tt")] == [(0.2, 0.0)]
 
 
+def test_records_hold_one_seed():
+    cache = evaluator()
+    cache.evaluate([(0.3, 0.0)])
+    cache.evaluate([(0.4, 0.0)], seed=2)
+    assert [point for point, _ in cache.records()] == [(0.3, 0.0)]
+    assert cache.records(seed=2) == [((0.4, 0.0), (0.4, 2.0 + 2))]
+
+
 def test_grid_points_are_passed_without_float_noise():
     objective = Counted(plane)
     cache = Evaluator(objective, 0.1, 2, 10, executor=Inline())
     cache.evaluate([(0.30000000000000004, 0.7)])
     assert objective.calls[0][0] == (0.3, 0.7)
     assert cache.steps((0.3, 0.7)) == (3, 7)
+
+
+def test_the_default_corner_is_empty_and_the_default_seed_0():
+    objective = Counted(plane)
+    cache = Evaluator(objective, 0.1, 2, 10, executor=Inline())
+    assert cache.evaluate([(0.1, 0.2)]) == [(0.30000000000000004, 0.0)]
+    assert objective.calls == [((0.1, 0.2), "", 0)]
+
+
+def test_every_grid_point_is_its_decimal_value():
+    """Each count times the step is passed on as the float nearest the decimal product, so 5123 x 0.1 is 512.3 and
+    40964 x 0.1 is 4096.4."""
+    tenth = Evaluator(plane, 0.1, 2, 10, executor=Inline())
+    assert tenth.point((5123,)) == (512.3,) and tenth.point((40964, 3)) == (4096.4, 0.3)
+    assert [count for count in range(100_000) if tenth.point((count,)) != (float(f"{count}e-1"),)] == []
+    fine = Evaluator(plane, 0.005, 2, 10, executor=Inline())
+    assert [count for count in range(0, 200_000, 7) if fine.point((count,)) != (float(f"{5 * count}e-3"),)] == []
+
+
+def test_a_grid_of_one_step_a_dimension():
+    cache = Evaluator(plane, (0.1, 0.5), 2, 10, executor=Inline())
+    assert cache.spacing(2) == [0.1, 0.5]
+    assert cache.steps((0.31, 1.4)) == (3, 3) and cache.point((3, 3)) == (0.3, 1.5)
+    with pytest.raises(StudyError, match="the grid has 2 steps for points of 3 coordinates"):
+        cache.steps((0.1, 0.5, 0.5))
+
+
+@pytest.mark.parametrize("grid", [0.0, -0.1, True, "0.1", [], [0.1, 0.0], [0.1, math.nan]])
+def test_a_bad_grid_fails(grid):
+    with pytest.raises(StudyError, match="grid steps must be positive numbers"):
+        Evaluator(plane, grid, 2, 10)
+
+
+@pytest.mark.parametrize("objectives", [0, -1, 1.5, True, "2"])
+def test_the_objective_count_is_a_whole_number(objectives):
+    with pytest.raises(StudyError, match="objective count must be a whole number of at least 1"):
+        Evaluator(plane, 0.1, objectives, 10)
+
+
+@pytest.mark.parametrize("point, told", [
+    ((0.1, math.nan), r"point \(0\.1, nan\) must have finite coordinates"),
+    ((0.1, math.inf), r"must have finite coordinates"),
+    ((), r"point \(\) must have finite coordinates"),
+    ((True, 0.5), r"point \(True, 0\.5\) must have numbers for coordinates"),
+    ("0.1", r"point '0\.1' is not a sequence of coordinates"),
+    (0.1, r"point 0\.1 is not a sequence of coordinates"),
+])
+def test_a_bad_point_fails(point, told):
+    with pytest.raises(StudyError, match=told):
+        evaluator().evaluate([point])
+
+
+def test_points_of_a_fine_grid_keep_their_value():
+    cache = Evaluator(plane, 1e-13, 2, 10, executor=Inline())
+    assert cache.point((3, 7)) == (3e-13, 7e-13)
+    assert cache.steps(cache.point((3, 7))) == (3, 7)
 
 
 # ------------------------------------------------------------------
@@ -145,7 +209,9 @@ def test_a_failing_objective_names_the_point():
     ((1.0,), "gave 1 values, not 2"),
     ((1.0, 2.0, 3.0), "gave 3 values, not 2"),
     ((1.0, "fast"), "gave 'fast' for objective 1, not a number"),
+    ((True, 1.0), "gave True for objective 0, not a number"),
     (None, "gave None, not a sequence of 2 numbers"),
+    ("12", "gave '12', not a sequence of 2 numbers"),
 ])
 def test_a_bad_result_names_the_point(values, told):
     cache = evaluator(lambda point, corner, seed: values)
@@ -166,6 +232,21 @@ def test_results_do_not_depend_on_the_number_of_workers():
             found.append((cache.evaluate(points), cache.records(), cache.count))
     assert found[0] == found[1]
     assert found[0][2] == 10
+
+
+def test_closing_without_a_pool_of_its_own_does_nothing():
+    cache = Evaluator(plane, 0.001, 2, 10)
+    cache.close()
+    cache.close()
+    with Evaluator(plane, 0.001, 2, 10):
+        pass
+
+
+def test_a_given_executor_stays_open_after_close():
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        with Evaluator(plane, 0.001, 2, 10, executor=pool) as cache:
+            cache.evaluate([(0.1, 0.2)])
+        assert pool.submit(sum, (1, 2)).result() == 3
 
 
 def test_the_default_executor_is_a_process_pool():

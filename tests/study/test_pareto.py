@@ -158,6 +158,45 @@ def test_cluster_worked_case(count, kept):
     assert pareto.cluster(LINE, count) == kept
 
 
+@pytest.mark.parametrize("points, kept", [
+    ([(0, 0), (1, 0), (5, 0)], [0, 2]),     # 0 and 1 lie closest and merge, and the lower index represents them
+    ([(0, 0), (4, 0), (5, 0)], [0, 1]),     # 1 and 2 lie closest
+    ([(5, 0), (1, 0), (0, 0)], [0, 1]),
+    ([(5, 0), (4, 0), (0, 0)], [0, 2]),
+])
+def test_cluster_merges_the_closer_pair_in_either_order(points, kept):
+    assert pareto.cluster(points, 2) == kept
+
+
+@pytest.mark.parametrize("points, kept", [
+    ([(1, 0), (0, 0), (3, 0)], [0]),        # summed distances 3, 4, 5
+    ([(0, 0), (3, 0), (1, 0)], [2]),        # summed distances 4, 5, 3
+])
+def test_cluster_keeps_the_most_central_member_in_either_order(points, kept):
+    assert pareto.cluster(points, 1) == kept
+
+
+def test_cluster_breaks_a_tie_between_merged_clusters_by_index():
+    """The points at x = 0 and 1 (indices 0 and 3) merge first, then those at 10 and 11 (indices 1 and 2), and the
+    last merge joins both pairs. Summed distances are 22 at x = 0, 20 at 1, 20 at 10 and 22 at 11, so indices 3
+    and 1 tie and index 1 represents the cluster."""
+    assert pareto.cluster([(0, 0), (10, 0), (11, 0), (1, 0)], 1) == [1]
+
+
+def test_every_routine_takes_an_empty_set():
+    assert pareto.nondominated([]) == []
+    assert pareto.fronts([]) == []
+    assert pareto.cluster([], 1) == []
+    assert pareto.strength([], []) == ([], [])
+
+
+def test_every_routine_takes_a_single_point():
+    assert pareto.nondominated([(1, 2)]) == [0]
+    assert pareto.fronts([(1, 2)]) == [[0]]
+    assert pareto.cluster([(1, 2)], 1) == [0]
+    assert pareto.strength([(1, 2)], [(1, 2)]) == ([0.5], [1.5])
+
+
 def test_cluster_of_duplicates():
     points = [(1, 1), (1, 1), (5, 5)]
     assert pareto.cluster(points, 2) == [0, 2]
@@ -177,6 +216,13 @@ def test_nondominated_matches_moocore():
     expected = np.flatnonzero(moocore.is_nondominated(points, keep_weakly=True)).tolist()
     assert 1 < len(expected) < len(points)
     assert pareto.nondominated(points) == expected
+
+
+def test_nondominated_across_sweep_blocks_with_a_tie_in_the_last_objective():
+    """(1, 5) dominates (2, 5). The points between them, each of a greater first objective and a lower second, fill
+    all but one place of a block of the sweep, so the sweep must take the first objective ahead of the last."""
+    filler = [(10 + index, 4 - index / 1000) for index in range(pareto.SWEEP - 1)]
+    assert pareto.nondominated([(2, 5)] + filler + [(1, 5)]) == list(range(1, pareto.SWEEP + 1))
 
 
 def test_nondominated_matches_moocore_with_ties():
@@ -241,6 +287,8 @@ def test_check_returns_tuples_of_floats():
     ([(1, True)], r"point 0, objective 1: True is not a number"),
     ([(1, 2), 3], r"point 1 is not a sequence"),
     ("12", r"points must be a sequence"),
+    (12, r"points must be a sequence of objective vectors, not int"),
+    ([(1, 2), "12"], r"point 1 is not a sequence of objective values"),
 ])
 def test_bad_points(points, words):
     with pytest.raises(StudyError, match=words):
@@ -254,6 +302,7 @@ def test_bad_points(points, words):
     (["area", 3], r"objective name 1 is not a string"),
     (["area", "area"], r"objective name 'area' is given twice"),
     ("area", r"objective names must be a sequence"),
+    (3, r"objective names must be a sequence of strings, not 3"),
     (["area", "delay", "leakage"], r"point 0 has 2 objective values for 3 objective names"),
     (["area"], r"point 0 has 2 objective values for 1 objective names"),
 ])

@@ -46,14 +46,17 @@ rb1   nb1 VGND 80k
 .ends switched
 
 * Transfer curve VDD/2 (1 - tanh((A1 - VDD/2) / w)) with w = 0.1 V below
-* VDD/2 and 0.2 V above, so NM_H is the smaller margin.
+* VDD/2 and 0.2 V above, so NM_H is the smaller margin. The 10 kOhm into the
+* bench's load gives Y a delay, as a cell has, and leaves the DC curve as it is.
 .subckt curve_high A1 A2 B1 B2 VGND VNB VPB VPWR Y
-bout Y VGND v = 0.5 * v(VPWR) * (1 - tanh((v(A1) - 0.5 * v(VPWR)) / (v(A1) < 0.5 * v(VPWR) ? 0.1 : 0.2)))
+bout ny VGND v = 0.5 * v(VPWR) * (1 - tanh((v(A1) - 0.5 * v(VPWR)) / (v(A1) < 0.5 * v(VPWR) ? 0.1 : 0.2)))
+rout ny Y 10k
 .ends curve_high
 
 * The same curve with the widths swapped, so NM_L is the smaller margin.
 .subckt curve_low A1 A2 B1 B2 VGND VNB VPB VPWR Y
-bout Y VGND v = 0.5 * v(VPWR) * (1 - tanh((v(A1) - 0.5 * v(VPWR)) / (v(A1) < 0.5 * v(VPWR) ? 0.2 : 0.1)))
+bout ny VGND v = 0.5 * v(VPWR) * (1 - tanh((v(A1) - 0.5 * v(VPWR)) / (v(A1) < 0.5 * v(VPWR) ? 0.2 : 0.1)))
+rout ny Y 10k
 .ends curve_low
 
 * Output tied high through R kOhm, so it never switches.
