@@ -190,7 +190,10 @@ section 2 as row S2.
        and load, picks the slowest side state at three grid points, and runs
        only that state on the full grid. The characterisation stage of
        ``make check`` prints each cell's CPU time at each corner and the wall
-       time of the whole run.
+       time of the whole run. On the RC netlists, with the hidden-power runs,
+       the stage took 457 s of its 900 s line in a run of ``.ci/run`` at
+       a454715 on two workers, against 293 s on the C-only netlists at
+       3e181ee.
    * - S2
      - The kit's DRC allows an nfet of 0.36 um under areaid.sc, but the
        combined models have no nfet_01v8 bin below 0.42 um, so a 0.36 um nfet
