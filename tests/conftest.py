@@ -2,6 +2,7 @@
 # conftest.py       Shared fixtures of the Ogtop tests
 # ------------------------------------------------------------------
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from ogtop.layout.cell import generate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+CRITERIA = ROOT / "study" / "criteria.toml"
 
 
 @pytest.fixture(scope="session")
@@ -41,3 +43,11 @@ def script(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def edited_criteria(key, value):
+    """The study's criteria with the first entry of that key set to a new value."""
+    text, count = re.subn(rf"^{re.escape(key)}\s*=[^#\n]*", f"{key} = {value} ", CRITERIA.read_text(), count=1,
+                          flags=re.M)
+    assert count == 1, key
+    return text

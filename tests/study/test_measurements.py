@@ -13,6 +13,8 @@ from ogtop.study import StudyError, objectives
 from ogtop.study.objectives import (crossing, edges, integral, margins, settled, static_power, subcircuit,
                                     unity_gain, width_rows, windows)
 
+from conftest import edited_criteria as edited
+
 HERE        = Path(__file__).resolve().parent
 ROOT        = HERE.parents[1]
 STANDINS    = HERE / "cases" / "standins.spice"
@@ -585,14 +587,6 @@ def test_the_deck_holds_one_block_a_copy():
 # ------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------
-def edited(key, value):
-    """The criteria with the first entry of that key set to a new value."""
-    text, count = re.subn(rf"^{re.escape(key)}\s*=[^#\n]*", f"{key} = {value} ", CRITERIA.read_text(), count=1,
-                          flags=re.M)
-    assert count == 1, key
-    return text
-
-
 @pytest.mark.parametrize("text, says", [
     (CRITERIA.read_text().replace("[objectives]", "[objective_list]", 1), r"no \[objectives\] table"),
     (CRITERIA.read_text().replace("late_input", "late_pin", 1), r"\[objectives\] late_input is missing"),

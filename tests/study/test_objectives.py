@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------
 import math
 import pickle
-import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -13,6 +12,8 @@ import pytest
 from ogtop import rules as rule_table
 from ogtop.study import StudyError, objectives, resident
 from ogtop.study.evaluate import Evaluator
+
+from conftest import edited_criteria as edited
 
 HERE     = Path(__file__).resolve().parent
 ROOT     = HERE.parents[1]
@@ -340,14 +341,6 @@ def test_an_unknown_side_state_or_cell_fails(tmp_path):
         resident.Objective(STANDINS, "loaded", "11")
     with pytest.raises(StudyError, match="no subcircuit nosuch"):
         standin("nosuch", tmp_path)
-
-
-def edited(key, value):
-    """The criteria with the first entry of that key set to a new value."""
-    text, count = re.subn(rf"^{re.escape(key)}\s*=[^#\n]*", f"{key} = {value} ", CRITERIA.read_text(), count=1,
-                          flags=re.M)
-    assert count == 1, key
-    return text
 
 
 @pytest.mark.parametrize("text, says", [

@@ -18,7 +18,6 @@ TOPOLOGY = ROOT / "study" / "topologies" / "a22oi_out.spice"
 
 SLOW  = "ss_100C_1v60"
 SIZES = (0.74, 0.74, 1.12)
-GRID  = 0.005
 
 RULES   = rule_table.load()
 N_FLOOR = RULES.devices["nfet_min_width_um"]
@@ -26,6 +25,7 @@ P_FLOOR = RULES.devices["pfet_min_width_um"]
 N_LARGE = RULES.derived["nfet_max_finger"]
 P_LARGE = RULES.derived["pfet_max_finger"]
 FINGERS = RULES.devices["max_fingers"]
+GRID    = RULES.grid / 1000       # um
 
 
 @pytest.fixture
