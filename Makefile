@@ -148,6 +148,17 @@ cases: $(CASE_REPORTS)
 build/cases/report/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
 	$(PY) -m ogtop.layout $< --gds build/cases/gds --lef build/cases/lef --report $@
 
+# sized variants of a22oi_1 start from its ordering, stored by a drawing of their own
+# The cache is read only here, because the variants are drawn side by side.
+ORDERINGS := build/cache/orderings.json
+
+$(ORDERINGS): cells/ogtop__a22oi_1.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	rm -f $@
+	$(PY) -m ogtop.layout $< --gds build/cache/gds --lef build/cache/lef --cache $@
+
+build/cases/report/ogtop__a22oi_out_%.json: tests/cases/cells/ogtop__a22oi_out_%.spice $(ORDERINGS)
+	$(PY) -m ogtop.layout $< --gds build/cases/gds --lef build/cases/lef --report $@ --cache $(ORDERINGS) --read-only
+
 # drawn checks of the cases, beside the library's tap
 signoff-cases: cases cells
 	signoff run $(CASES_CONFIG) --only drc,lvs,lef,abutment | tee build/cases/signoff.log

@@ -25,9 +25,13 @@ FIXED_KINDS = ("tap", "fill")
 
 # aims: greatest finger count, CPU seconds
 AIMS = [(8, 20.0), (16, 120.0)]
+VARIANT_AIM = 10.0
+
+# sized variants, by name prefix, and the nominal cell whose stored ordering they start from
+VARIANTS = {"ogtop__a22oi_out_": "ogtop__a22oi_1"}
 
 STATS = {"fingers": int, "sites": int, "tries": int, "seconds": (int, float), "width": str, "licons_drawn": int,
-         "licons_fit": int, "crossings": dict, "undecided": int}
+         "licons_fit": int, "crossings": dict, "undecided": int, "start": str}
 
 
 class ReportError(Exception):
@@ -52,6 +56,8 @@ class Row:
         """CPU seconds allowed for this cell's finger count, or None where no aim applies."""
         if self.fingers is None:
             return None
+        if nominal_of(self.name):
+            return VARIANT_AIM
         return next((seconds for fingers, seconds in AIMS if self.fingers <= fingers), None)
 
     def met(self):
@@ -69,6 +75,10 @@ def library_cells():
         if kind not in FIXED_KINDS:
             found.append(path)
     return found
+
+
+def nominal_of(name):
+    return next((nominal for prefix, nominal in VARIANTS.items() if name.startswith(prefix)), None)
 
 
 def default_cells():
@@ -121,13 +131,13 @@ def read_stats(report, name):
     return stats
 
 
-def draw(path, timeout, core):
+def draw(path, timeout, core, cache=()):
     """Draw one cell in its own process and collect its statistics and CPU time."""
     row = Row(path.stem, path)
     with tempfile.TemporaryDirectory(prefix="ogtop-bench-") as folder:
         report = Path(folder) / "stats.json"
         command = pinned([sys.executable, "-m", "ogtop.layout", str(path), "--gds", folder, "--lef", folder,
-                          "--report", str(report)], core)
+                          "--report", str(report), *cache], core)
         before = children_seconds()
         try:
             finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
@@ -177,10 +187,10 @@ def table_row(row):
     fingers = "?" if row.fingers is None else str(row.fingers)
     if stats:
         crossings = ", ".join(f"{pin} {count}" for pin, count in sorted(stats["crossings"].items()))
-        values = [stats["sites"], stats["width"], stats["tries"], f"{stats['seconds']:.1f}",
+        values = [stats["sites"], stats["width"], stats["start"], stats["tries"], f"{stats['seconds']:.1f}",
                   f"{row.process_seconds:.1f}", f"{stats['licons_drawn']} / {stats['licons_fit']}", crossings or "none"]
     else:
-        values = ["", "", "", "", f"{row.process_seconds:.1f}", "", ""]
+        values = ["", "", "", "", "", f"{row.process_seconds:.1f}", "", ""]
     return "| " + " | ".join(cell_text(value) for value in [row.name, fingers, *values, result(row)]) + " |"
 
 
@@ -228,9 +238,9 @@ def report(rows, command, timeout, core, cores, ortools, commit):
         "The following table gives each cell's drawing statistics as the generator reports them (`--report`), "
         "with the CPU time of the whole process beside the drawing's own.",
         "",
-        "| Cell | Fingers | Sites | Width | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | "
+        "| Cell | Fingers | Sites | Width | Start | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | "
         "Pin crossings | Result |",
-        "|---|--:|--:|---|--:|--:|--:|--:|---|---|",
+        "|---|--:|--:|---|---|--:|--:|--:|--:|---|---|",
         *map(table_row, rows),
         "",
         "## 3 Aims",
@@ -238,7 +248,10 @@ def report(rows, command, timeout, core, cores, ortools, commit):
         f"The generator must draw a cell on one core in CPU time {aims}. Each row is marked against the aim of its "
         "finger count, on the CPU seconds of its process, which include start-up and the writers. A cell that is "
         "not drawn does not meet its aim. A drawing stopped at its wall-clock limit is given with the CPU time it "
-        "had used, and is not judged where that is still under its aim. A cell of more than 16 fingers has no aim.",
+        "had used, and is not judged where that is still under its aim. A cell of more than 16 fingers has no aim. "
+        f"A sized variant ({', '.join(prefix + '*' for prefix in VARIANTS)}) is drawn after its nominal cell has "
+        f"stored its ordering, and its aim is {VARIANT_AIM:g} s. Start says where a drawing began: search, a seed "
+        "from the one-finger ordering, or the stored ordering (cached).",
         "",
     ]
     return "\n".join(lines)
@@ -273,12 +286,22 @@ def main(argv=None):
         parser.error(f"no such netlist: {', '.join(missing)}")
 
     command = shlex.join([shown(sys.executable), shown(__file__), *(argv if argv is not None else sys.argv[1:])])
+    # Each nominal cell of a variant stores its ordering for them, and is drawn first.
+    nominals = {nominal_of(path.stem) for path in cells} - {None}
+    cells = sorted(cells, key=lambda path: (path.stem not in nominals, bool(nominal_of(path.stem))))
+    for nominal in sorted(nominals - {path.stem for path in cells}):
+        cells.insert(0, LIBRARY / f"{nominal}.spice")
+    store = tempfile.TemporaryDirectory(prefix="ogtop-bench-cache-")
+    orderings = Path(store.name) / "orderings.json"
     rows = []
     for path in cells:
-        row = draw(path, args.timeout, args.core)
+        cache = (("--cache", str(orderings)) if path.stem in nominals
+                 else ("--cache", str(orderings), "--read-only") if nominal_of(path.stem) else ())
+        row = draw(path, args.timeout, args.core, cache)
         print(f"{row.name}: {row.process_seconds:.1f} CPU s, {result(row)}", flush=True)
         rows.append(row)
 
+    store.cleanup()
     write(report(rows, command, args.timeout, args.core, *machine()), args.output)
     print(f"wrote {shown(args.output)}")
     missed = [row.name for row in rows if not row.drawn or (row.aim() is not None and not row.met())]

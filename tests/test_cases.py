@@ -15,13 +15,25 @@ REPORTS = ROOT / "build" / "cases" / "report"
 
 # fingers, and sites as drawn by make cases
 DRAWN = {
-    "ogtop__nor3_1":    (6, 5),
-    "ogtop__o211ai_1":  (8, 6),
-    "ogtop__inv_4":     (8, 5),
+    "ogtop__nor3_1":            (6, 5),
+    "ogtop__o211ai_1":          (8, 6),
+    "ogtop__inv_4":             (8, 5),
+    "ogtop__nand3_1":           (6, 4),
+    "ogtop__a31oi_1":           (8, 6),
+    "ogtop__a22oi_out_floor":   (8, 7),
+    "ogtop__a22oi_out_mixed":   (8, 6),
+    "ogtop__a22oi_out_largest": (8, 6),
 }
 
-# drawn by bench/generator.py only, being too slow for CI
-BENCH_ONLY = {"ogtop__a222oi_1": 12, "ogtop__a22oi_2": 16}
+# sized variants of a22oi_1 at three corners of its search box, and where each starts
+VARIANTS = {
+    "ogtop__a22oi_out_floor":   "search",  # a22oi_1's ordering puts Y between p0 contacts on the rim
+    "ogtop__a22oi_out_mixed":   "cached",
+    "ogtop__a22oi_out_largest": "cached",
+}
+
+# drawn by bench/generator.py only, being too slow for CI or not drawn at all
+BENCH_ONLY = {"ogtop__a222oi_1": 12, "ogtop__a22oi_2": 16, "ogtop__mux2i_1": 10}
 
 
 def report(name):
@@ -79,3 +91,17 @@ def test_sixteen_fingers_draw_within_their_tries(rules):
     """Design review G4: with equal fingers in fixed order, a 16-finger case draws within its try count."""
     source = load("ogtop__a22oi_2", CELLS / "ogtop__a22oi_2.spice", rules)
     assert draw(source, rules).stats["fingers"] == 16
+
+
+@pytest.mark.parametrize("name, start", VARIANTS.items())
+def test_a_variant_starts_from_the_stored_ordering_where_it_can(name, start):
+    stats = report(name)
+    assert stats["start"] == start and not stats["reused_proof"]
+
+
+@pytest.mark.xfail(run=False, reason="listed miss (plan:layout:case:ogtop__mux2i_1): mux2i_1 with its select inverter "
+                                      "(10 fingers) routes in none of its 32 tries in the bench run of "
+                                      "reports/generator.md")
+def test_a_mux_with_its_inverter_draws(rules):
+    source = load("ogtop__mux2i_1", CELLS / "ogtop__mux2i_1.spice", rules)
+    assert draw(source, rules).stats["fingers"] == 10

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import rules as rule_table
 from ..errors import OgtopError
 from ..files import publish
-from . import LayoutError, gds, lef
+from . import LayoutError, gds, lef, order
 from .cell import draw, load
 
 
@@ -20,6 +20,13 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef", help="folder for NAME.lef and site.lef")
     parser.add_argument("--rules", default=str(rule_table.TABLE))
     parser.add_argument("--report", help="JSON file for each cell's drawing figures")
+    parser.add_argument("--cache", help="JSON file of routed orderings: a cell of a stored structure (a sized variant) "
+                                        "routes its stored ordering first, and a new structure is stored")
+    parser.add_argument("--read-only", action="store_true",
+                        help="read the cache without storing new orderings, for runs that share it")
+    parser.add_argument("--trace", action="store_true", help="print each try as it ends")
+    parser.add_argument("--prove", action="store_true",
+                        help="prove a variant's width again where its key differs from the stored one's")
     args = parser.parse_args(argv)
     try:
         rules = rule_table.load(args.rules)
@@ -29,7 +36,10 @@ def main(argv=None):
             if source.name in seen:
                 raise LayoutError(f"{source.path}: {source.name} is drawn from {seen[source.name]} already")
             seen[source.name] = source.path
-        cells = [draw(source, rules) for source in sources]
+        if args.read_only and not args.cache:
+            raise LayoutError("--read-only needs --cache")
+        cache = order.Cache(args.cache, writable=not args.read_only) if args.cache else None
+        cells = [draw(source, rules, cache=cache, prove=args.prove, trace=args.trace) for source in sources]
         views = {Path(args.lef) / "site.lef": lef.site(rules)}
         for source, cell in zip(sources, cells):
             views[Path(args.gds) / f"{cell.name}.gds"] = lambda path, cell=cell: gds.write(cell, path)
@@ -56,7 +66,7 @@ def summary(stats):
     pins = ", ".join(f"{pin} {count}" for pin, count in stats["crossings"].items())
     return (f"width {stats['width']}, {stats['fingers']} fingers, {stats['tries']} tries, {stats['seconds']:.1f} s, "
             f"licons {stats['licons_drawn']} of {stats['licons_fit']}, route {stats['route']}, "
-            f"met1 crossings per pin: {pins}")
+            f"met1 crossings per pin: {pins}, from {stats['start']}")
 
 
 if __name__ == "__main__":

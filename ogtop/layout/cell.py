@@ -2,6 +2,7 @@
 # cell.py           Cells from netlists: logic, tap and fill
 # ------------------------------------------------------------------
 import re
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,6 +12,7 @@ import gdstk
 from .. import netlist
 from ..rules import NM
 from . import PREFIX, LayoutError
+from . import order
 from . import plan as planning
 from .fold import FoldError, fold
 from .place import BODY, GROUND, POWER, WELL_PORTS, Model
@@ -18,6 +20,7 @@ from .plan import Shape
 from .route import Router
 
 TRIES = 8  # placements tried at one width
+SEEDS = 4  # orderings from the one-finger ordering tried before the search
 WIDTHS = 4  # the generator gives up after TRIES x WIDTHS tries in all
 SUPPLY_PORTS = (GROUND, POWER, *WELL_PORTS)
 NAME = re.compile(rf"{PREFIX}[a-z0-9]+(_[a-z0-9]+)*")
@@ -174,34 +177,93 @@ def _check_device(circuit, device):
 # ------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------
-def draw(source, rules, tries=TRIES):
+def draw(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
     if source.kind == "tap":
         return tap(source, rules)
     if source.kind == "fill":
         return fill(source, rules)
     try:
-        return logic(source, rules, tries)
+        return logic(source, rules, tries, cache, prove, trace)
     except LayoutError as error:
         raise type(error)(f"{source.path}: {source.name}: {error}") from None
 
 
-def generate(name, path, rules, tries=TRIES):
-    return draw(load(name, path, rules), rules, tries)
+def generate(name, path, rules, tries=TRIES, cache=None, prove=False, read_only=False):
+    """Draw one netlist; with cache (an order.Cache or its path) a sized variant starts from its nominal ordering."""
+    if cache is not None and not isinstance(cache, order.Cache):
+        cache = order.Cache(cache, writable=not read_only)
+    return draw(load(name, path, rules), rules, tries, cache, prove)
 
 
-def logic(source, rules, tries=TRIES):
+def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
     """Place and route a cell, trying placements in order of width until one routes.
 
     A width is left when the placement model, with every ordering tried there excluded, has none left, which
-    proves that no narrower ordering routes. A width whose tries run out is left unproven.
+    proves that no narrower ordering routes. A width whose tries run out is left unproven. A sized variant routes
+    the ordering that cache holds for its structure first, and a cell whose devices share one finger count
+    above one routes a seed from its one-finger ordering first; either then bounds the search from above.
     """
     started = time.process_time()
-    circuit, name = source.circuit, source.name
-    model = Model(source.fingers, circuit.ports, rules)
+    circuit, name, fingers = source.circuit, source.name, source.fingers
+    model = Model(fingers, circuit.ports, rules)
     proven, undecided, tried, sites, at_width = True, [], 0, 0, 0
+    best, start, log = None, "search", []
+
+    def attempt(placement, origin, quick=False):
+        begun = time.process_time()
+        plan = planning.build(name, placement, circuit.ports, rules)
+        router = Router(plan, circuit.ports, rules, quick)
+        routed = router.solve()
+        if not routed and router.undecided:
+            undecided.append(placement.sites)
+        verdict = ("routed" if routed else "undecided" if router.undecided
+                   else f"unroutable ({', '.join(router.core)})" if router.core else "unroutable")
+        log.append({"sites": placement.sites, "from": origin, "result": verdict,
+                    "seconds": round(time.process_time() - begun, 2)})
+        if trace:
+            print(f"{name}: try {len(log)} at {placement.sites} sites from {origin}: {verdict}, "
+                  f"{log[-1]['seconds']:.1f} s", file=sys.stderr)
+        return (placement, plan, routed) if routed else None
+
+    # held orderings first
+    held, exact, entry = [], False, None
+    if cache is not None:
+        entry, exact = cache.find(fingers, rules)
+        stored = order.indexed(fingers, entry["rows"]) if entry is not None else None
+        if stored is not None:
+            held, start = [stored], "cached"
+            exact = exact and entry["proven"]
+    if not held and (order.shared_count(fingers) or 1) > 1:
+        held, start = order.seeds(fingers, one_finger_rows(source, rules, cache, trace))[:SEEDS], "seed"
+    for rows in held:
+        # a stored ordering is held at its stored width, where it routed, or wider
+        wide = [model.at_least(entry["sites"])] if start == "cached" else []
+        placement = model.solve(model.holding(rows) + wide)
+        if placement is None:
+            continue
+        tried += 1
+        best = attempt(placement, start, quick=start == "cached")
+        if best and exact:
+            # the nominal cell's proof holds for a variant of exactly its key
+            stats = {"fingers": len(fingers), "tries": tried, "seconds": time.process_time() - started,
+                     "undecided": 0, "width": "proven", "start": start, "reused_proof": True, "log": log}
+            return assemble(circuit, *best, rules, stats)
+        if best:
+            model.narrower_than(placement.sites)
+            break
+        model.exclude_last()
+    if best is None:
+        start = "search"
+    if best and start == "cached" and not prove:
+        stats = {"fingers": len(fingers), "tries": tried, "seconds": time.process_time() - started,
+                 "undecided": 0, "width": "not proven", "start": start, "reused_proof": False, "log": log}
+        return assemble(circuit, *best, rules, stats)
+
+    searched = False
     while tried < tries * WIDTHS:
         placement = model.solve()
         if placement is None:
+            searched = True
             break
         if placement.sites == sites and at_width >= tries:
             # an ordering is left at this width when its tries are spent, so the width is not proven
@@ -212,20 +274,44 @@ def logic(source, rules, tries=TRIES):
             sites, at_width = placement.sites, 0
         tried, at_width = tried + 1, at_width + 1
         proven &= placement.proven
-        plan = planning.build(name, placement, circuit.ports, rules)
-        router = Router(plan, circuit.ports, rules)
-        routed = router.solve()
-        if routed:
-            # a narrower try that the solver left undecided might have routed
-            proven &= all(width >= placement.sites for width in undecided)
-            stats = {"fingers": len(source.fingers), "tries": tried, "seconds": time.process_time() - started,
-                     "undecided": len(undecided), "width": "proven" if proven else "not proven"}
-            return assemble(circuit, placement, plan, routed, rules, stats)
-        if router.undecided:
-            undecided.append(placement.sites)
+        found = attempt(placement, "search")
+        if found:
+            best = settle(model, found, attempt)
+            break
         model.exclude_last()
-    told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
-    raise LayoutError(f"no placement routed in {tried} tries{told}")
+    if best is None:
+        told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
+        raise LayoutError(f"no placement routed in {tried} tries{told}")
+    # a narrower try that the solver left undecided might have routed
+    proven &= all(width >= best[0].sites for width in undecided)
+    if start != "search" and not searched and best[0].sites > sites:
+        proven = False
+    stats = {"fingers": len(fingers), "tries": tried, "seconds": time.process_time() - started,
+             "undecided": len(undecided), "width": "proven" if proven else "not proven", "start": start,
+             "reused_proof": False, "log": log}
+    cell = assemble(circuit, *best, rules, stats)
+    if cache is not None and not exact:
+        cache.keep(name, fingers, rules, best[0], proven)
+    return cell
+
+
+def settle(model, found, attempt):
+    """The routed ordering again, with its arrangement solved within the full count; the first where that fails."""
+    placement = model.solve(model.held(), arrange="settle")
+    if placement is None or [one.x for one in placement.fingers] == [one.x for one in found[0].fingers]:
+        return found
+    return attempt(placement, "settle") or found
+
+
+def one_finger_rows(source, rules, cache, trace=False):
+    """The routed ordering of the cell with one finger a device, from cache or drawn here."""
+    fingers = order.single(source.fingers)
+    if cache is not None:
+        entry, _ = cache.find(fingers, rules)
+        if entry is not None and order.indexed(fingers, entry["rows"]):
+            return entry["rows"]
+    single = Source(f"{source.name}_one_finger", source.path, "logic", source.circuit, fingers)
+    return logic(single, rules, cache=cache, trace=trace).stats["ordering"]
 
 
 def assemble(circuit, placement, plan, routed, rules, stats):
@@ -242,7 +328,7 @@ def assemble(circuit, placement, plan, routed, rules, stats):
     by_x = sorted(range(len(fingers)), key=lambda n: placement.fingers[n].x)
     rows = {row: planning.describe(fingers, [(n, placement.fingers[n].flipped) for n in by_x if fingers[n].row == row])
             for row in ("p", "n")}
-    stats |= {"sites": placement.sites, "rows": rows, "route_segments": routed.length,
+    stats |= {"sites": placement.sites, "rows": rows, "ordering": order.rows_of(placement), "route_segments": routed.length,
               "route": "least" if routed.optimal else "found", "licons_drawn": routed.licons, "licons_fit": routed.fits,
               "crossings": crossings(shapes, sorted(signals), rules, plan.width)}
     return new_cell(rules, circuit.name, plan.width, circuit.ports, shapes, labels, "CORE",

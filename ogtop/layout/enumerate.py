@@ -388,6 +388,9 @@ def main(argv=None):
     parser.add_argument("netlists", nargs="+", type=Path)
     parser.add_argument("--report", type=Path,
                         help="JSON file of each cell's result, written only when every cell's least width is proven")
+    parser.add_argument("--unproven", action="store_true",
+                        help="write the report and exit 0 where a width is not proven, as for a case past the "
+                             "count limits")
     options = parser.parse_args(argv)
     report = {}
     try:
@@ -401,7 +404,7 @@ def main(argv=None):
             report[source.name] = {"sites": result.sites, "proven": result.proven, "finished": result.finished,
                                    "listed": result.listed, "packed": result.packed, "tries": result.tries,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
-                                   "rows": rows}
+                                   "rows": rows, "failure": result.failure()}
             verdict = f"{result.sites} sites" if result.sites else "no width routed"
             print(f"{source.name}: {verdict}, {'proven' if result.proven else 'not proven'}, {result.listed} "
                   f"orderings listed, {result.packed} packed, {result.tries} routed, {len(result.undecided)} "
@@ -412,7 +415,9 @@ def main(argv=None):
             # An unproven width leaves the report unwritten, so the next make runs the enumeration again
             # rather than finding its target up to date.
             failure = result.failure()
-            if failure:
+            if failure and options.unproven:
+                print(f"{path}: {source.name}: {failure}", file=sys.stderr)
+            elif failure:
                 raise EnumerationError(f"{path}: {source.name}: {failure}")
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)

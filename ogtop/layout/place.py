@@ -113,11 +113,11 @@ class Model:
         self._cell_edges()
         self._least_width()
         self.crossing = self._crossings(crossing_nets(self.fingers, set(ports)))
+        self._walls()
         self.arrangement = SPAN_WEIGHT * self._spans(ports) + sum(self.x)
         self.at_width = {}
-        cross_row = [lit for (n, k), lit in self.order.items()
-                     if n < k and self.fingers[n].row != self.fingers[k].row]
-        self.decisions = [*self.flip] + list(self.arcs.values()) + list(self.merged.values()) + cross_row
+        # an ordering is its rows and orientations; columns shared across the rows are left to the arrangement
+        self.decisions = [*self.flip] + list(self.arcs.values())
         self.wider = {}
 
     def units(self, name):
@@ -314,6 +314,39 @@ class Model:
                 m.Add(crossing[other] + clear <= crossing[net]).OnlyEnforceIf(left.Not())
         return crossing
 
+    def _walls(self):
+        """No contact of a net that crosses the rows stands between two contacts of a net of one row only.
+
+        Where every contact of a row reaches so close to its rail that no li1 passes between, that row's
+        contacts lie on the rim of the routing area, in order along x, and the other row's lie on the opposite
+        rim. A net of one row then divides the area between each two of its contacts, and a crossing net with a
+        contact between them is cut off from its other row, at any width. A net on two terminals has a contact
+        at each once another finger stands between them. Gate nets, which poly also joins, are left out.
+        """
+        from .plan import walled  # plan reads this module's names
+
+        gates = {finger.gate for finger in self.fingers}
+        carried = {}
+        for finger in self.fingers:
+            for net in (finger.drain, finger.source):
+                carried.setdefault(net, set()).add(finger.row)
+        skip = gates | {GROUND, POWER}
+        crossing = [net for net, rows in carried.items() if rows == {"n", "p"} and net not in skip]
+        for row in ("n", "p"):
+            members = [n for n, finger in enumerate(self.fingers) if finger.row == row]
+            if not all(walled(self.rules, row, self.fingers[n].width) for n in members):
+                continue
+            lone = [net for net, rows in carried.items() if rows == {row} and net not in skip]
+            for a in lone:
+                holding = [n for n in members if a in (self.fingers[n].drain, self.fingers[n].source)]
+                for b in crossing:
+                    between = [k for k in members if b in (self.fingers[k].drain, self.fingers[k].source)]
+                    for i in holding:
+                        for j in holding:
+                            for k in between:
+                                if len({i, j, k}) == 3:
+                                    self.model.AddBoolOr([self.order[(i, k)].Not(), self.order[(k, j)].Not()])
+
     def _spans(self, ports):
         """Sum over nets of the distance between their outermost gates, which keeps each net short on li1.
 
@@ -344,18 +377,22 @@ class Model:
     # ------------------------------------------------------------------
     # Solving
     # ------------------------------------------------------------------
-    def solve(self):
+    def solve(self, held=(), arrange="arrange"):
         """The least placement left, None where none is left, or an error where the limit ends the search first.
 
         The width is minimised and proven first. The net spans and gate packing at that width are then improved
-        within their own limit, which needs no proof.
+        within the count of arrange, which needs no proof. held holds an ordering (see holding), whose least
+        width is then found.
         """
         m = self.model
         m.ClearHints()
+        m.ClearAssumptions()
+        m.AddAssumptions(list(held))
         m.Minimize(self.sites)
         solver = sat.solver()
         status = solver.Solve(m)
         if status == cp_model.INFEASIBLE:
+            m.ClearAssumptions()
             return None
         if status == cp_model.UNKNOWN:
             raise PlaceError("the placement solve reached its limit before it found a placement, so the width is "
@@ -372,7 +409,7 @@ class Model:
             m.AddHint(m.GetIntVarFromProtoIndex(index), solver.Value(m.GetIntVarFromProtoIndex(index)))
         m.Minimize(self.arrangement)
         m.AddAssumption(self.at_width[sites])
-        arranged = sat.solver("arrange")
+        arranged = sat.solver(arrange)
         if arranged.Solve(m) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             solver = arranged
         m.ClearAssumptions()
@@ -386,6 +423,21 @@ class Model:
         self.last_sites = sites
         crossings = {net: solver.Value(at) * self.grid for net, at in self.crossing.items()}
         return Placement(solver.Value(self.width) * self.grid, sites, placed, columns(placed), crossings, proven=proven)
+
+    def held(self):
+        """The last placement's ordering, as literals that solve can hold."""
+        return [lit if value else lit.Not() for lit, value in zip(self.decisions, self.last)]
+
+    def holding(self, rows):
+        """Literals that hold an ordering given as {row: [(finger index, flipped), ...] from left to right}."""
+        held = []
+        for ordering in rows.values():
+            indices = [n for n, _ in ordering]
+            held.append(self.arcs["start", indices[0]])
+            held += [self.arcs[n, k] for n, k in zip(indices, indices[1:])]
+            held.append(self.arcs["end", indices[-1]])
+            held += [self.flip[n] if flipped else self.flip[n].Not() for n, flipped in ordering]
+        return held
 
     def exclude_last(self):
         """Forbid the last solution's ordering and orientations at its width, whatever its pads and positions.
@@ -403,6 +455,16 @@ class Model:
     def wider_than(self, sites):
         """Leave every width up to sites, once its tries have run out."""
         self.model.Add(self.sites > sites)
+
+    def at_least(self, sites):
+        """A literal that holds the width at sites or more, for solve."""
+        lit = self.model.NewBoolVar(f"at_least_{sites}")
+        self.model.Add(self.sites >= sites).OnlyEnforceIf(lit)
+        return lit
+
+    def narrower_than(self, sites):
+        """Look only below a width already drawn."""
+        self.model.Add(self.sites < sites)
 
 
 def columns(placed):

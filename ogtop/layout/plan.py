@@ -92,6 +92,21 @@ def licon_column(rules, row, x, bottom, top):
     return sorted(cuts, key=lambda cut: cut[1])
 
 
+def walled(rules, row, finger_width):
+    """Whether every contact of a finger this wide leaves no li1 row free between itself and its rail.
+
+    Each drawing of a contact keeps at least the licon nearest the gate track, so the outermost routing row is
+    free only where that licon alone stands li.3 clear of it.
+    """
+    bottom = rules.nm("ndiff_bottom") if row == "n" else rules.nm("pdiff_top") - finger_width
+    cuts = licon_column(rules, row, 0, bottom, bottom + finger_width)
+    reach, half_li, space = rules.nm("li.5"), rules.nm("li.1") // 2, rules.nm("li.3")
+    tracks = rules.tracks["route_tracks"]
+    if row == "n":
+        return cuts[-1][1] - reach - (rules.li1_y(min(tracks)) + half_li) < space
+    return rules.li1_y(max(tracks)) - half_li - (cuts[0][3] + reach) < space
+
+
 def build(name, placement, ports, rules):
     """Diffusion, poly, contacts and pads of a placement, and the li1 that routing must join."""
     width, height = placement.width, rules.height

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # route.py          CP-SAT routing of a cell's nets on li1
 # ------------------------------------------------------------------
+import bisect
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -14,6 +15,7 @@ SUPPLIES = (GROUND, POWER)
 
 PIN_CROSSINGS = 2
 REACH = 2  # li1 pitches that a net may stray beyond its outermost terminals
+SOLO = 3  # nets routed alone by the screen, the longest first
 
 
 class RouteError(LayoutError):
@@ -103,19 +105,23 @@ def merge_in_line(boxes):
 class Router:
     """Li1 on a grid of contact, pad and met1 track columns and li1 track rows, with a choice of drawing for each terminal."""
 
-    def __init__(self, plan, ports, rules):
+    def __init__(self, plan, ports, rules, quick=False):
         self.plan, self.rules = plan, rules
+        self.quick = quick  # a variant in its stored ordering: no solo screen and a short improvement
         self.undecided = False  # a solve reached its limit, so the placement is neither routed nor proven unroutable
+        self.core = []  # nets that the screen proved unroutable
         self.space, self.width, half = rules.nm("li.3"), rules.nm("li.1"), rules.nm("li.1") // 2
         self.poly_space = rules.nm("poly.2")
         self.poly = [shape for shape in plan.shapes if shape.layer == "poly"]
         width, step = plan.width, rules.nm("li.1") + rules.nm("li.3")
         tracks = set(rules.met1_x_tracks(width))
-        xs = set(tracks) | {2 * half, width - 2 * half}
-        for terminal in plan.terminals:
-            xs |= {terminal.x, terminal.x - step, terminal.x + step}
         low, high = 2 * half, width - 2 * half
-        self.columns = sorted(x for x in xs if low <= x <= high and x % rules.grid == 0)
+        kept = {x for x in tracks | {terminal.x for terminal in plan.terminals} | {low, high} if low <= x <= high}
+        # Detour columns within half an li1 width of a kept column add no route, only a larger model.
+        for x in sorted({terminal.x + side * step for terminal in plan.terminals for side in (-1, 1)}):
+            if low <= x <= high and x % rules.grid == 0 and all(abs(x - other) > half for other in kept):
+                kept.add(x)
+        self.columns = sorted(kept)
         self.rows = [rules.li1_y(track) for track in rules.tracks["route_tracks"]]
         met1_rows = set(rules.met1_y_tracks())
         self.crossings = {(c, r) for c, x in enumerate(self.columns) if x in tracks
@@ -186,7 +192,9 @@ class Router:
                                            for shape in self.poly)
 
     def solve(self):
-        """Li1 shapes joining every net, or None where the placement is not routed (see undecided)."""
+        """Li1 shapes joining every net, or None where the placement is not routed (see undecided and core)."""
+        if self.screen():
+            return None
         built = self._model()
         if built is None:
             return None
@@ -198,12 +206,123 @@ class Router:
 
     def routes(self):
         """Whether the placement routes, from the feasibility solve alone; None where it is undecided."""
+        if self.screen():
+            return False
         built = self._model()
         if built is None:
             return False
         if self._feasible(built[0]):
             return True
         return None if self.undecided else False
+
+    def screen(self):
+        """A net that cannot be routed even alone, which proves the placement unroutable; None where none is found.
+
+        Each net is first searched on the grid items that no other terminal blocks in every one of its
+        drawings, the rim order of contacts is checked, and then the longest nets are each routed alone among
+        every terminal, unless the router is quick. Either is a relaxation of
+        the whole model, so a net that fails it fails there too. A solo solve at its limit proves nothing.
+        """
+        for net in self.nets:
+            if not self._reachable(net):
+                self.core = [net]
+                return self.core
+        if separated := self._separated():
+            self.core = separated
+            return self.core
+        if self.quick:
+            return None
+        spans = {net: self.reach[net][1] - self.reach[net][0] for net in self.nets}
+        for net in sorted(self.nets, key=lambda net: (-spans[net], net))[:SOLO]:
+            built = self._model([net])
+            if built is None:
+                self.core = [net]
+                return self.core
+            solver = sat.solver("screen", cp_model_presolve=False)
+            status = solver.Solve(built[0])
+            if status == cp_model.INFEASIBLE:
+                self.core = [net]
+                return self.core
+            if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE, cp_model.UNKNOWN):
+                raise RouteError(f"{self.plan.name}: the routing model of {net} ended with {solver.StatusName(status)}")
+        return None
+
+    def _separated(self):
+        """Two nets whose contacts interleave along the rim of the routing area, or None.
+
+        A contact that blocks the outermost li1 row at its column in every drawing closes the way between itself
+        and its rail, so it lies on the rim: the n row's from left to right, then the p row's from right to left.
+        A net divides the area between each two of its rim contacts, so another net with rim contacts in two of
+        those parts cannot be joined on li1.
+        """
+        terminals = self.plan.terminals
+        usable, _, _, touches = self._geometry()
+        low, high = 0, len(self.rows) - 1
+        near_by = {}
+        for drawing, key, _ in touches:
+            near_by.setdefault(drawing, set()).add(key)
+        rims = {"n": [], "p": []}
+        for t, terminal in enumerate(terminals):
+            if terminal.net not in self.nets or terminal.x not in self.columns or any(v.poly for v in terminal.variants):
+                continue
+            c = self.columns.index(terminal.x)
+            drawings = [v for v in range(len(terminal.variants)) if (t, v) in usable]
+            for row, r in (("n", low), ("p", high)):
+                variants = [terminal.variants[v] for v in drawings]
+                on_side = all((variant.li[1] < self.rows[len(self.rows) // 2]) == (row == "n") for variant in variants)
+                if on_side and drawings and all(("node", c, r) in near_by.get((t, v), ()) for v in drawings):
+                    rims[row].append((terminal.x, terminal.net))
+        rim = [net for _, net in sorted(rims["n"])] + [net for _, net in sorted(rims["p"], reverse=True)]
+        places = {}
+        for index, net in enumerate(rim):
+            places.setdefault(net, []).append(index)
+        for a, cuts in sorted(places.items()):
+            if len(cuts) < 2:
+                continue
+            for b, spots in sorted(places.items()):
+                parts = {bisect.bisect(cuts, spot) % len(cuts) for spot in spots}
+                if b != a and len(parts) > 1:
+                    return [a, b]
+        return None
+
+    def _reachable(self, net):
+        """Whether the terminals of net, and a met1 track crossing for a port, share one group of grid nodes.
+
+        An item counts as free unless a terminal of another net blocks it in every drawing; spacing between the
+        net's own items is left out, so the search only ever finds too much room.
+        """
+        terminals = self.plan.terminals
+        usable, _, _, touches = self._geometry()
+        if not hasattr(self, "_blocking"):
+            near_by = {}
+            for drawing, key, _ in touches:
+                near_by.setdefault(drawing, set()).add(key)
+            self._blocking = {}
+            for t in range(len(terminals)):
+                sets = [near_by.get((t, v), set()) for v in range(len(terminals[t].variants)) if (t, v) in usable]
+                self._blocking[t] = set.intersection(*sets) if sets else set()
+        blocked = set().union(*[keys for t, keys in self._blocking.items() if terminals[t].net != net])
+        free = set(self._free(net)) - blocked
+        parent = {}
+
+        def root(key):
+            while parent.setdefault(key, key) != key:
+                parent[key] = parent[parent[key]]
+                key = parent[key]
+            return key
+
+        for key in free:
+            if key[0] != "node":
+                a, b = self.ends(key)
+                if a in free and b in free:
+                    parent[root(a)] = root(b)
+        nodes = [key for key in free if key[0] == "node"]
+        groups = [{root(key) for key in nodes for v, variant in enumerate(terminal.variants)
+                   if (t, v) in usable and touching(self.items[key], variant.li)}
+                  for t, terminal in enumerate(terminals) if terminal.net == net]
+        if net in self.ports:
+            groups.append({root(("node", c, r)) for c, r in self.crossings if ("node", c, r) in free})
+        return bool(set.intersection(*groups)) if groups else True
 
     def _feasible(self, m):
         """The solver of a route found, or None where none is (see undecided)."""
@@ -212,71 +331,104 @@ class Router:
         status = solver.Solve(m)
         return solver if self._settled(solver, status) else None
 
-    def _model(self):
-        """The routing model with its node and terminal choices, or None where a net or terminal has no way."""
+    def _geometry(self):
+        """The pairs of items and drawings that stand too close, found once for every model of this placement."""
+        if hasattr(self, "_pairs"):
+            return self._pairs
+        space, terminals = self.space, self.plan.terminals
+        usable = {(t, v) for t, terminal in enumerate(terminals) for v, variant in enumerate(terminal.variants)
+                  if self.usable(variant, terminal.net)}
+        items = [(one, other, bridge(self.items[one], self.items[other], space, self.width) is False)
+                 for one, other in self.pairs(self.items, space)]
+        drawn = {("variant", t, v): terminals[t].variants[v].li for t, v in usable}
+        variants, touches = [], []
+        for one, other in self.pairs(drawn, space):
+            (_, t, v), (_, s, w) = one, other
+            if s != t and (terminals[t].net != terminals[s].net
+                           or bridge(drawn[one], drawn[other], space, self.width) is False):
+                variants.append(((t, v), (s, w)))
+        for one, other in self.pairs(self.items | drawn, space):
+            if (one[0] == "variant") == (other[0] == "variant"):
+                continue
+            (_, t, v), key = (one, other) if one[0] == "variant" else (other, one)
+            box = drawn["variant", t, v]
+            helpers = None
+            if bridge(box, self.items[key], space, self.width) is False:
+                # a wire of the same column that overlaps the contact far enough closes the neck
+                helpers = [helper for helper in self.column_neighbours(key) if helper in self.items
+                           and bridge(box, self.items[helper], space, self.width) is None
+                           and overlap(box, self.items[helper], 1) > 0]
+            touches.append(((t, v), key, helpers))
+        pads = {("variant", t, v): terminals[t].variants[v].poly for t, v in usable if terminals[t].variants[v].poly}
+        for one, other in self.pairs(pads, self.poly_space):
+            (_, t, v), (_, s, w) = one, other
+            if s != t and not (terminals[t].net == terminals[s].net and touching(pads[one], pads[other])):
+                variants.append(((t, v), (s, w)))
+        self._pairs = usable, items, variants, touches
+        return self._pairs
+
+    def _free(self, net):
+        """Grid items that net may use: within its reach and clear of the rails."""
+        if not hasattr(self, "_frees"):
+            self._frees = {}
+        if net not in self._frees:
+            low, high = self.reach[net]
+            # a dict, so that the model's variables come in the grid's order in every process
+            self._frees[net] = dict.fromkeys(key for key, box in self.items.items()
+                                             if low <= box[0] and box[2] <= high and self.allowed(box, net))
+        return self._frees[net]
+
+    def _model(self, nets=None):
+        """The routing model with its node and terminal choices, or None where a net or terminal has no way.
+
+        nets routes only those nets, every terminal still drawn, for the screen.
+        """
+        nets = self.nets if nets is None else nets
+        usable, item_pairs, variant_pairs, touches = self._geometry()
         m = cp_model.CpModel()
-        space = self.space
         terminals = self.plan.terminals
         choose = {}
         for t, terminal in enumerate(terminals):
-            for v, variant in enumerate(terminal.variants):
-                if self.usable(variant, terminal.net):
+            for v in range(len(terminal.variants)):
+                if (t, v) in usable:
                     choose[t, v] = m.NewBoolVar(f"t{t}v{v}")
             options = [choose[t, v] for v in range(len(terminal.variants)) if (t, v) in choose]
             if not options:
                 return None
             m.AddExactlyOne(options)
         use = {}
-        for key, box in self.items.items():
-            for net in self.nets:
-                low, high = self.reach[net]
-                if low <= box[0] and box[2] <= high and self.allowed(box, net):
-                    use[key, net] = m.NewBoolVar(f"{key}_{net}")
+        for net in nets:
+            for key in self._free(net):
+                use[key, net] = m.NewBoolVar(f"{key}_{net}")
         for key in self.items:
-            m.AddAtMostOne(use[key, net] for net in self.nets if (key, net) in use)
+            m.AddAtMostOne(use[key, net] for net in nets if (key, net) in use)
             for end in self.ends(key):
-                for net in self.nets:
+                for net in nets:
                     if (key, net) in use:
                         if (end, net) in use:
                             m.AddImplication(use[key, net], use[end, net])
                         else:
                             m.Add(use[key, net] == 0)
 
-        for one, other in self.pairs(self.items, space):
-            clash = bridge(self.items[one], self.items[other], space, self.width) is False
-            for net in self.nets:
+        for one, other, clash in item_pairs:
+            for net in nets:
                 if (one, net) in use:
-                    rivals = [use[other, rival] for rival in self.nets if (rival != net or clash) and (other, rival) in use]
+                    rivals = [use[other, rival] for rival in nets if (rival != net or clash) and (other, rival) in use]
                     if rivals:
                         m.AddAtMostOne([use[one, net], *rivals])
-        drawn = {("variant", t, v): terminals[t].variants[v].li for t, v in choose}
-        for one, other in self.pairs(self.items | drawn, space):
-            if one[0] == other[0] == "variant":
-                (_, t, v), (_, s, w) = one, other
-                net, rival = terminals[t].net, terminals[s].net
-                if s != t and (net != rival or bridge(drawn[one], drawn[other], space, self.width) is False):
-                    m.AddBoolOr([choose[t, v].Not(), choose[s, w].Not()])
-            elif "variant" in (one[0], other[0]):
-                (_, t, v), key = (one, other) if one[0] == "variant" else (other, one)
-                net, clash = terminals[t].net, bridge(drawn["variant", t, v], self.items[key], space, self.width) is False
-                for rival in self.nets:
-                    if (key, rival) in use and rival != net:
-                        m.AddBoolOr([choose[t, v].Not(), use[key, rival].Not()])
-                if clash and (key, net) in use:
-                    # a wire of the same column that overlaps the contact far enough closes the neck
-                    helpers = [use[helper, net] for helper in self.column_neighbours(key)
-                               if (helper, net) in use and bridge(drawn["variant", t, v], self.items[helper], space,
-                                                                   self.width) is None
-                               and overlap(drawn["variant", t, v], self.items[helper], 1) > 0]
-                    m.AddBoolOr([choose[t, v].Not(), use[key, net].Not(), *helpers])
-        pads = {("variant", t, v): terminals[t].variants[v].poly for t, v in choose if terminals[t].variants[v].poly}
-        for one, other in self.pairs(pads, self.poly_space):
-            (_, t, v), (_, s, w) = one, other
-            if s != t and not (terminals[t].net == terminals[s].net and touching(pads[one], pads[other])):
-                m.AddBoolOr([choose[t, v].Not(), choose[s, w].Not()])
+        for one, other in variant_pairs:
+            m.AddBoolOr([choose[one].Not(), choose[other].Not()])
+        for (t, v), key, helpers in touches:
+            net = terminals[t].net
+            for rival in nets:
+                if (key, rival) in use and rival != net:
+                    m.AddBoolOr([choose[t, v].Not(), use[key, rival].Not()])
+            if helpers is not None and (key, net) in use:
+                m.AddBoolOr([choose[t, v].Not(), use[key, net].Not(),
+                             *[use[helper, net] for helper in helpers if (helper, net) in use]])
 
         self.flows = []
-        for net in self.nets:
+        for net in nets:
             if not self._flow(m, use, choose, net):
                 return None
         return m, use, choose
@@ -296,13 +448,22 @@ class Router:
             variables.append(short)
             shortfall.append(short)
         left_out = sum(terminals[t].variants[v].cost * lit for (t, v), lit in choose.items())
-        optimal = True
-        position = {variable.Index(): index for index, variable in enumerate(variables)}
-        goals = [(left_out, [(terminals[t].variants[v].cost, position[lit.Index()]) for (t, v), lit in choose.items()]),
-                 (sum(shortfall), [(1, position[short.Index()]) for short in shortfall])]
-        for goal, terms in goals:
-            values, least = self._least(m, goal, terms, variables, values)
-            optimal &= least
+
+        # licons before pins: one licon outweighs every pin crossing
+        weight = PIN_CROSSINGS * len(shortfall) + 1
+        goal = weight * left_out + sum(shortfall)
+        m.ClearHints()
+        for index, variable in enumerate(variables):
+            m.AddHint(variable, values[index])
+        m.Minimize(goal)
+        trial = sat.solver("touch up" if self.quick else "improve", cp_model_presolve=False)
+        status = trial.Solve(m)
+        optimal = status == cp_model.OPTIMAL
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            values = {index: trial.Value(variable) for index, variable in enumerate(variables)}
+        m.Add(goal <= (trial.Value(goal) if status in (cp_model.OPTIMAL, cp_model.FEASIBLE)
+                       else weight * sum(terminals[t].variants[v].cost * solver.Value(lit) for (t, v), lit in choose.items())
+                       + sum(values[position] for position in range(len(variables) - len(shortfall), len(variables)))))
         m.ClearHints()
         for index, variable in enumerate(variables):
             m.AddHint(variable, values[index])
@@ -315,40 +476,6 @@ class Router:
         used = [(key, net) for (key, net), lit in use.items() if chosen[lit.Index()]]
         picked = {t: v for (t, v), lit in choose.items() if chosen[lit.Index()]}
         return self._shapes(used, picked, optimal=optimal)
-
-    @staticmethod
-    def _least(m, goal, terms, variables, values):
-        """Lower a goal from the route found by bisection, each step a feasibility solve from its hint.
-
-        The value is least once the bound below it is proven infeasible; a step at its limit leaves it unproven.
-        """
-        low, high = 0, sum(coefficient * values[index] for coefficient, index in terms)
-        proven = True
-        first = True
-        while low < high:
-            # the best case first, since most goals reach it
-            bound = low if first else (low + high) // 2
-            first = False
-            m.ClearHints()
-            for index, variable in enumerate(variables):
-                m.AddHint(variable, values[index])
-            step = m.NewBoolVar(f"at_most_{bound}")
-            m.Add(goal <= bound).OnlyEnforceIf(step)
-            m.ClearAssumptions()
-            m.AddAssumption(step)
-            trial = sat.solver("improve", cp_model_presolve=False)
-            status = trial.Solve(m)
-            m.ClearAssumptions()
-            if status == cp_model.INFEASIBLE:
-                low = bound + 1
-            elif status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-                values = {index: trial.Value(variable) for index, variable in enumerate(variables)}
-                high = sum(coefficient * values[index] for coefficient, index in terms)
-            else:
-                proven = False
-                break
-        m.Add(goal <= high)
-        return values, proven
 
     def _settled(self, solver, status):
         """Whether a solve found its optimum; a limit marks the try undecided, and a broken model is an error."""

@@ -47,7 +47,7 @@ Other targets are listed in the following table.
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
 | `make block` | the block of section 6, synthesised, placed and routed into build/block/ |
 | `make datasheet` | doc/datasheet.rst, from the committed views and the kit's |
-| `make cases` | the generator's own cases of 6 to 8 fingers, listed in signoff/cases.toml, drawn into build/cases/ |
+| `make cases` | the generator's own cases of 6 to 8 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
 | `make enumerate` | the least width of each logic cell by listing every ordering, in build/enumerate/ |
 | `make pin-access` | OpenROAD's pin access on a small placement of the cells, in build/pin_access/ |
@@ -83,23 +83,61 @@ Placement is one CP-SAT model of the orderings and orientations of both rows.
 Fingers of one device keep a fixed order. Neighbours of one row on one gate net
 are joined by a poly bar along the gate track, and the group has one gate pad.
 Each net with diffusion in both rows must cross the gate track clear of every
-other net's pad, which prunes placements that no route can join. Each solve
-first proves the least width left, then shortens the nets and packs the gates
-at that width within a limit of its own. Placements are tried in order of
-width, and a try that does not route is excluded at its width with its
-ordering and orientations. The same ordering may come back at a greater width,
-where its gates have room to spread. A width is left as proven when the placement model
-has no ordering left there. When the stated count of tries at one width runs
-out first, the cell is drawn wider and reported with "width not proven", which
-must then stand as a row of signoff/pending. Routing is a CP-SAT model on li1.
-Once a route is found, the licons left out and the pins short of two met1 track
-crossings are lowered in turn, each proven least where the solves allow.
+other net's pad. Where every contact of a row reaches so close to its rail that
+no li1 row passes between (every n contact, and p contacts of fingers up to
+0.965 um), those contacts lie in order along the rim of the routing area, and
+no contact of a net that crosses the rows may stand between two contacts of a
+net of that row alone, because li1 could not join it to its other row. Both
+rules prune placements that no route can join, at any width. Each solve first
+proves the least width left, then shortens the nets and packs the gates at that
+width within a small count. Placements are tried in order of width, and a try
+that does not route is excluded at its width with its ordering and
+orientations of both rows, whatever columns the rows share. The same ordering
+may come back at a greater width, where its gates have room to spread. A width
+is left as proven when the placement model has no ordering left there. When the
+stated count of tries at one width runs out first, the cell is drawn wider and
+reported with "width not proven", which must then stand as a row of
+signoff/pending. A try that routes is arranged again within the full count
+with its ordering held, and the tidier arrangement is kept where it routes too.
+
+Routing is a CP-SAT model on li1 over a grid of the met1 track, contact and
+pad columns and seven li1 rows. Before the model is solved, a screen looks for
+a net that cannot be joined: alone on the grid items that no other terminal
+blocks in every drawing, by the order of rim contacts, and routed alone among
+every terminal. Each is a relaxation of the whole model, so a net that fails
+one cannot be routed, and the try is reported as unroutable with that net.
+Once a route is found, the licons left out and the pins short of two met1
+track crossings are lowered in one solve, licons first, within its own count.
+A route at that count is reported as found, and one proven best as least.
+
+A cell whose devices all share one finger count above one is first tried from
+seeds: its one-finger ordering is drawn, and each device's fingers are placed
+side by side in it, or (with two fingers) each part of a row is followed by its
+mirror image. A seed that routes bounds the search from above, and the search
+then looks only at narrower widths within its counts.
+
+`--cache FILE` keeps the routed ordering of each cell under a key of its
+structure (devices, nets and finger counts), the pairs of devices of one row
+whose finger widths differ, the licons that fit each device's contacts, and
+whether every p finger is at most 1.12 um. A sized variant of a stored cell
+(the same netlist with other widths) is placed in the stored ordering at the
+stored width or wider and routed with a short improvement. Its width is proven
+only where its whole key equals a stored proven one; otherwise it is drawn
+with "width not proven", or proven again with `--prove`. Where the stored
+ordering does not route, the variant is searched like any cell.
+`--read-only` leaves the file unchanged, for drawings run side by side. The
+file is a build product: `make cases` keeps a22oi_1's ordering in
+build/cache/orderings.json, drawn anew whenever the generator changes, and it
+can be deleted at any time. The study calls the same drawing as
+`ogtop.layout.cell.generate(name, path, rules, cache=FILE, read_only=True)`.
 
 Every solve stops at a fixed count of deterministic time (ogtop/layout/solver.py),
 so a cell draws the same on any machine. A try whose routing solve reaches its
 limit is undecided. An undecided try at a narrower width also makes the width
 "not proven". Each cell is printed with its width, tries, CPU seconds, licons
-drawn beside licons that fit, and met1 track crossings per pin.
+drawn beside licons that fit, met1 track crossings per pin and where its
+drawing started. `--trace` prints each try as it ends, and `--report` keeps
+the same list of tries.
 
 ## 4 Enumeration and pin access
 
@@ -116,7 +154,9 @@ width leaves the answer not proven. The rows, pairs and routing tries are each
 limited by a count. The test requires the solver's width to equal this least
 width for every library cell. A cell whose width is not routed or not proven
 ends the run with status 1 and writes no report, so an earlier report stays as it
-was and make runs the enumeration again.
+was and make runs the enumeration again. `--unproven` writes the report and
+exits 0 all the same, for a case such as a22oi_2 whose listing passes the
+count limits.
 
 `make pin-access` places every logic cell in four rows (N, FS, FN and S),
 abutting each other and the tap and fill cells, with the rule table's met1
