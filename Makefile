@@ -128,9 +128,17 @@ datasheet: env
 # the cell table of reports/cells.md, from the drawing and enumeration figures
 .PHONY: report
 
-report: cells enumerate
-	$(PY) reports/cells.py build/report/cells.json build/enumerate > build/cells.md
+report: cells enumerate enumerate-cases
+	$(PY) reports/cells.py build/report/cells.json build/enumerate --cases build/enumerate-cases > build/cells.md
 	mv build/cells.md reports/cells.md
+
+# the 16-finger case by branch and bound, to its count limits; a run of over an hour, not part of CI
+.PHONY: enumerate-cases
+
+enumerate-cases: build/enumerate-cases/ogtop__a22oi_2.json
+
+build/enumerate-cases/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	$(PY) -m ogtop.layout.enumerate $< --report $@ --unproven
 
 signoff: cells libs block
 	signoff run $(CONFIG) | tee build/signoff.log

@@ -31,9 +31,9 @@ KIND_NAMES = {float: "a number", int: "a whole number", str: "text", list: "a li
 DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
                "nfet_drawable_um": float, "min_width_reason": str, "max_fingers": int}
 KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
-             "licon.8", "licon.8a", "licon.11", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6", "ct.1",
+             "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6", "ct.1",
              "ct.2", "m1.1", "m1.4", "m1.5", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.1",
-             "nsd.2", "nsd.5a", "nsd.10b", "nwell.1"]
+             "nsd.2", "nsd.5a", "psdm.5a", "nsd.10b", "nwell.1"]
 DERIVED = ["poly_pitch", "contacted_pitch", "contacted_end", "break_pitch", "jog_pitch", "edge_margin", "pad_width",
            "pad_height", "pad_shift", "gate_y", "rail_li_half", "ndiff_bottom", "ndiff_top", "pdiff_bottom",
            "pdiff_top", "nfet_max_finger", "pfet_max_finger", "nwell_bottom", "nwell_side", "poly_bottom", "poly_top",

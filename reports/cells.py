@@ -107,7 +107,23 @@ def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files
     return table
 
 
-def markdown(table, command):
+def case_rows(enumerated, files):
+    """One row a generator case past eight fingers, from its enumeration report, which may be unproven."""
+    table = []
+    for cell, stats in sorted(enumerated.items()):
+        listed = figures(stats, ("sites", "proven", "seconds", "listed", "tries", "packed", "failure"), files[cell],
+                         cell, nullable=("sites",))
+        if not isinstance(listed["packed"], int) or isinstance(listed["packed"], bool):
+            raise ReportError(f"{files[cell]}: {cell}: packed is {json.dumps(listed['packed'])}, not a number")
+        if listed["proven"] != (listed["failure"] is None):
+            raise ReportError(f"{files[cell]}: {cell}: proven and failure disagree")
+        table.append({"cell": cell, "least": listed["sites"] if listed["sites"] is not None else "none",
+                      "listed": listed["listed"], "packed": listed["packed"], "routed": listed["tries"],
+                      "seconds": f"{listed['seconds']:.1f}", "result": listed["failure"] or "proven"})
+    return table
+
+
+def markdown(table, command, cases=()):
     lines = [
         "# Cell widths",
         "",
@@ -135,13 +151,38 @@ def markdown(table, command):
         for side in ("p", "n"):
             solved, least = (row[key].get(side, "").replace("|", "\\|") for key in ("solver_rows", "least_rows"))
             lines.append(f"| {row['cell']} | {side} | {solved} | {least} |")
+    if cases:
+        lines += ["", "The generator's cases of more than eight fingers are enumerated by branch and bound over each "
+                  "row's orderings, with equal fingers in a fixed order, within the count limits of "
+                  "ogtop.layout.enumerate. The following table gives what each run listed, packed and routed, and "
+                  "its result.", "",
+                  "| Case | Least routed | Listed | Packed | Routed | Enumeration (s) | Result |",
+                  "|---|---|---|---|---|---|---|"]
+        for row in cases:
+            lines.append(f"| {row['cell']} | {row['least']} | {row['listed']} | {row['packed']} | {row['routed']} "
+                         f"| {row['seconds']} | {row['result']} |")
     return "\n".join(lines) + "\n"
+
+
+def reports_in(folder):
+    """Each cell's enumeration figures in a folder of reports, and the file that holds them."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ReportError(f"{folder}: no such folder of enumeration reports")
+    found, files = {}, {}
+    for path in sorted(folder.glob("*.json")):
+        for cell, stats in load(path).items():
+            if cell in found:
+                raise ReportError(f"{path}: {cell} is reported in {files[cell]} already")
+            found[cell], files[cell] = stats, path
+    return found, files
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the cell table of reports/cells.md.")
     parser.add_argument("drawn", help="the generator's --report file, build/report/cells.json")
     parser.add_argument("enumerated", help="folder of the enumeration's reports, build/enumerate")
+    parser.add_argument("--cases", help="folder of the enumeration's reports of cases past eight fingers")
     options = parser.parse_args(argv)
     try:
         flow = os.environ.get("FLOW_HOME")
@@ -151,24 +192,22 @@ def main(argv=None):
         if not hs_lef.exists():
             raise ReportError(f"{hs_lef} is missing")
         drawn = load(options.drawn)
-        folder = Path(options.enumerated)
-        if not folder.is_dir():
-            raise ReportError(f"{folder}: no such folder of enumeration reports")
-        enumerated, enumerated_files = {}, {}
-        for path in sorted(folder.glob("*.json")):
-            for cell, stats in load(path).items():
-                if cell in enumerated:
-                    raise ReportError(f"{path}: {cell} is reported in {enumerated_files[cell]} already")
-                enumerated[cell], enumerated_files[cell] = stats, path
+        enumerated, enumerated_files = reports_in(options.enumerated)
         rules = rule_table.load()
         site, height = rules.site / rule_table.NM, rules.height / rule_table.NM
         names = [cell.removeprefix(PREFIX) for cell in drawn]
         hs = hs_widths(read(hs_lef), names, site)
         table = rows(drawn, enumerated, hs, site, height, options.drawn, enumerated_files)
+        cases = []
+        if options.cases:
+            found, files = reports_in(options.cases)
+            if not found:
+                raise ReportError(f"{options.cases}: holds no enumeration report")
+            cases = case_rows(found, files)
     except (ReportError, OgtopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(markdown(table, "make report"))
+    sys.stdout.write(markdown(table, "make report", cases))
     return 0
 
 

@@ -262,3 +262,20 @@ def test_a_search_at_its_count_limit_fails_and_keeps_the_old_report(tmp_path, ca
 def test_a_narrower_undecided_try_is_told():
     result = enumeration.Result("ogtop__pair_1", 3, {}, None, 64, 10, 2, undecided=[2])
     assert result.failure() == "3 sites not proven, the router left 1 narrower try undecided"
+
+
+def test_an_unproven_search_is_reported_when_asked(tmp_path, capsys):
+    """--unproven writes the report of a search stopped at a limit given on the command line, and exits 0."""
+    report = tmp_path / "twins.json"
+    path = HAND / "ogtop__twins_1.spice"
+    assert enumeration.main([str(path), "--report", str(report), "--limit", "candidates=3", "--unproven"]) == 0
+    written = json.loads(report.read_text())["ogtop__twins_1"]
+    assert (written["proven"], written["finished"], written["limit"]) == (False, False, "3 candidates")
+    assert written["limits"]["candidates"] == 3
+    assert capsys.readouterr().err == f"{path}: ogtop__twins_1: not proven, the search stopped at its limit of 3 candidates\n"
+
+
+@pytest.mark.parametrize("given", ["candidates=0", "tries=", "rounds=3", "tries=-1", "tries"])
+def test_a_garbled_limit_is_refused(given):
+    with pytest.raises(SystemExit):
+        enumeration.main([str(HAND / "ogtop__twins_1.spice"), "--limit", given])

@@ -18,7 +18,7 @@ def device(kind, width, length=0.15, fingers=0):
     ("n", 0.745, [745]),           # the largest n finger
     ("n", 0.84, [420, 420]),       # twice the floor
     ("n", 2.235, [745, 745, 745]),
-    ("p", 1.485, [1485]),          # the largest p finger
+    ("p", 1.44, [1440]),           # the largest p finger
     ("p", 1.49, [745, 745]),       # past the largest p finger, which is over twice the floor
     ("p", 2.0, [1000, 1000]),
     ("n", 2.0, [500] * 4),         # three fingers of 0.6667 are off the grid
@@ -26,7 +26,7 @@ def device(kind, width, length=0.15, fingers=0):
     ("p", 3.0, [1000] * 3),
     ("p", 4.5, [1125] * 4),        # three fingers of 1.5 are past the largest
     ("n", 5.96, [745] * 8),        # max_fingers of the largest n finger
-    ("p", 11.88, [1485] * 8),      # max_fingers of the largest p finger
+    ("p", 11.52, [1440] * 8),      # max_fingers of the largest p finger
 ])
 def test_fingers(rules, kind, width, fingers):
     assert [finger.width for finger in fold(device(kind, width), rules)] == fingers
@@ -35,9 +35,10 @@ def test_fingers(rules, kind, width, fingers):
 @pytest.mark.parametrize("kind, width, words", [
     ("n", 0.75, "cannot be drawn"),    # just past the largest n finger
     ("n", 0.835, "cannot be drawn"),   # just short of twice the floor
+    ("p", 1.445, "cannot be drawn"),   # just past the largest p finger; two of 0.7225 are off the grid
     ("n", 5.965, r"w = 5\.965 um needs at least 9 fingers of at most 0\.745 um, more than max_fingers = 8"),
     ("n", 6.0, "more than max_fingers = 8"),
-    ("p", 11.885, r"needs at least 9 fingers of at most 1\.485 um, more than max_fingers = 8"),
+    ("p", 11.525, r"needs at least 9 fingers of at most 1\.44 um, more than max_fingers = 8"),
     ("n", 0.415, "below the 0.42 um floor"),
     ("n", 0.36, "below the 0.42 um floor"),        # drawable under areaid.sc, but no model bin
     ("n", 0.355, r"below the 0.36 um that the kit draws under areaid.sc \(difftap.2\)"),
@@ -94,7 +95,7 @@ def test_fixed_count(rules, kind, width, count, fingers):
 @pytest.mark.parametrize("kind, width, count, words", [
     ("n", 0.75, 1, r"nf = 1 splits the total w = 0\.75 um into fingers of 0\.75 um, wider than the 0\.745 um largest"),
     ("n", 1.495, 2, r"nf = 2 splits the total w = 1\.495 um into fingers of 0\.7475 um, wider than the 0\.745 um"),
-    ("p", 3.0, 2, r"nf = 2 splits the total w = 3\.0 um into fingers of 1\.5 um, wider than the 1\.485 um largest"),
+    ("p", 3.0, 2, r"nf = 2 splits the total w = 3\.0 um into fingers of 1\.5 um, wider than the 1\.44 um largest"),
     ("n", 0.835, 2, r"nf = 2 splits the total w = 0\.835 um into fingers of 0\.4175 um, under the 0\.42 um floor"),
     ("n", 0.74, 2, r"fingers of 0\.37 um, under the 0\.42 um floor"),
     ("n", 1.255, 2, r"nf = 2 splits the total w = 1\.255 um into fingers of 0\.6275 um, off the 0\.005 um grid"),

@@ -62,7 +62,7 @@ def test_floor_corner_shares_the_structure_but_not_the_licons(rules):
 
 
 def test_largest_p_finger_gains_a_fourth_licon(rules):
-    """At 1.485 um the p diffusion starts at 1.57 um, so the fourth licon (1.805 to 1.975 um) clears 1.71 um;
+    """At 1.44 um the p diffusion starts at 1.615 um, so the fourth licon (1.805 to 1.975 um) clears 1.71 um;
     a fifth would end at 1.465 um. Four p licons against a22oi_1's three."""
     nominal, largest = (order.key(fingers(name, rules), rules)
                         for name in ("ogtop__a22oi_1", "ogtop__a22oi_out_largest"))

@@ -32,7 +32,10 @@ def test_row_halves_by_hand(rules):
     # gate contacts on li1 track 3 at 0.185 + 3 x 0.37 = 1.295 um
     assert rules.nm("gate_y") == 1295
     assert rules.nm("nfet_max_finger") == 1295 - 85 - 190 - 275
-    assert rules.nm("pfet_max_finger") == 3330 - 275 - (1295 + 85 + 190)
+    # the p finger stops where its psdm (0.125 um round it) clears the gate contact by 0.11 um, which is
+    # 0.045 um more than licon.14 alone; pdiff_bottom keeps licon.14 for the well
+    assert rules.nm("pfet_max_finger") == 3330 - 275 - (1295 + 85 + 110 + 125)
+    assert rules.nm("pdiff_bottom") == 1295 + 85 + 190
 
 
 def test_missing_key_fails(tmp_path):

@@ -22,9 +22,9 @@ module ogtop__a22oi_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A1 => Y) = (0.3472227324, 0.2008549977);
-        (A2 => Y) = (0.3675100208, 0.190899308);
-        (B1 => Y) = (0.3655897373, 0.2234946844);
-        (B2 => Y) = (0.2681063586, 0.1570227214);
+        (A1 => Y) = (0.346609659, 0.200702954);
+        (A2 => Y) = (0.3675839369, 0.1907505089);
+        (B1 => Y) = (0.366615013, 0.2237762667);
+        (B2 => Y) = (0.2689330088, 0.1573519662);
     endspecify
 endmodule

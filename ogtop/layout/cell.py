@@ -10,7 +10,6 @@ from pathlib import Path
 import gdstk
 
 from .. import netlist
-from ..rules import NM
 from . import PREFIX, LayoutError
 from . import order
 from . import plan as planning

@@ -388,10 +388,19 @@ def main(argv=None):
     parser.add_argument("netlists", nargs="+", type=Path)
     parser.add_argument("--report", type=Path,
                         help="JSON file of each cell's result, written only when every cell's least width is proven")
+    parser.add_argument("--limit", action="append", default=[], metavar="KIND=COUNT",
+                        help=f"another count limit, KIND being one of {', '.join(LIMITS)}")
     parser.add_argument("--unproven", action="store_true",
                         help="write the report and exit 0 where a width is not proven, as for a case past the "
                              "count limits")
     options = parser.parse_args(argv)
+    limits = {}
+    for given in options.limit:
+        kind, _, count = given.partition("=")
+        if kind not in LIMITS or not count.isdigit() or int(count) < 1:
+            parser.error(f"--limit {given}: give KIND=COUNT with KIND one of {', '.join(LIMITS)} and COUNT a whole "
+                         f"number from 1")
+        limits[kind] = int(count)
     report = {}
     try:
         if options.report:
@@ -399,9 +408,10 @@ def main(argv=None):
         rules = rule_table.load()
         for path in options.netlists:
             source = load(path.stem, path, rules)
-            result = least_width(source, rules)
+            result = least_width(source, rules, limits)
             rows = {row: describe(source.fingers, ordering) for row, ordering in result.rows.items()}
             report[source.name] = {"sites": result.sites, "proven": result.proven, "finished": result.finished,
+                                   "limit": result.limit, "limits": dict(LIMITS, **limits),
                                    "listed": result.listed, "packed": result.packed, "tries": result.tries,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
                                    "rows": rows, "failure": result.failure()}

@@ -100,7 +100,7 @@ class Cache:
                     if not (isinstance(entry, dict) and isinstance(entry.get("key"), dict)
                             and isinstance(entry.get("rows"), dict) and isinstance(entry.get("sites"), int)
                             and isinstance(entry.get("proven"), bool)):
-                        raise TypeError(f"an entry lacks its key, rows, sites or proven: {str(entry)[:60]}")
+                        raise TypeError("an entry lacks its key, rows, sites or proven")
             except (ValueError, KeyError, TypeError) as error:
                 raise CacheError(f"{self.path}: not an ordering cache ({error}); delete it to start anew") from None
 

@@ -185,10 +185,15 @@ class Router:
         return True
 
     def usable(self, variant, net):
-        """Whether a terminal may be drawn this way: its li1 beside the rails, its pad clear of other poly."""
+        """Whether a terminal may be drawn this way: its li1 beside the rails, its pad clear of other poly.
+
+        A pad may overlap poly of its own net, but not stop short of it, which would leave a notch under poly.2
+        (as beside the next column of a group joined by a bar).
+        """
         if not self.allowed(variant.li, net):
             return False
-        return not variant.poly or not any(near(variant.poly, shape.box, self.poly_space) and shape.net != net
+        return not variant.poly or not any(near(variant.poly, shape.box, self.poly_space)
+                                           and (shape.net != net or not touching(variant.poly, shape.box))
                                            for shape in self.poly)
 
     def solve(self):

@@ -46,13 +46,14 @@ def test_each_width_parameter_takes_the_limits_of_its_row(sizing):
 def test_the_floor_and_the_largest_finger_are_accepted(sizing):
     assert sizing.widths((N_FLOOR, N_FLOOR, P_FLOOR)) == {"W_n1": N_FLOOR, "W_n": N_FLOOR, "W_p": P_FLOOR}
     assert sizing.widths((N_LARGE, N_LARGE, P_LARGE)) == {"W_n1": N_LARGE, "W_n": N_LARGE, "W_p": P_LARGE}
-    assert sizing.widths((84 * GRID, 149 * GRID, 297 * GRID))  # 0.42, 0.745 and 1.485 as grid sums
+    assert sizing.widths((84 * GRID, 149 * GRID, 288 * GRID))  # 0.42, 0.745 and 1.44 as grid sums
 
 
 def test_widths_that_fold_into_fingers_are_accepted(sizing):
-    """Two nfet fingers at the floor make 0.84 um, and eight of the largest 5.96 um for the nfet and 11.88 um for
-    the pfet; 1.49 um is two pfet fingers of 0.745 um."""
-    assert sizing.widths((2 * N_FLOOR, FINGERS * N_LARGE, P_LARGE + GRID))
+    """Two nfet fingers at the floor make 0.84 um, and eight of the largest 5.96 um for the nfet and 11.52 um for
+    the pfet; 1.445 um is two pfet fingers of 0.7225 um, off the grid, so the step past the largest is two grid
+    steps, 1.45 um as two of 0.725 um."""
+    assert sizing.widths((2 * N_FLOOR, FINGERS * N_LARGE, P_LARGE + 2 * GRID))
     assert sizing.widths((N_FLOOR, N_FLOOR, FINGERS * P_LARGE))
 
 
@@ -66,7 +67,7 @@ def test_widths_that_fold_into_fingers_are_accepted(sizing):
     (1, 2 * N_FLOOR - GRID, r"W_n = 0.835 um cannot be folded into equal nfet fingers"),
     (1, FINGERS * N_LARGE + GRID, r"W_n = 5.965 um is above the 5.96 um of 8 nfet fingers of 0.745 um "
                                   r"\(max_fingers and nfet_max_finger of rules/row.toml\)"),
-    (2, FINGERS * P_LARGE + GRID, r"W_p = 11.885 um is above the 11.88 um of 8 pfet fingers of 1.485 um"),
+    (2, FINGERS * P_LARGE + GRID, r"W_p = 11.525 um is above the 11.52 um of 8 pfet fingers of 1.44 um"),
 ])
 def test_one_grid_step_past_a_limit_is_refused(sizing, position, value, says):
     point = list(SIZES)

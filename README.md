@@ -50,8 +50,9 @@ Other targets are listed in the following table.
 | `make cases` | the generator's own cases of 6 to 8 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
 | `make enumerate` | the least width of each logic cell by listing every ordering, in build/enumerate/ |
+| `make enumerate-cases` | the same, to its count limits, for the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
 | `make pin-access` | OpenROAD's pin access on a small placement of the cells, in build/pin_access/ |
-| `make report` | reports/cells.md, from the drawing and enumeration figures |
+| `make report` | reports/cells.md, from the drawing and enumeration figures, the 16-finger case included |
 | `make test` | the cases, the enumeration and the pin access, then pytest |
 
 `bench/generator.py` draws every cell and case one at a time on one core and
