@@ -321,9 +321,13 @@ class Router:
                 a, b = self.ends(key)
                 if a in free and b in free:
                     parent[root(a)] = root(b)
-        nodes = [key for key in free if key[0] == "node"]
-        groups = [{root(key) for key in nodes for v, variant in enumerate(terminal.variants)
-                   if (t, v) in usable and touching(self.items[key], variant.li)}
+        if not hasattr(self, "_reaching"):
+            # grid nodes that each drawing touches, found once for every net
+            self._reaching = {}
+            for (t, v), key, _ in touches:
+                if key[0] == "node" and touching(self.items[key], terminals[t].variants[v].li):
+                    self._reaching.setdefault(t, set()).add(key)
+        groups = [{root(key) for key in self._reaching.get(t, ()) if key in free}
                   for t, terminal in enumerate(terminals) if terminal.net == net]
         if net in self.ports:
             groups.append({root(("node", c, r)) for c, r in self.crossings if ("node", c, r) in free})
