@@ -29,18 +29,18 @@ OFFSETS = {"met1_x_offset_um", "met1_y_offset_um", "li1_y_offset_um"}
 COUNTS = {"max_fingers"}
 KIND_NAMES = {float: "a number", int: "a whole number", str: "text", list: "a list"}
 DEVICE_KEYS = {"nfet": str, "pfet": str, "length_um": float, "nfet_min_width_um": float, "pfet_min_width_um": float,
-               "nfet_drawable_um": float, "min_width_reason": str, "max_fingers": int}
+               "nfet_drawable_um": float, "min_width_reason": str, "max_fingers": int, "upper_pad_finger_um": float}
 KIT_RULES = ["poly.1a", "poly.2", "poly.4", "poly.7", "poly.8", "licon.1", "licon.2", "licon.5a", "licon.5c", "licon.7",
-             "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14", "licon.15", "npc.1", "li.1", "li.3", "li.5", "li.6", "ct.1",
+             "licon.8", "licon.8a", "licon.9", "licon.11", "licon.14", "licon.15", "npc.1", "npc.2", "npc.4", "li.1", "li.3", "li.5", "li.6", "ct.1",
              "ct.2", "m1.1", "m1.4", "m1.5", "difftap.3", "difftap.8", "difftap.9", "difftap.10", "difftap.11", "nsd.1",
              "nsd.2", "nsd.5a", "psdm.5a", "nsd.10b", "nwell.1"]
 DERIVED = ["poly_pitch", "contacted_pitch", "contacted_end", "break_pitch", "jog_pitch", "edge_margin", "pad_width",
            "pad_height", "pad_shift", "gate_y", "rail_li_half", "ndiff_bottom", "ndiff_top", "pdiff_bottom",
            "pdiff_top", "nfet_max_finger", "pfet_max_finger", "nwell_bottom", "nwell_side", "poly_bottom", "poly_top",
-           "npc_bottom", "npc_top", "ncontact_li_top", "pcontact_li_bottom", "licon_pitch", "implant_edge",
+           "npc_bottom", "npc_top", "upper_pad_y", "npc_top_upper", "ncontact_li_top", "pcontact_li_bottom", "licon_pitch", "implant_edge",
            "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top"]
 CHECKS = ["rail_width", "rail_mcon_enclosure", "rail_mcon_end", "rail_mcon_spacing", "nwell_width", "npc_width",
-          "ntap_enclosure", "ptap_spacing", "tap_area", "tap_reach", "nfet_floor"]
+          "upper_npc_gate", "npc_spacing", "upper_licon_diffusion", "ntap_enclosure", "ptap_spacing", "tap_area", "tap_reach", "nfet_floor"]
 
 # The generator draws no other layer for these, so another name is refused
 LAYER_CHOICES = {"rail_layer": {"met1": "the rails are met1 over li1, with an mcon in every site"},

@@ -111,14 +111,16 @@ def case_rows(enumerated, files):
     """One row a generator case past eight fingers, from its enumeration report, which may be unproven."""
     table = []
     for cell, stats in sorted(enumerated.items()):
-        listed = figures(stats, ("sites", "proven", "seconds", "listed", "tries", "packed", "failure"), files[cell],
-                         cell, nullable=("sites",))
-        if not isinstance(listed["packed"], int) or isinstance(listed["packed"], bool):
-            raise ReportError(f"{files[cell]}: {cell}: packed is {json.dumps(listed['packed'])}, not a number")
+        listed = figures(stats, ("sites", "proven", "seconds", "listed", "visited", "tries", "packed", "failure"),
+                         files[cell], cell, nullable=("sites",))
+        for key in ("visited", "packed"):
+            if not isinstance(listed[key], int) or isinstance(listed[key], bool):
+                raise ReportError(f"{files[cell]}: {cell}: {key} is {json.dumps(listed[key])}, not a number")
         if listed["proven"] != (listed["failure"] is None):
             raise ReportError(f"{files[cell]}: {cell}: proven and failure disagree")
         table.append({"cell": cell, "least": listed["sites"] if listed["sites"] is not None else "none",
-                      "listed": listed["listed"], "packed": listed["packed"], "routed": listed["tries"],
+                      "listed": listed["listed"], "visited": listed["visited"], "packed": listed["packed"],
+                      "routed": listed["tries"],
                       "seconds": f"{listed['seconds']:.1f}", "result": listed["failure"] or "proven"})
     return table
 
@@ -155,12 +157,13 @@ def markdown(table, command, cases=()):
         lines += ["", "The generator's cases of more than eight fingers are enumerated by branch and bound over each "
                   "row's orderings, with equal fingers in a fixed order, within the count limits of "
                   "ogtop.layout.enumerate. The following table gives what each run listed, packed and routed, and "
-                  "its result.", "",
-                  "| Case | Least routed | Listed | Packed | Routed | Enumeration (s) | Result |",
-                  "|---|---|---|---|---|---|---|"]
+                  "its result. Orderings counts every ordering and orientation of both rows, and Reached the row "
+                  "orderings that the branch and bound reached at the widths it tried.", "",
+                  "| Case | Least routed | Orderings | Reached | Packed | Routed | Enumeration (s) | Result |",
+                  "|---|---|---|---|---|---|---|---|"]
         for row in cases:
-            lines.append(f"| {row['cell']} | {row['least']} | {row['listed']} | {row['packed']} | {row['routed']} "
-                         f"| {row['seconds']} | {row['result']} |")
+            lines.append(f"| {row['cell']} | {row['least']} | {row['listed']} | {row['visited']} | {row['packed']} "
+                         f"| {row['routed']} | {row['seconds']} | {row['result']} |")
     return "\n".join(lines) + "\n"
 
 

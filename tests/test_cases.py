@@ -15,14 +15,15 @@ REPORTS = ROOT / "build" / "cases" / "report"
 
 # fingers, and sites as drawn by make cases
 DRAWN = {
-    "ogtop__nor3_1":            (6, 5),
-    "ogtop__o211ai_1":          (8, 6),
+    "ogtop__nor3_1":            (6, 4),
+    "ogtop__o211ai_1":          (8, 5),
     "ogtop__inv_4":             (8, 5),
     "ogtop__nand3_1":           (6, 4),
-    "ogtop__a31oi_1":           (8, 6),
+    "ogtop__a31oi_1":           (8, 5),
     "ogtop__a22oi_out_floor":   (8, 7),
     "ogtop__a22oi_out_mixed":   (8, 6),
     "ogtop__a22oi_out_largest": (8, 6),
+    "ogtop__a222oi_1":          (12, 8),
 }
 
 # sized variants of a22oi_1 at three corners of its search box, and where each starts
@@ -33,7 +34,7 @@ VARIANTS = {
 }
 
 # drawn by bench/generator.py only, being too slow for CI or not drawn at all
-BENCH_ONLY = {"ogtop__a222oi_1": 12, "ogtop__a22oi_2": 16, "ogtop__mux2i_1": 10}
+BENCH_ONLY = {"ogtop__a22oi_2": 16, "ogtop__mux2i_1": 10}
 
 
 def report(name):

@@ -202,17 +202,16 @@ def test_drawn_pins_reach_a_met1_crossing(name):
     assert stats["crossings"] and min(stats["crossings"].values()) >= 1, stats["crossings"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:pins:ogtop__a22oi_1): a22oi_1's A2 reaches one met1 crossing, with 18 of 21 licons "
-                                       "drawn; the router counts a pin's crossings by its grid nodes, and a probe "
-                                       "whose router model had extra cut constraints drew A2 at two crossings with "
-                                       "the same 18 licons, so that count misses crossings that a terminal's own li1 "
-                                       "covers")
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:pins:ogtop__a22oi_1): a22oi_1's A2 reaches one met1 crossing; the "
+                                       "router counts a pin's crossings by its grid nodes and misses those a "
+                                       "terminal's own li1 covers")
 def test_a22oi_1_pins_reach_two_met1_crossings():
     assert min(figures("ogtop__a22oi_1")["crossings"].values()) >= 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:licons:ogtop__a22oi_1): a22oi_1 draws 18 of the 21 "
-                                       "licons that fit, because the router gives up contacts for li1 room")
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:licons:ogtop__a22oi_1): a22oi_1 draws 9 of the 21 "
+                                       "licons that fit, because at 5 sites the router gives up contacts for li1 "
+                                       "room")
 def test_a22oi_1_draws_every_licon_that_fits():
     stats = figures("ogtop__a22oi_1")
     assert stats["licons_drawn"] == stats["licons_fit"], (stats["licons_drawn"], stats["licons_fit"])

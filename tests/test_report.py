@@ -131,23 +131,24 @@ def test_command_line_needs_the_flow(tmp_path, monkeypatch, capsys):
 # ------------------------------------------------------------------
 def case(proven=False, failure="not proven, the search stopped at its limit of 400 tries", packed=120):
     return {"ogtop__a22oi_2": {"sites": None, "proven": proven, "seconds": 10.0, "listed": 165150720000,
-                               "tries": 400, "packed": packed, "failure": failure}}
+                               "visited": 5120, "tries": 400, "packed": packed, "failure": failure}}
 
 
 def test_an_unproven_case_is_told_with_its_counts():
     files = {"ogtop__a22oi_2": Path("ogtop__a22oi_2.json")}
     rows = cells.case_rows(case(), files)
-    assert rows == [{"cell": "ogtop__a22oi_2", "least": "none", "listed": 165150720000, "packed": 120,
-                     "routed": 400, "seconds": "10.0",
+    assert rows == [{"cell": "ogtop__a22oi_2", "least": "none", "listed": 165150720000, "visited": 5120,
+                     "packed": 120, "routed": 400, "seconds": "10.0",
                      "result": "not proven, the search stopped at its limit of 400 tries"}]
-    assert "| ogtop__a22oi_2 | none | 165150720000 | 120 | 400 | 10.0 | not proven" in cells.markdown([], "make report",
-                                                                                                  rows)
+    assert ("| ogtop__a22oi_2 | none | 165150720000 | 5120 | 120 | 400 | 10.0 | not proven"
+            in cells.markdown([], "make report", rows))
 
 
 @pytest.mark.parametrize("figures, message", [
     (case(proven=True), "proven and failure disagree"),
     (case(failure=None), "proven and failure disagree"),
     (case(packed="many"), "packed is \"many\", not a number"),
+    (case(packed=True), "packed is true, not a number"),
     ({"ogtop__a22oi_2": {"sites": None, "proven": False}}, "lacks seconds"),
 ])
 def test_a_garbled_case_report_fails(figures, message):

@@ -128,3 +128,30 @@ def test_an_improvement_at_its_limit_is_found_not_least(rules, monkeypatch):
 def test_a_folded_cell_starts_from_its_seed(rules):
     cell = generate("ogtop__inv_4", CELLS / "ogtop__inv_4.spice", rules)
     assert cell.stats["start"] == "seed" and cell.stats["log"][0]["from"] == "seed"
+
+
+# ------------------------------------------------------------------
+# Gate pads above the gate track
+# ------------------------------------------------------------------
+def pad_rows(rules, name, folder=CELLS):
+    """The heights of the gate contacts that a cell's first placement offers the router, and its npc band."""
+    source = load(name, folder / f"{name}.spice", rules)
+    placement = Model(source.fingers, source.circuit.ports, rules).solve()
+    plan = planning.build(name, placement, source.circuit.ports, rules)
+    heights = {(variant.cuts[0][1] + variant.cuts[0][3]) // 2 for terminal in plan.terminals
+               for variant in terminal.variants if variant.poly}
+    npc = [shape.box for shape in plan.shapes if shape.layer == "npc"]
+    return heights, npc[0][3]
+
+
+def test_pads_may_stand_one_row_up_beside_narrow_p_fingers(rules):
+    """a22oi_1's p fingers are 1.12 um, so its pads may stand at 1.615 um: the licon's top at 1.70 um is
+    0.235 um from the p diffusion at 1.935 um (licon.9 + psdm.5a), and the npc band rises to 1.80 um, 0.135 um
+    from the p gate (npc.4 asks 0.09 um)."""
+    assert pad_rows(rules, "ogtop__a22oi_1", ROOT / "cells") == ({1295, 1615}, 1800)
+
+
+@pytest.mark.parametrize("name", ["ogtop__a22oi_out_mixed", "ogtop__a22oi_out_largest"])
+def test_no_upper_pad_beside_a_wider_p_finger(rules, name):
+    """Design review H7: 1.2 um and 1.44 um p fingers keep every pad on the gate track, and the npc band low."""
+    assert pad_rows(rules, name) == ({1295}, 1480)

@@ -22,9 +22,9 @@ module ogtop__a22oi_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A1 => Y) = (0.346609659, 0.200702954);
-        (A2 => Y) = (0.3675839369, 0.1907505089);
-        (B1 => Y) = (0.366615013, 0.2237762667);
-        (B2 => Y) = (0.2689330088, 0.1573519662);
+        (A1 => Y) = (0.3703263561, 0.2050854365);
+        (A2 => Y) = (0.4079442855, 0.1969194791);
+        (B1 => Y) = (0.3891031497, 0.2280721591);
+        (B2 => Y) = (0.2853547348, 0.1606215937);
     endspecify
 endmodule

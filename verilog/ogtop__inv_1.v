@@ -19,6 +19,6 @@ module ogtop__inv_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A => Y) = (0.2178293071, 0.154489957);
+        (A => Y) = (0.2176760568, 0.1546258919);
     endspecify
 endmodule

@@ -230,13 +230,19 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
         entry, exact = cache.find(fingers, rules)
         stored = order.indexed(fingers, entry["rows"]) if entry is not None else None
         if stored is not None:
-            held, start = [stored], "cached"
+            # One site wider as well, for a variant without the nominal's room; first where it lost the upper
+            # pads that the nominal may have used.
+            widths = [entry["sites"], entry["sites"] + 1]
+            if entry["key"].get("upper_pads") and not order.key(fingers, rules)["upper_pads"]:
+                widths.reverse()
+            held, start = [(stored, sites) for sites in widths], "cached"
             exact = exact and entry["proven"]
     if not held and (order.shared_count(fingers) or 1) > 1:
-        held, start = order.seeds(fingers, one_finger_rows(source, rules, cache, trace))[:SEEDS], "seed"
-    for rows in held:
+        seeds = order.seeds(fingers, one_finger_rows(source, rules, cache, trace))[:SEEDS]
+        held, start = [(rows, 0) for rows in seeds], "seed"
+    for rows, least in held:
         # a stored ordering is held at its stored width, where it routed, or wider
-        wide = [model.at_least(entry["sites"])] if start == "cached" else []
+        wide = [model.at_least(least)] if least else []
         placement = model.solve(model.holding(rows) + wide)
         if placement is None:
             continue

@@ -48,6 +48,7 @@ class Result:
     packed: int  # pairs of row orderings packed on the gate track
     tries: int  # candidates handed to the router
     undecided: list = field(default_factory=list)  # sites of candidates left undecided by the router
+    visited: int = 0  # row orderings that the branch and bound reached, over every width tried
     finished: bool = True  # every candidate that could beat the answer was decided
     limit: str | None = None  # the count limit that stopped the search, as "COUNT KIND"
     seconds: float = 0.0
@@ -309,6 +310,7 @@ def least_width(source, rules, limits=None):
         ks, found = members[row], []
         for width, ordering in row_orderings([fingers[k] for k in ks], internal, arithmetic, limit):
             found.append((width, tuple((ks[k], flipped) for k, flipped in ordering)))
+            result.visited += 1
             if len(found) > limits["rows"]:
                 return None
         return sorted(found)
@@ -412,12 +414,14 @@ def main(argv=None):
             rows = {row: describe(source.fingers, ordering) for row, ordering in result.rows.items()}
             report[source.name] = {"sites": result.sites, "proven": result.proven, "finished": result.finished,
                                    "limit": result.limit, "limits": dict(LIMITS, **limits),
-                                   "listed": result.listed, "packed": result.packed, "tries": result.tries,
+                                   "listed": result.listed, "visited": result.visited, "packed": result.packed,
+                                   "tries": result.tries,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
                                    "rows": rows, "failure": result.failure()}
             verdict = f"{result.sites} sites" if result.sites else "no width routed"
             print(f"{source.name}: {verdict}, {'proven' if result.proven else 'not proven'}, {result.listed} "
-                  f"orderings listed, {result.packed} packed, {result.tries} routed, {len(result.undecided)} "
+                  f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} routed, "
+                  f"{len(result.undecided)} "
                   f"undecided, {result.seconds:.1f} s of CPU")
             for row, text in rows.items():
                 print(f"  {row}: {text}")

@@ -7,10 +7,7 @@ from pathlib import Path
 
 from . import LayoutError
 from .fold import Finger
-from .plan import PlanError, licon_column
-
-# widest p finger at which a pad may stand on the li1 row above the gate track
-UPPER_PAD_FINGER = 1120
+from .plan import PlanError, licon_column, upper_pads
 
 
 class CacheError(LayoutError):
@@ -78,8 +75,8 @@ def key(fingers, rules):
             licons[name] = len(licon_column(rules, row, 0, bottom, bottom + width))
         except PlanError:
             licons[name] = 0
-    narrow = all(entry[5] <= UPPER_PAD_FINGER for entry in found.values() if entry[0] == "p")
-    return {"structure": structure(fingers), "unequal": unequal, "licons": licons, "upper_pads": narrow}
+    return {"structure": structure(fingers), "unequal": unequal, "licons": licons,
+            "upper_pads": upper_pads(rules, fingers)}
 
 
 # ------------------------------------------------------------------

@@ -191,6 +191,10 @@ def build(name, placement, ports, rules):
     pad_half_w, pad_half_h = rules.nm("pad_width") // 2, rules.nm("pad_height") // 2
     gate_y, shift = rules.nm("gate_y"), rules.nm("pad_shift")
     half_cut = rules.nm("licon.1") // 2
+    # Pads may also stand one li1 row up where every p finger leaves room, a choice of the router.
+    rows_of_pads = [gate_y]
+    if upper_pads(rules, fingers):
+        rows_of_pads.append(rules.nm("upper_pad_y"))
     for column in placement.columns:
         x, net = column[0].x, column[0].finger.gate
         kinds = {one.finger.row for one in column}
@@ -202,13 +206,15 @@ def build(name, placement, ports, rules):
         if not pad:
             continue
         variants = []
-        for step in SHIFTS:
-            centre = x + step * shift
-            poly = (centre - pad_half_w, gate_y - pad_half_h, centre + pad_half_w, gate_y + pad_half_h)
-            cut = (centre - half_cut, gate_y - half_cut, centre + half_cut, gate_y + half_cut)
-            tall = (centre - half_li, gate_y - half_cut - reach, centre + half_li, gate_y + half_cut + reach)
-            wide = (centre - half_cut - reach, gate_y - half_li, centre + half_cut + reach, gate_y + half_li)
-            variants += [Variant(tall, (cut,), poly=poly), Variant(wide, (cut,), poly=poly)]
+        for pad_y in rows_of_pads:
+            for step in SHIFTS:
+                centre = x + step * shift
+                # an upper pad's poly reaches down over the gate track, so it joins any column
+                poly = (centre - pad_half_w, gate_y - pad_half_h, centre + pad_half_w, pad_y + pad_half_h)
+                cut = (centre - half_cut, pad_y - half_cut, centre + half_cut, pad_y + half_cut)
+                tall = (centre - half_li, pad_y - half_cut - reach, centre + half_li, pad_y + half_cut + reach)
+                wide = (centre - half_cut - reach, pad_y - half_li, centre + half_cut + reach, pad_y + half_li)
+                variants += [Variant(tall, (cut,), poly=poly), Variant(wide, (cut,), poly=poly)]
         plan.terminals.append(Terminal(net, x, variants))
 
     # poly bars joining neighbours of one gate net along the gate track
@@ -218,8 +224,15 @@ def build(name, placement, ports, rules):
             if one.joined:
                 shapes.append(Shape("poly", (one.x, gate_y - half_gate, right.x, gate_y + half_gate), one.finger.gate))
     if placement.columns:
-        shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, rules.nm("npc_top"))))
+        top = rules.nm("npc_top_upper") if len(rows_of_pads) > 1 else rules.nm("npc_top")
+        shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, top)))
     return plan
+
+
+def upper_pads(rules, fingers):
+    """Whether every p finger is narrow enough for gate pads on the li1 row above the gate track."""
+    widest = round(rules.devices["upper_pad_finger_um"] * NM)
+    return all(finger.width <= widest for finger in fingers if finger.row == "p")
 
 
 def describe(fingers, ordering):

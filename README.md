@@ -47,7 +47,7 @@ Other targets are listed in the following table.
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
 | `make block` | the block of section 6, synthesised, placed and routed into build/block/ |
 | `make datasheet` | doc/datasheet.rst, from the committed views and the kit's |
-| `make cases` | the generator's own cases of 6 to 8 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
+| `make cases` | the generator's own cases of 6 to 12 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
 | `make enumerate` | the least width of each logic cell by listing every ordering, in build/enumerate/ |
 | `make enumerate-cases` | the same, to its count limits, for the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
@@ -102,7 +102,10 @@ signoff/pending. A try that routes is arranged again within the full count
 with its ordering held, and the tidier arrangement is kept where it routes too.
 
 Routing is a CP-SAT model on li1 over a grid of the met1 track, contact and
-pad columns and seven li1 rows. Before the model is solved, a screen looks for
+pad columns and seven li1 rows. A gate pad stands on the gate track or, where
+every p finger of the cell is at most 1.12 um, one li1 row up at 1.615 um,
+with its poly reaching down over the gate track; the router chooses, as it
+chooses each pad's shift. Before the model is solved, a screen looks for
 a net that cannot be joined: alone on the grid items that no other terminal
 blocks in every drawing, by the order of rim contacts, and routed alone among
 every terminal. Each is a relaxation of the whole model, so a net that fails
