@@ -24,6 +24,7 @@ DRAWN = {
     "ogtop__a22oi_out_mixed":   (8, 6),
     "ogtop__a22oi_out_largest": (8, 6),
     "ogtop__a222oi_1":          (12, 8),
+    "ogtop__mux2i_1":           (10, 7),
 }
 
 # sized variants of a22oi_1 at three corners of its search box, and where each starts
@@ -34,7 +35,7 @@ VARIANTS = {
 }
 
 # drawn by bench/generator.py only, being too slow for CI or not drawn at all
-BENCH_ONLY = {"ogtop__a22oi_2": 16, "ogtop__mux2i_1": 10}
+BENCH_ONLY = {"ogtop__a22oi_2": 16}
 
 
 def report(name):
@@ -98,11 +99,3 @@ def test_sixteen_fingers_draw_within_their_tries(rules):
 def test_a_variant_starts_from_the_stored_ordering_where_it_can(name, start):
     stats = report(name)
     assert stats["start"] == start and not stats["reused_proof"]
-
-
-@pytest.mark.xfail(run=False, reason="listed miss (plan:layout:case:ogtop__mux2i_1): mux2i_1 with its select inverter "
-                                      "(10 fingers) routes in none of its 32 tries in the bench run of "
-                                      "reports/generator.md")
-def test_a_mux_with_its_inverter_draws(rules):
-    source = load("ogtop__mux2i_1", CELLS / "ogtop__mux2i_1.spice", rules)
-    assert draw(source, rules).stats["fingers"] == 10

@@ -477,7 +477,7 @@ class Router:
         for index, variable in enumerate(variables):
             m.AddHint(variable, values[index])
         m.Minimize(sum(use.values()))
-        shorter = sat.solver("shorten", cp_model_presolve=False)
+        shorter = sat.solver("touch up" if self.quick else "shorten", cp_model_presolve=False)
         status = shorter.Solve(m)
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             values = {index: shorter.Value(variable) for index, variable in enumerate(variables)}
