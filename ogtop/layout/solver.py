@@ -12,7 +12,7 @@ LIMITS = {
     "cover":    30.0,  # least rectangle cover of a LEF pin or obstruction
     "route":     4.0,  # a route found, or proven absent; past it the try is undecided
     "screen":    1.0,  # one net routed alone among every terminal
-    "improve":   1.0,  # licons and pin crossings of a found route; past it the route is found, not least
+    "improve":   2.0,  # licons and pin crossings of a found route; past it the route is found, not least
     "touch up":  0.15, # each of the two for a sized variant drawn in its stored ordering
     "shorten":   0.3,  # the li1 length of a found route, which is not proven least
 }
