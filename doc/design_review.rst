@@ -9,15 +9,14 @@ Ogtop design review
 The design review of the Ogtop architecture found ten failing cases in the
 plan, and one more was found while the plan was written. Each changed the plan.
 The table of section 1 gives each fix, the test or run that must show that it
-holds, and the state of that test or run at step 6 of the build order (the
-Ogtop architecture, section 11). Step 1 contains the rule table, the generator,
-inv_1, nand2_1, tap_1, fill_1, the LEF views and the drawn checks in CI. Step 2
-adds a22oi_1, the enumeration of orderings with its equality test, and
-OpenROAD's pin access on a small placement. Step 3 adds the characterisation,
-the Liberty of each corner and the Verilog models. Step 4 adds the routed
-block of every row cell, and step 5 the Pareto routines, the box sampler and
-the evolutionary search, and step 6 the objective benches and the Monte Carlo
-evaluation. Every test or run not yet built is a row of signoff/pending.
+holds, and the state of that test or run at the first part of step 7 of the
+build order (the Ogtop architecture, section 11). Steps 1 to 6 built the rule
+table, the generator, the first release of cells with its drawn checks,
+characterisation, Liberty and Verilog views, the routed block, the Pareto
+routines and searches, and the objective benches with the Monte Carlo
+evaluation. Step 7a changed the generator for cells of sixteen fingers and
+sized variants (section 7). Every test or run not yet built is a row of
+signoff/pending.
 
 Section numbers in parentheses refer to the Ogtop architecture. Equation 6.1 is
 that of the thesis A Multi-Objective Optimisation Approach to the Sizing of
@@ -393,11 +392,7 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
      - In part. Equal fingers of one device keep their index order in the
        placement model (tests/test_place.py, on inv_4 of 8 fingers) and in
        the enumeration (tests/test_enumerate.py, on two fingers). The
-       16-finger case ogtop__a22oi_2 is not drawn. In the bench run of
-       reports/generator.md no placement routed in its 32 tries, from its
-       least width of 9 sites up, in 402 s of CPU. Its
-       test stands as a listed miss in tests/test_cases.py, with the row
-       plan:layout:case:ogtop__a22oi_2.
+       16-finger case ogtop__a22oi_2 is not drawn (section 7).
    * - G5
      - Plain enumeration of a22oi_2 is about 10^14 candidates, so its width
        would go unchecked.
@@ -408,9 +403,7 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
      - In part. The enumeration lists each row by branch and bound, dropping
        a partial ordering once its width bound passes the width being tried,
        and stops at a count of rows, packed pairs and routing tries with the
-       answer not proven. tests/test_enumerate.py stops a22oi_2 at a count
-       of 50 pairs. The full run is step 7 (row
-       plan:layout:enumerate:ogtop__a22oi_2).
+       answer not proven. The run on a22oi_2 is in section 7.
 
 
 5 Review of the generator and study changes after step 6
@@ -534,3 +527,194 @@ energy of an a22oi_1 A1 edge depends on the window, because an inner node of
 the B nfet stack keeps charging below threshold after Y has risen (14.45 fJ
 over the characterisation's window against 14.56 fJ over 8.5 ns, on the C-only
 netlist). The tolerances hold this spread.
+
+
+7 The generator at sixteen fingers and sized variants
+=====================================================
+
+Step 7a asked for six generator changes (the Ogtop architecture, section 3.3),
+sized variants that draw in seconds, and the enumeration of the 16-finger case.
+What was built, and the runs that judge it, are given here, and section 4's rows
+G4 and G5 and section 5's rows H2 to H7 point to this section.
+
+The generator now screens every placement before its routing model is solved.
+The screen searches each net on the grid items that no other terminal blocks in
+every drawing, checks the order of the contacts that close off their rail (every
+n contact, and the p contacts of fingers up to 0.965 um), and routes the three
+longest nets alone among every terminal. Each is a relaxation of the routing
+model, so a net that fails one proves the placement unroutable. The placement
+model carries the same rim order as a rule, at any width: no contact of a net
+that crosses the rows may stand between two contacts of a net of one row whose
+contacts are all on the rim. A failed try excludes its row orderings and
+orientations at its width, whatever columns the rows share. The arrangement
+after the width proof has a small count, and is solved again within the full
+count for an ordering that routed. Licons and pin crossings are improved in one
+solve with a count, and a route at that count is reported as found. Cells whose
+devices share a finger count above one start from seeds built from the
+one-finger ordering: side by side, and, for two fingers, each part of a row
+followed by its mirror image. A gate pad may stand on the gate track or one li1
+row up, a choice of the router, where every p finger of the cell is at most
+1.12 um. Routed orderings are kept in a cache for sized variants, keyed as the
+architecture's section 3.3 asks.
+
+Two of the six changes are not built, and each is a row of signoff/pending: the
+track-density bound of each gap (plan:layout:density_bound) and cuts learned
+from CP-SAT's infeasible subset (plan:layout:learned_cuts).
+
+The upper pad row stands at 1.615 um, not at the 1.66 um of finding H5. H5 set
+the licon 0.19 um from a 1.12 um p finger, which licon.14 allows, but Magic's
+rule for a poly contact to p diffusion (licon.9 + psdm.5a) asks 0.235 um, so
+the licon's top must stay at 1.70 um. The npc band then rises to 1.80 um,
+0.135 um from the p gate against npc.4's 0.09 um. The rule table derives both
+and checks npc.2 and npc.4. The pad's li1 still covers the fourth li1 row.
+
+The findings are listed in the following table with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - G4
+     - Equal fingers of one device keep a fixed order.
+     - Test: a 16-finger case draws within its try count.
+     - Open, a listed miss (plan:layout:case:ogtop__a22oi_2). In the bench
+       run of reports/generator.md (9fd1a88) no placement routed in its 32
+       tries from 9 sites up, in 564.1 s of CPU, and 3 tries ended undecided
+       at the solver's limit. A traced run of the same code tried the one
+       seed that the rim rule lets through, at 9 sites, and then searched 9
+       to 12 sites. Each try was proven unroutable by the whole routing model
+       in 6 to 11 s, or left undecided; the screen's relaxations no longer
+       found a single net at fault, as they had before the upper pads, when
+       Y alone failed in most tries.
+   * - G5
+     - Above eight fingers the enumeration is branch and bound, and a width
+       it cannot settle stays a pending row.
+     - Run: the enumeration on a22oi_2, with its count and result.
+     - Open (plan:layout:enumerate:ogtop__a22oi_2). ``make enumerate-cases``
+       here, on the code of 8dc2191, reached 5256 row orderings of the
+       4.2 x 10^11 of both rows, routed the 40 pairs that fit 9 sites (none
+       routed, none undecided), and stopped while packing the pairs of 10
+       sites, at its limit of 20,000 packed pairs, after 1465 s of CPU. The
+       least width is not known.
+   * - H2
+     - The seed places each device's fingers side by side and is screened;
+       the width proof still comes from the model.
+     - Run: a22oi_2 drawn within 120 s with its tries reported.
+     - Open. Side-by-side seeds of a22oi_2 break the rim order in the n row,
+       where n0 and n1 each have four contacts and Y may not stand between
+       two of them, so the model refuses them at once. The mirrored seeds
+       (Y [B1] n1 [B2] VGND [B2] n1 [B1] Y in the n row and p0 [B1] VPWR [B2]
+       p0 [B2] VPWR [B1] p0 in the p row, as the kit's hs cell orders its
+       stacks) share every column and fit 9 sites, but no try routed at 9 or
+       10 sites, with or without upper pads. Before the upper pads, a probe
+       of the 10-site seed routed nets alone and in small groups, and B1 and
+       Y together could not be routed: pads of different nets 0.48 um apart
+       cannot both take the wide drawing on the gate track, so Y could not
+       run under them, and B1's two pads with the li1 between them, and A1's
+       on the other half, left Y no other way from its n to its p contacts.
+       The kit's cell staggers its pads and runs li1 off any grid.
+   * - H3
+     - The cache key holds the licon count of every contact, and a proof is
+       reused only on an exact match.
+     - Test: a variant across the 1.31 um boundary proves its width again or
+       reports it not proven.
+     - Exists. tests/test_order.py finds four p licons at 1.31 um and three
+       at 1.305 um. ogtop__a22oi_out_largest (p fingers 1.44 um, four
+       licons) is drawn in a22oi_1's stored ordering with "width not proven"
+       (tests/test_cases.py), and tests/test_variants.py proves a variant of
+       another key again with --prove.
+   * - H4
+     - Each learned cut holds only at its try's width and gap sizes.
+     - Test: the solver's width equals the enumeration's on every library
+       cell of eight fingers or fewer.
+     - Exists. No cut is learned. The rim rule holds at every width, because
+       it follows from the order of contacts on the rim and not from their
+       positions. The widths are equal on inv_1 (2 sites), nand2_1 (3) and
+       a22oi_1 (5) in tests/test_enumerate.py, and on the cases nor3_1 (4), o211ai_1
+       (5), inv_4 (5), nand3_1 (4) and a31oi_1 (5) in a run of
+       ogtop.layout.enumerate here at 8dc2191.
+   * - H5
+     - Upper pads only where licon.14 and npc.4 are met, for p fingers up to
+       1.12 um, with npc.2 and npc.4 in the rule table.
+     - Run: drc on a22oi_2 and on the sized variants with upper pads.
+     - In part. The row is at 1.615 um (above). a22oi_1, which now draws at
+       5 sites with pads on both rows, and the floor variant, whose p fingers
+       of 0.42 um allow upper pads, are clean in signoff's drc, lvs and
+       abutment. a22oi_2 is not drawn, so no drc of it exists.
+   * - H6
+     - The pad row is a router choice, which exclusions never hold.
+     - Test: the solver's width equals the enumeration's on every library
+       cell of eight fingers or fewer.
+     - Exists. Both rows are drawings of one pad terminal, chosen by the
+       router, and the widths are equal (H4).
+   * - H7
+     - The cache key holds whether every p finger is at most 1.12 um.
+     - Test: a variant at W_p = 1.20 um is drawn without upper pads and is
+       clean in drc.
+     - Exists. tests/test_variants.py finds only gate-track pads and the low
+       npc band in the placements of ogtop__a22oi_out_mixed (W_p = 1.20 um)
+       and ogtop__a22oi_out_largest, and both are clean in drc through
+       signoff/cases.toml. Their keys differ from a22oi_1's, so the stored
+       5-site ordering is tried one site wider first, where it routes without
+       upper pads.
+
+Two faults of the drawings were found by signoff's drc on the new cases and
+fixed. At the largest p finger of the rule table, 1.485 um, the gate contacts
+stood 0.19 um from the p diffusion, which licon.14 allows but licon.9 +
+psdm.5a does not, so every p finger of ogtop__a22oi_out_largest failed. The rule
+table now takes the largest p finger from both rules, 1.44 um, so the study's
+box for W_p ends there. The seed of inv_4 put a pad 0.16 um short of the next
+column of its own poly bar, a notch under poly.2, which the router's check of
+pad spacing let pass because both were one net. A pad may now overlap its own
+net's poly but not stop short of it.
+
+The sized variants of a22oi_out at three corners of its box were drawn by
+``make cases`` from a22oi_1's stored ordering. The following table gives their
+figures in the bench run of reports/generator.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 8 10 10 12 20
+
+   * - Case
+     - Widths (um)
+     - Sites
+     - Start
+     - Tries
+     - CPU s
+     - Width
+   * - ogtop__a22oi_out_floor
+     - 0.42, 0.42, 0.42
+     - 7
+     - search
+     - 10
+     - 132.5
+     - not proven
+   * - ogtop__a22oi_out_mixed
+     - 0.745, 0.42, 1.2
+     - 6
+     - cached
+     - 1
+     - 6.3
+     - not proven
+   * - ogtop__a22oi_out_largest
+     - 0.745, 0.745, 1.44
+     - 6
+     - cached
+     - 1
+     - 8.1
+     - not proven
+
+The widths are W_n1, W_n and W_p, and the CPU seconds are those of the whole
+process. The mixed and largest corners lose the upper pads that a22oi_1 uses at
+5 sites, so they take its ordering one site wider, in 6.3 s and 8.1 s against
+the 10 s aim. Their widths are not proven, because their keys differ from
+a22oi_1's, and each stands in signoff/pending.
+
+The floor corner does not start from a22oi_1's ordering: at 0.42 um every p
+contact is on the rim, and that ordering puts Y between two p0 contacts, so the
+model refuses it and the variant is searched like a new cell.

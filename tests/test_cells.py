@@ -209,7 +209,7 @@ def test_a22oi_1_pins_reach_two_met1_crossings():
     assert min(figures("ogtop__a22oi_1")["crossings"].values()) >= 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:licons:ogtop__a22oi_1): a22oi_1 draws 9 of the 21 "
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:layout:licons:ogtop__a22oi_1): a22oi_1 draws 16 of the 21 "
                                        "licons that fit, because at 5 sites the router gives up contacts for li1 "
                                        "room")
 def test_a22oi_1_draws_every_licon_that_fits():

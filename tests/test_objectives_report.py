@@ -59,7 +59,7 @@ def departure(text, corner, figure):
 
 
 ENERGY_MISS = pytest.mark.xfail(strict=True, reason="listed miss (plan:study:extraction_energy): the library's "
-                                                    "a22oi_1 draws 11.1 % more energy at tt and 11.7 % more at ss "
+                                                    "a22oi_1 draws 11.3 % more energy at tt and 11.8 % more at ss "
                                                     "in its C-only extraction than its schematic, past the 10 % "
                                                     "tolerance")
 

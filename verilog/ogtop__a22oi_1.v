@@ -22,9 +22,9 @@ module ogtop__a22oi_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A1 => Y) = (0.3703263561, 0.2050854365);
-        (A2 => Y) = (0.4079442855, 0.1969194791);
-        (B1 => Y) = (0.3891031497, 0.2280721591);
-        (B2 => Y) = (0.2853547348, 0.1606215937);
+        (A1 => Y) = (0.3462680438, 0.2046746979);
+        (A2 => Y) = (0.3695457758, 0.1964674337);
+        (B1 => Y) = (0.3663293835, 0.2235266008);
+        (B2 => Y) = (0.2673931644, 0.1564621736);
     endspecify
 endmodule

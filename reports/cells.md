@@ -11,17 +11,23 @@ The following table gives the widths and times.
 
 | Cell | Sites | Area (um2) | Solver (s) | Width | Tries | Enumeration | Listed | Routed | Enumeration (s) | Equal | hs sites |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ogtop__a22oi_1 | 6 | 9.5904 | 61.1 | proven | 9 | 6 (proven) | 147456 | 11 | 62.5 | yes | 6 |
-| ogtop__inv_1 | 2 | 3.1968 | 0.5 | proven | 1 | 2 (proven) | 4 | 1 | 0.2 | yes | 3 |
-| ogtop__nand2_1 | 3 | 4.7952 | 2.7 | proven | 1 | 3 (proven) | 64 | 3 | 2.6 | yes | 3 |
+| ogtop__a22oi_1 | 5 | 7.9920 | 23.2 | proven | 1 | 5 (proven) | 147456 | 2 | 10.9 | yes | 6 |
+| ogtop__inv_1 | 2 | 3.1968 | 0.9 | proven | 1 | 2 (proven) | 4 | 1 | 0.4 | yes | 3 |
+| ogtop__nand2_1 | 3 | 4.7952 | 7.7 | proven | 1 | 3 (proven) | 64 | 1 | 1.4 | yes | 3 |
 
 The following table gives each row's ordering, as diffusion nets and [gates] from left to right, with | at a diffusion break.
 
 | Cell | Row | Solver | Enumeration |
 |---|---|---|---|
-| ogtop__a22oi_1 | p | p0 [B2] VPWR [B1] p0 [A1] Y [A2] p0 | Y [A1] p0 [A2] Y \| p0 [B1] VPWR [B2] p0 |
-| ogtop__a22oi_1 | n | VGND [B2] n1 [B1] Y [A1] n0 [A2] VGND | Y [A1] n0 [A2] VGND \| Y [B1] n1 [B2] VGND |
+| ogtop__a22oi_1 | p | p0 [B2] VPWR [B1] p0 [A1] Y [A2] p0 | p0 [A1] Y [A2] p0 [B2] VPWR [B1] p0 |
+| ogtop__a22oi_1 | n | VGND [B2] n1 [B1] Y [A1] n0 [A2] VGND | Y [A1] n0 [A2] VGND [B2] n1 [B1] Y |
 | ogtop__inv_1 | p | Y [A] VPWR | Y [A] VPWR |
 | ogtop__inv_1 | n | Y [A] VGND | Y [A] VGND |
-| ogtop__nand2_1 | p | VPWR [A] Y [B] VPWR | Y [B] VPWR [A] Y |
-| ogtop__nand2_1 | n | Y [A] n0 [B] VGND | VGND [B] n0 [A] Y |
+| ogtop__nand2_1 | p | VPWR [A] Y [B] VPWR | Y [A] VPWR [B] Y |
+| ogtop__nand2_1 | n | Y [A] n0 [B] VGND | Y [A] n0 [B] VGND |
+
+The generator's cases of more than eight fingers are enumerated by branch and bound over each row's orderings, with equal fingers in a fixed order, within the count limits of ogtop.layout.enumerate. The following table gives what each run listed, packed and routed, and its result. Orderings counts every ordering and orientation of both rows, and Reached the row orderings that the branch and bound reached at the widths it tried.
+
+| Case | Least routed | Orderings | Reached | Packed | Routed | Enumeration (s) | Result |
+|---|---|---|---|---|---|---|---|
+| ogtop__a22oi_2 | none | 416179814400 | 5256 | 20001 | 40 | 1465.0 | not proven, the search stopped at its limit of 20000 candidates |

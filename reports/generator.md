@@ -8,28 +8,34 @@ The run is described in the following table.
 
 | Item | Value |
 |---|---|
-| Command | `.venv/bin/python bench/generator.py --core 0 --timeout 1200` |
-| Commit | 9abcaee |
-| nproc | 8 |
+| Command | `.venv/bin/python bench/generator.py --core 3 --timeout 1200` |
+| Commit | 9fd1a88 |
+| nproc | 1 |
 | OR-Tools | 9.15.6755 |
-| Core of each drawing | core 0 (taskset -c 0) |
+| Core of each drawing | core 3 (taskset -c 3) |
 | Wall-clock limit of each drawing | 1200 s |
 
 ## 2 Cells
 
 The following table gives each cell's drawing statistics as the generator reports them (`--report`), with the CPU time of the whole process beside the drawing's own.
 
-| Cell | Fingers | Sites | Width | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | Pin crossings | Result |
-|---|--:|--:|---|--:|--:|--:|--:|---|---|
-| ogtop__inv_1 | 2 | 2 | proven | 1 | 0.5 | 1.3 | 10 / 10 | A 2, Y 5 | drawn, within the 20 s aim |
-| ogtop__nand2_1 | 4 | 3 | proven | 1 | 3.3 | 4.1 | 12 / 13 | A 2, B 2, Y 6 | drawn, within the 20 s aim |
-| ogtop__a222oi_1 | 12 | 9 | not proven | 9 | 193.0 | 193.9 | 15 / 34 | A1 1, A2 1, B1 1, B2 1, C1 1, C2 1, Y 17 | drawn with 4 undecided tries, over the 120 s aim |
-| ogtop__a22oi_1 | 8 | 6 | proven | 9 | 46.9 | 47.6 | 18 / 21 | A1 2, A2 1, B1 2, B2 2, Y 2 | drawn, over the 20 s aim |
-| ogtop__a22oi_2 | 16 |  |  |  |  | 402.3 |  |  | not drawn (exit 1: error: /work/main/tests/cases/cells/ogtop__a22oi_2.spice: ogtop__a22oi_2: no placement routed in 32 tries, 1 of them undecided at the solver's limit), 120 s aim not met |
-| ogtop__inv_4 | 8 | 5 | proven | 1 | 1.0 | 1.6 | 25 / 25 | A 1, Y 2 | drawn, within the 20 s aim |
-| ogtop__nor3_1 | 6 | 5 | proven | 5 | 23.0 | 23.7 | 12 / 14 | A 2, B 1, C 1, Y 7 | drawn, over the 20 s aim |
-| ogtop__o211ai_1 | 8 | 6 | proven | 6 | 22.3 | 23.1 | 17 / 20 | A1 2, A2 3, B1 1, C1 1, Y 8 | drawn, over the 20 s aim |
+| Cell | Fingers | Sites | Width | Start | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | Pin crossings | Result |
+|---|--:|--:|---|---|--:|--:|--:|--:|---|---|
+| ogtop__a22oi_1 | 8 | 5 | proven | search | 1 | 23.3 | 24.7 | 16 / 21 | A1 2, A2 1, B1 2, B2 2, Y 5 | drawn, over the 20 s aim |
+| ogtop__inv_1 | 2 | 2 | proven | search | 1 | 0.9 | 2.1 | 10 / 10 | A 2, Y 4 | drawn, within the 20 s aim |
+| ogtop__nand2_1 | 4 | 3 | proven | search | 1 | 8.3 | 9.7 | 12 / 13 | A 2, B 2, Y 5 | drawn, within the 20 s aim |
+| ogtop__a222oi_1 | 12 | 8 | proven | search | 1 | 50.4 | 51.7 | 16 / 34 | A1 2, A2 1, B1 2, B2 1, C1 1, C2 1, Y 13 | drawn, within the 120 s aim |
+| ogtop__a22oi_2 | 16 |  |  |  |  |  | 564.1 |  |  | not drawn (exit 1: error: /tmp/benchclone/tests/cases/cells/ogtop__a22oi_2.spice: ogtop__a22oi_2: no placement routed in 32 tries, 3 of them undecided at the solver's limit), 120 s aim not met |
+| ogtop__a31oi_1 | 8 | 5 | proven | search | 1 | 21.0 | 22.6 | 9 / 21 | A1 2, A2 1, A3 2, B1 1, Y 2 | drawn, over the 20 s aim |
+| ogtop__inv_4 | 8 | 5 | proven | seed | 1 | 6.6 | 8.1 | 24 / 25 | A 2, Y 10 | drawn, within the 20 s aim |
+| ogtop__mux2i_1 | 10 | 7 | proven | search | 9 | 105.9 | 107.2 | 13 / 25 | A0 1, A1 1, S 3, Y 7 | drawn with 1 undecided tries, within the 120 s aim |
+| ogtop__nand3_1 | 6 | 4 | proven | search | 1 | 21.9 | 23.3 | 14 / 16 | A 1, B 2, C 2, Y 5 | drawn, over the 20 s aim |
+| ogtop__nor3_1 | 6 | 4 | proven | search | 1 | 13.8 | 14.8 | 13 / 14 | A 2, B 2, C 1, Y 6 | drawn, within the 20 s aim |
+| ogtop__o211ai_1 | 8 | 5 | proven | search | 1 | 8.1 | 9.2 | 18 / 20 | A1 3, A2 2, B1 2, C1 2, Y 3 | drawn, within the 20 s aim |
+| ogtop__a22oi_out_floor | 8 | 7 | not proven | search | 10 | 131.5 | 132.5 | 8 / 8 | A1 5, A2 2, B1 1, B2 2, Y 16 | drawn with 1 undecided tries, over the 10 s aim |
+| ogtop__a22oi_out_largest | 8 | 6 | not proven | cached | 1 | 6.7 | 8.1 | 14 / 26 | A1 1, A2 2, B1 1, B2 3, Y 2 | drawn, within the 10 s aim |
+| ogtop__a22oi_out_mixed | 8 | 6 | not proven | cached | 1 | 4.9 | 6.3 | 13 / 18 | A1 1, A2 4, B1 1, B2 2, Y 2 | drawn, within the 10 s aim |
 
 ## 3 Aims
 
-The generator must draw a cell on one core in CPU time under 20 s for up to 8 fingers and under 120 s for up to 16 fingers. Each row is marked against the aim of its finger count, on the CPU seconds of its process, which include start-up and the writers. A cell that is not drawn does not meet its aim. A drawing stopped at its wall-clock limit is given with the CPU time it had used, and is not judged where that is still under its aim. A cell of more than 16 fingers has no aim.
+The generator must draw a cell on one core in CPU time under 20 s for up to 8 fingers and under 120 s for up to 16 fingers. Each row is marked against the aim of its finger count, on the CPU seconds of its process, which include start-up and the writers. A cell that is not drawn does not meet its aim. A drawing stopped at its wall-clock limit is given with the CPU time it had used, and is not judged where that is still under its aim. A cell of more than 16 fingers has no aim. A sized variant (ogtop__a22oi_out_*) is drawn after its nominal cell has stored its ordering, and its aim is 10 s. Start says where a drawing began: search, a seed from the one-finger ordering, or the stored ordering (cached).
