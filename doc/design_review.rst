@@ -131,13 +131,13 @@ section 2 as row S2.
        that family, and the generator still writes the layout. (3.2, 6)
      - Fault entry with ``fails = "drc"``, and a check in the build of the
        fault that the drawing differs from the clean one.
-     - Open, caught by lvs and not by drc. tests/faults/drop_gate_spacing.patch
-       removes the family from ogtop/layout/place.py and keeps the pads'
-       clearance. Both ``[[fault]]`` entries in signoff/ogtop.toml build with
-       ``make cells-each``, which draws each cell by a run of its own. The
-       entry that names drc is a listed miss (row
-       ogtop:faults:drop_gate_spacing), and the entry that names lvs catches
-       the fault on nand2_1. Section 5 gives the run.
+     - Exists. tests/faults/drop_gate_spacing.patch removes the family from
+       ogtop/layout/place.py and keeps the pads' clearance. Both
+       ``[[fault]]`` entries in signoff/ogtop.toml build with
+       ``make cells-each``, which draws each cell by a run of its own. Since
+       the generator of step 7a, the patched a22oi_1 draws, and drc catches
+       it (difftap.3) while lvs finds VPWR and Y shorted in it. Section 5
+       gives both runs.
    * - 7
      - Folding into equal fingers can give fingers below the 0.42 um model
        floor. An nfet of 0.80 um folds into two fingers of 0.40 um, and
@@ -439,9 +439,10 @@ following table. Its other findings belong to step 7 of the build order.
        (3.2, 3.5, 6)
      - Run: the fault entries in ``signoff run``, and the pending row if drc
        does not fail.
-     - Open, as a listed miss. The generator no longer refuses li1 that
-       breaks li.3 or li.6, and leaves both rules to drc. The run below gave
-       the result that the review found.
+     - Exists. The generator no longer refuses li1 that breaks li.3 or li.6,
+       and leaves both rules to drc. The first run below gave the result
+       that the review found. Since step 7a the drc entry catches the fault
+       on a22oi_1 (the second run below).
 
 The run was made on a copy of the working tree after the lock commit
 (485d853), with the patch applied, ``make cells-each``, and
@@ -474,9 +475,14 @@ the following table.
      - pass
      - pass
 
+The second run is CI's ``signoff run`` on a clean clone at b0cf05a, after the
+generator changes of step 7a (section 7). Under the patch, a22oi_1 now draws,
+with two diffusion gaps under difftap.3's 0.27 um at x = 2.445 um (y = 0.645
+and 2.467 um), which drc reports, and lvs finds VPWR and Y shorted in the same
+drawing. The drc entry therefore catches the fault, and its pending row is gone.
 The library's first cells whose neighbouring fingers share a gate net and one
-pad (nand2_2 and a22oi_2, step 7) are held apart by the gate-spacing family
-alone, so the drc entry is run again when they join the library.
+pad (nand2_2 and a22oi_2) are held apart by the gate-spacing family alone, and
+the entries are run again when they join the library.
 
 
 6 Liberty figures and RC extraction
