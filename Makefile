@@ -167,6 +167,10 @@ $(ORDERINGS): cells/ogtop__a22oi_1.spice $(wildcard ogtop/*.py ogtop/layout/*.py
 build/cases/report/ogtop__a22oi_out_%.json: tests/cases/cells/ogtop__a22oi_out_%.spice $(ORDERINGS)
 	$(PY) -m ogtop.layout $< --gds build/cases/gds --lef build/cases/lef --report $@ --cache $(ORDERINGS) --read-only
 
+# a22oi_2 seeds its search from a22oi_1's ordering, which it finds in the same store
+build/cases/report/ogtop__a22oi_2.json: tests/cases/cells/ogtop__a22oi_2.spice $(ORDERINGS)
+	$(PY) -m ogtop.layout $< --gds build/cases/gds --lef build/cases/lef --report $@ --cache $(ORDERINGS) --read-only
+
 # drawn checks of the cases, beside the library's tap
 signoff-cases: cases cells
 	signoff run $(CASES_CONFIG) --only drc,lvs,lef,abutment | tee build/cases/signoff.log

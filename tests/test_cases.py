@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from ogtop.layout.cell import draw, load
+from ogtop.layout.cell import load
 
 from conftest import CASES, ROOT, pending_rows
 
@@ -20,11 +20,12 @@ DRAWN = {
     "ogtop__inv_4":             (8, 5),
     "ogtop__nand3_1":           (6, 4),
     "ogtop__a31oi_1":           (8, 5),
-    "ogtop__a22oi_out_floor":   (8, 7),
+    "ogtop__a22oi_out_floor":   (8, 6),
     "ogtop__a22oi_out_mixed":   (8, 6),
     "ogtop__a22oi_out_largest": (8, 6),
     "ogtop__a222oi_1":          (12, 8),
     "ogtop__mux2i_1":           (10, 7),
+    "ogtop__a22oi_2":           (16, 10),
 }
 
 # sized variants of a22oi_1 at three corners of its search box, and where each starts
@@ -34,8 +35,6 @@ VARIANTS = {
     "ogtop__a22oi_out_largest": "cached",
 }
 
-# drawn by bench/generator.py only, being too slow for CI or not drawn at all
-BENCH_ONLY = {"ogtop__a22oi_2": 16}
 
 
 def report(name):
@@ -45,8 +44,7 @@ def report(name):
     return json.loads(path.read_text())[name]
 
 
-@pytest.mark.parametrize("name, fingers", [(name, fingers) for name, (fingers, _) in DRAWN.items()]
-                         + list(BENCH_ONLY.items()))
+@pytest.mark.parametrize("name, fingers", [(name, fingers) for name, (fingers, _) in DRAWN.items()])
 def test_case_folds_into_its_fingers(rules, name, fingers):
     assert len(load(name, CELLS / f"{name}.spice", rules).fingers) == fingers
 
@@ -69,12 +67,6 @@ def test_an_unproven_case_width_is_a_pending_row(name):
     assert (report(name)["width"] == "not proven") == (f"plan:layout:width:{name}" in pending_rows())
 
 
-@pytest.mark.parametrize("name", BENCH_ONLY)
-def test_a_case_left_to_the_bench_has_a_pending_row(name):
-    """The bench's figures of these cases are over their aims or missing, and each stands in signoff/pending."""
-    assert any(key.endswith(f":{name}") for key in pending_rows())
-
-
 def test_the_signed_off_cases_are_those_drawn_here():
     """signoff/cases.toml lists the cases that make cases draws, and no other."""
     with open(ROOT / "signoff" / "cases.toml", "rb") as file:
@@ -87,12 +79,12 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
         report("ogtop__nor3_1")
 
 
-@pytest.mark.xfail(run=False, reason="listed miss (plan:layout:case:ogtop__a22oi_2): no placement of ogtop__a22oi_2 (16 fingers) routed in its 32 "
-                                      "tries in the bench run of reports/generator.md")
-def test_sixteen_fingers_draw_within_their_tries(rules):
-    """Design review G4: with equal fingers in fixed order, a 16-finger case draws within its try count."""
-    source = load("ogtop__a22oi_2", CELLS / "ogtop__a22oi_2.spice", rules)
-    assert draw(source, rules).stats["fingers"] == 16
+def test_sixteen_fingers_draw_no_wider_than_the_kits_cell():
+    """Design review G4 and H2: a22oi_2 draws at 10 sites or fewer (the kit's hs a22oi_2 is 10), its route
+    found in an arrangement with room where Y passes the gate track."""
+    stats = report("ogtop__a22oi_2")
+    assert stats["fingers"] == 16 and stats["sites"] <= 10
+    assert stats["log"][-1]["result"] == "routed" and stats["log"][-1]["from"].endswith("with room")
 
 
 @pytest.mark.parametrize("name, start", VARIANTS.items())

@@ -140,6 +140,7 @@ def test_a_placement_solve_at_its_limit_is_not_a_proof(rules, monkeypatch):
 def test_a_routing_solve_at_its_limit_is_not_routed(rules, monkeypatch):
     """The routing solves of inv_1 take over 1e-2 of deterministic time, so each try ends undecided."""
     monkeypatch.setitem(solver.LIMITS, "route", 1e-3)
+    monkeypatch.setitem(solver.LIMITS, "route presolved", 1e-3)
     with pytest.raises(LayoutError, match=r"no placement routed in (\d+) tries, \1 of them undecided at the solver's limit"):
         generate("ogtop__inv_1", ROOT / "cells" / "ogtop__inv_1.spice", rules, tries=2)
 

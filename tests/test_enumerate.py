@@ -176,6 +176,7 @@ def test_a_route_at_its_limit_is_undecided(rules, monkeypatch):
     """The screen's solo solves stop at their limit too, which proves nothing, so the full route decides."""
     monkeypatch.setitem(solver.LIMITS, "screen", 1e-9)
     monkeypatch.setitem(solver.LIMITS, "route", 1e-9)
+    monkeypatch.setitem(solver.LIMITS, "route presolved", 1e-9)
     result = enumeration.least_width(source("ogtop__pair_1", rules), rules, {"tries": 2})
     assert result.undecided and not result.proven
 

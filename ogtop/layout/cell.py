@@ -208,13 +208,17 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
     proven, undecided, tried, sites, at_width = True, [], 0, 0, 0
     best, start, log = None, "search", []
 
-    def attempt(placement, origin, quick=False):
+    def attempt(placement, origin, quick=False, roomy=True):
+        """A placement routed, else the same ordering at its width arranged with room for crossing nets.
+
+        The two arrangements are one try, undecided where either is.
+        """
         begun = time.process_time()
         plan = planning.build(name, placement, circuit.ports, rules)
         router = Router(plan, circuit.ports, rules, quick)
         routed = router.solve()
-        if not routed and router.undecided:
-            undecided.append(placement.sites)
+        if not routed and router.undecided and (roomy or undecided[-1:] != [(tried, placement.sites)]):
+            undecided.append((tried, placement.sites))
         verdict = ("routed" if routed else "undecided" if router.undecided
                    else f"unroutable ({', '.join(router.core)})" if router.core else "unroutable")
         log.append({"sites": placement.sites, "from": origin, "result": verdict,
@@ -222,7 +226,15 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
         if trace:
             print(f"{name}: try {len(log)} at {placement.sites} sites from {origin}: {verdict}, "
                   f"{log[-1]['seconds']:.1f} s", file=sys.stderr)
-        return (placement, plan, routed) if routed else None
+        if routed:
+            return placement, plan, routed
+        if not roomy or router.by_order:
+            # the rim order that failed holds in every arrangement of this ordering
+            return None
+        spread = model.solve(model.held() + [model.at_least(placement.sites)], room=placement)
+        if spread is None or spread.sites != placement.sites or same_places(spread, placement):
+            return None
+        return attempt(spread, f"{origin}, with room", quick, roomy=False)
 
     # held orderings first
     held, exact, entry = [], False, None
@@ -288,7 +300,7 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
         told = f", {len(undecided)} of them undecided at the solver's limit" if undecided else ""
         raise LayoutError(f"no placement routed in {tried} tries{told}")
     # a narrower try that the solver left undecided might have routed
-    proven &= all(width >= best[0].sites for width in undecided)
+    proven &= all(width >= best[0].sites for _, width in undecided)
     if start != "search" and not searched and best[0].sites > sites:
         proven = False
     stats = {"fingers": len(fingers), "tries": tried, "seconds": time.process_time() - started,
@@ -301,11 +313,20 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
 
 
 def settle(model, found, attempt):
-    """The routed ordering again, with its arrangement solved within the full count; the first where that fails."""
-    placement = model.solve(model.held(), arrange="settle")
-    if placement is None or [one.x for one in placement.fingers] == [one.x for one in found[0].fingers]:
+    """The routed ordering again, with its arrangement solved within the full count; the first where that fails.
+
+    An ordering that routed only with room keeps its room.
+    """
+    roomy = found[0].room
+    placement = model.solve(model.held() + [model.at_least(found[0].sites)], arrange="settle",
+                            room=found[0] if roomy else None)
+    if placement is None or placement.sites != found[0].sites or same_places(placement, found[0]):
         return found
-    return attempt(placement, "settle") or found
+    return attempt(placement, "settle", roomy=False) or found
+
+
+def same_places(one, other):
+    return [placed.x for placed in one.fingers] == [placed.x for placed in other.fingers]
 
 
 def one_finger_rows(source, rules, cache, trace=False):

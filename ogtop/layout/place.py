@@ -15,6 +15,8 @@ SHIFTS = (-1, 0, 1)
 
 # Weight of net spans against the packing of gates, once the width is least
 SPAN_WEIGHT = 8
+# Weight of the room at contacts of crossing nets against both, in an arrangement that gives it
+ROOM_WEIGHT = 1000
 
 
 class PlaceError(LayoutError):
@@ -47,6 +49,7 @@ class Placement:
     columns: list = field(default_factory=list)  # [Placed, ...] sharing one gate column, by x
     crossings: dict = field(default_factory=dict)  # net: x where it crosses the gate track, nm
     proven: bool = True  # the solve ended with a proof of its least width
+    room: bool = False  # arranged with room where crossing nets pass the gate track
 
 
 def internal_nets(fingers, ports):
@@ -377,14 +380,19 @@ class Model:
     # ------------------------------------------------------------------
     # Solving
     # ------------------------------------------------------------------
-    def solve(self, held=(), arrange="arrange"):
+    def solve(self, held=(), arrange="arrange", room=None):
         """The least placement left, None where none is left, or an error where the limit ends the search first.
 
         The width is minimised and proven first. The net spans and gate packing at that width are then improved
         within the count of arrange, which needs no proof. held holds an ordering (see holding), whose least
-        width is then found.
+        width is then found. With room, a placement of that ordering, the arrangement first gives room where
+        crossing nets must pass the gate track (see rooms), and None stands for an ordering without such places.
         """
         m = self.model
+        if room is not None:
+            rooms, lit = self.rooms(room)
+            if not rooms:
+                return None
         m.ClearHints()
         m.ClearAssumptions()
         m.AddAssumptions(list(held))
@@ -407,7 +415,11 @@ class Model:
             m.Add(self.sites == sites).OnlyEnforceIf(self.at_width[sites])
         for index in range(len(m.Proto().variables)):
             m.AddHint(m.GetIntVarFromProtoIndex(index), solver.Value(m.GetIntVarFromProtoIndex(index)))
-        m.Minimize(self.arrangement)
+        goal = self.arrangement
+        if room is not None:
+            goal = goal - ROOM_WEIGHT * sum(rooms)
+            m.AddAssumption(lit)
+        m.Minimize(goal)
         m.AddAssumption(self.at_width[sites])
         arranged = sat.solver(arrange)
         if arranged.Solve(m) in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -422,7 +434,46 @@ class Model:
         self.last = [solver.Value(lit) for lit in self.decisions]
         self.last_sites = sites
         crossings = {net: solver.Value(at) * self.grid for net, at in self.crossing.items()}
-        return Placement(solver.Value(self.width) * self.grid, sites, placed, columns(placed), crossings, proven=proven)
+        return Placement(solver.Value(self.width) * self.grid, sites, placed, columns(placed), crossings, proven=proven,
+                         room=room is not None)
+
+    def rooms(self, placement):
+        """Room beyond the least gap at each place where a crossing net must pass the gate track, and the literal
+        that holds them, for placement's ordering.
+
+        In a row whose contacts are all walled (see plan.walled), a contact of a net with diffusion in both rows
+        cannot reach its net along that row, so its net leaves it across the gate track, between the gates on
+        either side of it or beside the cell's edge. Each such place counts up to the room that a vertical li1
+        wire needs between two pads (li.1 + li.3 from each pad's centre) beyond the contacted pitch.
+        """
+        from .plan import walled  # plan reads this module's names
+
+        m, rules = self.model, self.rules
+        cap = max(0, 2 * (self.units("li.1") + self.units("li.3")) - self.units("contacted_pitch"))
+        margin = self.units("edge_margin")
+        crossing = set(self.crossing)
+        index = {id(one): n for n, one in enumerate(placement.fingers)}  # placement.fingers follow self.fingers
+        lit = m.NewBoolVar(f"room_{len(m.Proto().variables)}")
+        rooms = []
+
+        def count(limit):
+            room = m.NewIntVar(0, cap, f"room_{len(m.Proto().variables)}")
+            m.Add(room <= limit).OnlyEnforceIf(lit)
+            rooms.append(room)
+
+        for row in ("n", "p"):
+            members = sorted((one for one in placement.fingers if one.finger.row == row), key=lambda one: one.x)
+            if not members or not all(walled(rules, row, one.finger.width) for one in members):
+                continue
+            if members[0].left in crossing:
+                count(self.x[index[id(members[0])]] - margin)
+            if members[-1].right in crossing:
+                count(self.width - self.x[index[id(members[-1])]] - margin)
+            for one, right in zip(members, members[1:]):
+                if one.right in crossing:
+                    least = pitch(rules, one.finger, right.finger, one.right, right.left, self.internal) // self.grid
+                    count(self.x[index[id(right)]] - self.x[index[id(one)]] - least)
+        return rooms, lit
 
     def held(self):
         """The last placement's ordering, as literals that solve can hold."""

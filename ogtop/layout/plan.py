@@ -207,8 +207,7 @@ def build(name, placement, ports, rules):
             continue
         variants = []
         for pad_y in rows_of_pads:
-            for step in SHIFTS:
-                centre = x + step * shift
+            for centre in pad_centres(placement, column, shift):
                 # an upper pad's poly reaches down over the gate track, so it joins any column
                 poly = (centre - pad_half_w, gate_y - pad_half_h, centre + pad_half_w, pad_y + pad_half_h)
                 cut = (centre - half_cut, pad_y - half_cut, centre + half_cut, pad_y + half_cut)
@@ -227,6 +226,21 @@ def build(name, placement, ports, rules):
         top = rules.nm("npc_top_upper") if len(rows_of_pads) > 1 else rules.nm("npc_top")
         shapes.append(Shape("npc", (0, rules.nm("npc_bottom"), width, top)))
     return plan
+
+
+def pad_centres(placement, column, shift):
+    """Where the pad of a column may stand: at its gate, shifted either way, or at any column that poly bars join
+    to it on the right, so that a group's pad need not sit beside the group's left neighbour."""
+    found = []
+    while True:
+        x = column[0].x
+        found += [x + step * shift for step in SHIFTS]
+        joined = [one for one in column if one.joined]
+        if not joined:
+            return found
+        row = joined[0].finger.row
+        after = min(other.x for other in placement.fingers if other.finger.row == row and other.x > x)
+        column = next(other for other in placement.columns if other[0].x == after)
 
 
 def upper_pads(rules, fingers):

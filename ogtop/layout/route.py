@@ -110,6 +110,7 @@ class Router:
         self.quick = quick  # a variant in its stored ordering: no solo screen and a short improvement
         self.undecided = False  # a solve reached its limit, so the placement is neither routed nor proven unroutable
         self.core = []  # nets that the screen proved unroutable
+        self.by_order = False  # proven by the rim order of contacts, which no arrangement of the ordering changes
         self.space, self.width, half = rules.nm("li.3"), rules.nm("li.1"), rules.nm("li.1") // 2
         self.poly_space = rules.nm("poly.2")
         self.poly = [shape for shape in plan.shapes if shape.layer == "poly"]
@@ -233,7 +234,7 @@ class Router:
                 self.core = [net]
                 return self.core
         if separated := self._separated():
-            self.core = separated
+            self.core, self.by_order = separated, True
             return self.core
         if self.quick:
             return None
@@ -335,9 +336,13 @@ class Router:
 
     def _feasible(self, m):
         """The solver of a route found, or None where none is (see undecided)."""
-        # Most placements do not route, and propagation alone proves it faster than presolve does.
+        # Most placements do not route, and propagation alone proves it faster than presolve does; a placement
+        # that it leaves open is solved again with presolve, which finds a route of a large cell far sooner.
         solver = sat.solver("route", cp_model_presolve=False)
         status = solver.Solve(m)
+        if sat.reached_limit(status):
+            solver = sat.solver("route presolved")
+            status = solver.Solve(m)
         return solver if self._settled(solver, status) else None
 
     def _geometry(self):

@@ -10,7 +10,8 @@ LIMITS = {
     "arrange":   0.2,  # net spans and gate packing of a try, which need no proof
     "settle":    2.0,  # the same for a try that routed, repeated with its ordering held
     "cover":    30.0,  # least rectangle cover of a LEF pin or obstruction
-    "route":     4.0,  # a route found, or proven absent; past it the try is undecided
+    "route":     0.5,  # a route found, or proven absent, by propagation alone
+    "route presolved": 4.0,  # the same with presolve where the first is open; past it the try is undecided
     "screen":    1.0,  # one net routed alone among every terminal
     "improve":   2.0,  # licons and pin crossings of a found route; past it the route is found, not least
     "touch up":  0.15, # each of the two for a sized variant drawn in its stored ordering
@@ -19,7 +20,8 @@ LIMITS = {
 
 # Probing at the root costs routing models more than it prunes. A variant's short improvement moves
 # further without the linear relaxation.
-PARAMETERS = {kind: {"cp_model_probing_level": 0} for kind in ("route", "screen", "improve", "touch up", "shorten")}
+PARAMETERS = {kind: {"cp_model_probing_level": 0}
+              for kind in ("route", "route presolved", "screen", "improve", "touch up", "shorten")}
 PARAMETERS["touch up"]["linearization_level"] = 0
 
 SETTLED = (cp_model.OPTIMAL, cp_model.INFEASIBLE)

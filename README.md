@@ -91,9 +91,15 @@ no contact of a net that crosses the rows may stand between two contacts of a
 net of that row alone, because li1 could not join it to its other row. Both
 rules prune placements that no route can join, at any width. Each solve first
 proves the least width left, then shortens the nets and packs the gates at that
-width within a small count. Placements are tried in order of width, and a try
-that does not route is excluded at its width with its ordering and
-orientations of both rows, whatever columns the rows share. The same ordering
+width within a small count. Placements are tried in order of width. A try whose
+packed arrangement does not route is arranged once more at its width with room
+where nets of both rows must pass the gate track: beside each contact of such a
+net in a row whose contacts all lie on the rim, the gap to the next gate (or
+the cell's edge) counts up to 0.25 um past its least, the room that a vertical
+li1 wire needs between two pads (li.1 + li.3 from each), and the packing takes
+what is left. A failure by the rim order holds in every arrangement and skips
+this. A try that routes in neither is excluded at its width with its ordering
+and orientations of both rows, whatever columns the rows share. The same ordering
 may come back at a greater width, where its gates have room to spread. A width
 is left as proven when the placement model has no ordering left there. When the
 stated count of tries at one width runs out first, the cell is drawn wider and
@@ -105,7 +111,8 @@ Routing is a CP-SAT model on li1 over a grid of the met1 track, contact and
 pad columns and seven li1 rows. A gate pad stands on the gate track or, where
 every p finger of the cell is at most 1.12 um, one li1 row up at 1.615 um,
 with its poly reaching down over the gate track; the router chooses, as it
-chooses each pad's shift. Before the model is solved, a screen looks for
+chooses each pad's shift. The pad of a group joined by poly bars may stand at
+any column of the group, so that it need not crowd the group's left neighbour. Before the model is solved, a screen looks for
 a net that cannot be joined: alone on the grid items that no other terminal
 blocks in every drawing, by the order of rim contacts, and routed alone among
 every terminal. Each is a relaxation of the whole model, so a net that fails
@@ -136,8 +143,11 @@ can be deleted at any time. The study calls the same drawing as
 `ogtop.layout.cell.generate(name, path, rules, cache=FILE, read_only=True)`.
 
 Every solve stops at a fixed count of deterministic time (ogtop/layout/solver.py),
-so a cell draws the same on any machine. A try whose routing solve reaches its
-limit is undecided. An undecided try at a narrower width also makes the width
+so a cell draws the same on any machine. The routing model is solved first by
+propagation alone within a small count, which proves most placements
+unroutable soonest, and where that leaves it open, again with presolve, which
+finds the routes of large cells far sooner. A try whose second routing solve
+reaches its limit is undecided. An undecided try at a narrower width also makes the width
 "not proven". Each cell is printed with its width, tries, CPU seconds, licons
 drawn beside licons that fit, met1 track crossings per pin and where its
 drawing started. `--trace` prints each try as it ends, and `--report` keeps
