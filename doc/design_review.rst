@@ -389,10 +389,10 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
      - Equal fingers of one device keep a fixed order in the model and the
        enumeration. (3.3)
      - Test: a 16-finger case draws within its try count.
-     - In part. Equal fingers of one device keep their index order in the
+     - Exists. Equal fingers of one device keep their index order in the
        placement model (tests/test_place.py, on inv_4 of 8 fingers) and in
        the enumeration (tests/test_enumerate.py, on two fingers). The
-       16-finger case ogtop__a22oi_2 is not drawn (section 7).
+       16-finger case ogtop__a22oi_2 draws at 10 sites in 3 tries (section 7).
    * - G5
      - Plain enumeration of a22oi_2 is about 10^14 candidates, so its width
        would go unchecked.
@@ -567,6 +567,32 @@ Two of the six changes are not built, and each is a row of signoff/pending: the
 track-density bound of each gap (plan:layout:density_bound) and cuts learned
 from CP-SAT's infeasible subset (plan:layout:learned_cuts).
 
+Three changes then let a22oi_2 draw. Probes here held the kit-like mirrored
+stacks at 10 sites and forced their gate columns to chosen places. The packed
+arrangement (every gap at its least, the slack at the right) was proven
+unroutable, and so were even spreads of the slack. The kit's own column places
+routed, but only after more than the routing solve's count. A grid of trials
+showed what the route needs: about 0.25 um past the least at each place where Y's
+n contacts (both ends and the middle of the walled n row) must leave across the
+gate track, and room beside the pad of the inner A2 pair, which stood on the
+pair's left column next to A1's pad. So a try whose packed arrangement fails is
+arranged once more at its width with room at those places, up to that 0.25 um
+each (two pad clearances of li.1 + li.3 past the contacted pitch). A group's pad
+may stand at any column of its poly bars. And the routing model, solved first by
+propagation alone within a count of 0.5, is solved again with presolve where
+that leaves it open: on the kit's places the feasibility solve took 8.4 s of
+CPU with presolve against 54 s without. With these, ``make cases`` drew a22oi_2
+at 10 sites, its width proven, in 3 tries: 9 sites had two orderings left, each
+proven unroutable, and at 10 sites the packed try failed and the same ordering
+with room routed.
+
+The improvement of licons and pins was also tried with CP-SAT's whole linear
+relaxation. It proved a22oi_1's best route in 11.4 s of CPU against 22 s, with
+the same 16 licons, but its route left A1 rather than A2 one met1 crossing
+short, and the block's detailed route on the new drawings still had 5
+violations in its seventh iteration after 15 minutes, where today's drawings
+reach none in the fourth. It was not taken, and a22oi_1 stays over its aim.
+
 The upper pad row stands at 1.615 um, not at the 1.66 um of finding H5. H5 set
 the licon 0.19 um from a 1.12 um p finger, which licon.14 allows, but Magic's
 rule for a poly contact to p diffusion (licon.9 + psdm.5a) asks 0.235 um, so
@@ -587,15 +613,13 @@ The findings are listed in the following table with their state.
    * - G4
      - Equal fingers of one device keep a fixed order.
      - Test: a 16-finger case draws within its try count.
-     - Open, a listed miss (plan:layout:case:ogtop__a22oi_2). In the bench
-       run of reports/generator.md (9fd1a88) no placement routed in its 32
-       tries from 9 sites up, in 564.1 s of CPU, and 3 tries ended undecided
-       at the solver's limit. A traced run of the same code tried the one
-       seed that the rim rule lets through, at 9 sites, and then searched 9
-       to 12 sites. Each try was proven unroutable by the whole routing model
-       in 6 to 11 s, or left undecided; the screen's relaxations no longer
-       found a single net at fault, as they had before the upper pads, when
-       Y alone failed in most tries.
+     - Exists. ogtop__a22oi_2 is a case of signoff/cases.toml, drawn by
+       ``make cases`` and clean in drc, lvs, lef and abutment in CI at
+       0b37347; tests/test_cases.py holds it at 10 sites or fewer with its
+       route found in an arrangement with room. In the bench run of
+       reports/generator.md (0b37347) it drew at 10 sites, its width proven,
+       in 3 tries and 65.8 s of CPU. Before the changes above, the bench run
+       at 9fd1a88 routed nothing in 32 tries and 564.1 s.
    * - G5
      - Above eight fingers the enumeration is branch and bound, and a width
        it cannot settle stays a pending row.
@@ -610,7 +634,12 @@ The findings are listed in the following table with their state.
      - The seed places each device's fingers side by side and is screened;
        the width proof still comes from the model.
      - Run: a22oi_2 drawn within 120 s with its tries reported.
-     - Open. Side-by-side seeds of a22oi_2 break the rim order in the n row,
+     - Met, not by the seed. At 0b37347 the mirrored seed is tried first at
+       9 sites and proven unroutable; the search's second ordering at 9 sites
+       fails too, which leaves 9 sites proven. At 10 sites the search's first
+       ordering fails packed and routes with room (65.8 s of CPU in all, 3
+       tries, reports/generator.md). The rest of this row is the finding at
+       9fd1a88. Side-by-side seeds of a22oi_2 break the rim order in the n row,
        where n0 and n1 each have four contacts and Y may not stand between
        two of them, so the model refuses them at once. The mirrored seeds
        (Y [B1] n1 [B2] VGND [B2] n1 [B1] Y in the n row and p0 [B1] VPWR [B2]
@@ -647,10 +676,11 @@ The findings are listed in the following table with their state.
      - Upper pads only where licon.14 and npc.4 are met, for p fingers up to
        1.12 um, with npc.2 and npc.4 in the rule table.
      - Run: drc on a22oi_2 and on the sized variants with upper pads.
-     - In part. The row is at 1.615 um (above). a22oi_1, which now draws at
-       5 sites with pads on both rows, and the floor variant, whose p fingers
-       of 0.42 um allow upper pads, are clean in signoff's drc, lvs and
-       abutment. a22oi_2 is not drawn, so no drc of it exists.
+     - Exists. The row is at 1.615 um (above). a22oi_1, which draws at 5
+       sites with pads on both rows, the floor variant, whose p fingers of
+       0.42 um allow upper pads, and a22oi_2, whose 1.12 um p fingers allow
+       them too, are clean in signoff's drc, lvs and abutment (CI at
+       0b37347).
    * - H6
      - The pad row is a router choice, which exclusions never hold.
      - Test: the solver's width equals the enumeration's on every library
@@ -695,32 +725,40 @@ figures in the bench run of reports/generator.md.
      - Width
    * - ogtop__a22oi_out_floor
      - 0.42, 0.42, 0.42
-     - 7
+     - 6
      - search
-     - 10
-     - 132.5
-     - not proven
+     - 2
+     - 41.6
+     - proven
    * - ogtop__a22oi_out_mixed
      - 0.745, 0.42, 1.2
      - 6
      - cached
      - 1
-     - 6.3
+     - 5.7
      - not proven
    * - ogtop__a22oi_out_largest
      - 0.745, 0.745, 1.44
      - 6
      - cached
      - 1
-     - 8.1
+     - 5.9
      - not proven
 
 The widths are W_n1, W_n and W_p, and the CPU seconds are those of the whole
 process. The mixed and largest corners lose the upper pads that a22oi_1 uses at
-5 sites, so they take its ordering one site wider, in 6.3 s and 8.1 s against
-the 10 s aim. Their widths are not proven, because their keys differ from
+5 sites, so they take its ordering one site wider, in 5.7 s and 5.9 s against
+the 10 s aim (bench run at 0b37347). Their widths are not proven, because their keys differ from
 a22oi_1's, and each stands in signoff/pending.
 
 The floor corner does not start from a22oi_1's ordering: at 0.42 um every p
 contact is on the rim, and that ordering puts Y between two p0 contacts, so the
-model refuses it and the variant is searched like a new cell.
+model refuses it and the variant is searched like a new cell. With room for the
+crossing nets it routes at 6 sites on its second try, its width proven, in
+41.6 s against the aim of 10 s; at 9fd1a88 it took 7 sites, 10 tries and
+132.5 s, unproven.
+
+The bench run at 0b37347 drew every other cell within its aim on a quiet core:
+a22oi_1 in 19.8 s, nand3_1 in 20.0 s and a31oi_1 in 15.6 s of CPU, where the run
+at 9fd1a88 gave 24.7, 23.3 and 22.6 s. a22oi_1 and nand3_1 stand at the edge of
+the 20 s aim, and drawings beside other load here took 21 to 24 s.

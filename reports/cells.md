@@ -11,9 +11,9 @@ The following table gives the widths and times.
 
 | Cell | Sites | Area (um2) | Solver (s) | Width | Tries | Enumeration | Listed | Routed | Enumeration (s) | Equal | hs sites |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ogtop__a22oi_1 | 5 | 7.9920 | 23.2 | proven | 1 | 5 (proven) | 147456 | 2 | 10.9 | yes | 6 |
+| ogtop__a22oi_1 | 5 | 7.9920 | 21.3 | proven | 1 | 5 (proven) | 147456 | 2 | 10.0 | yes | 6 |
 | ogtop__inv_1 | 2 | 3.1968 | 0.9 | proven | 1 | 2 (proven) | 4 | 1 | 0.4 | yes | 3 |
-| ogtop__nand2_1 | 3 | 4.7952 | 7.7 | proven | 1 | 3 (proven) | 64 | 1 | 1.4 | yes | 3 |
+| ogtop__nand2_1 | 3 | 4.7952 | 7.2 | proven | 1 | 3 (proven) | 64 | 1 | 1.3 | yes | 3 |
 
 The following table gives each row's ordering, as diffusion nets and [gates] from left to right, with | at a diffusion break.
 
