@@ -565,7 +565,17 @@ architecture's section 3.3 asks.
 
 Two of the six changes are not built, and each is a row of signoff/pending: the
 track-density bound of each gap (plan:layout:density_bound) and cuts learned
-from CP-SAT's infeasible subset (plan:layout:learned_cuts).
+from CP-SAT's infeasible subset (plan:layout:learned_cuts). A sound density
+bound counts the nets that must cross the vertical line of a contact against
+the seven li1 rows less those its contacts hold. A probe of the routed
+placements of a22oi_2, a22oi_1, a222oi_1, a31oi_1, mux2i_1 and nand2_1 at
+0b37347 found at most 3 such nets (a22oi_2) against 5 rows, so the bound prunes
+only where six nets cross one line, which none of these cells has. A learned cut
+must hold the grid on which the subset was found, and the router takes its
+columns from every terminal's place, so a cut would hold only with every
+terminal in place, that is for the one arrangement tried, which the exclusion
+of its whole ordering already covers. The plan's two changes need a router grid
+that does not move with the placement.
 
 Three changes then let a22oi_2 draw. Probes here held the kit-like mirrored
 stacks at 10 sites and forced their gate columns to chosen places. The packed
@@ -585,6 +595,12 @@ CPU with presolve against 54 s without. With these, ``make cases`` drew a22oi_2
 at 10 sites, its width proven, in 3 tries: 9 sites had two orderings left, each
 proven unroutable, and at 10 sites the packed try failed and the same ordering
 with room routed.
+
+Three cells written here and in no list of the plan's, drawn with the same code,
+joined the cases of signoff/cases.toml to show that the changes are general:
+o22ai_1 (6 sites, 3 tries), a211oi_1 (5 sites, 1 try) and xor2_1, a nor2 and
+an a21oi of unequal widths in one cell (7 sites, 3 tries, its route found with
+room), each width proven, and clean in drc, lvs, lef and abutment here.
 
 The improvement of licons and pins was also tried with CP-SAT's whole linear
 relaxation. It proved a22oi_1's best route in 11.4 s of CPU against 22 s, with

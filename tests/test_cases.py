@@ -26,6 +26,9 @@ DRAWN = {
     "ogtop__a222oi_1":          (12, 8),
     "ogtop__mux2i_1":           (10, 7),
     "ogtop__a22oi_2":           (16, 10),
+    "ogtop__o22ai_1":           (8, 6),
+    "ogtop__a211oi_1":          (8, 5),
+    "ogtop__xor2_1":            (10, 7),
 }
 
 # sized variants of a22oi_1 at three corners of its search box, and where each starts
