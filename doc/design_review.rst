@@ -633,9 +633,10 @@ The findings are listed in the following table with their state.
        ``make cases`` and clean in drc, lvs, lef and abutment in CI at
        0b37347; tests/test_cases.py holds it at 10 sites or fewer with its
        route found in an arrangement with room. In the bench run of
-       reports/generator.md (0b37347) it drew at 10 sites, its width proven,
-       in 3 tries and 65.8 s of CPU. Before the changes above, the bench run
-       at 9fd1a88 routed nothing in 32 tries and 564.1 s.
+       reports/generator.md (90227c4) it drew at 10 sites, its width proven,
+       in 3 tries and 97.6 s of CPU, and in 65.8 s in a bench run at 0b37347
+       on the same code. Before the changes above, the bench run at 9fd1a88
+       routed nothing in 32 tries and 564.1 s.
    * - G5
      - Above eight fingers the enumeration is branch and bound, and a width
        it cannot settle stays a pending row.
@@ -653,8 +654,8 @@ The findings are listed in the following table with their state.
      - Met, not by the seed. At 0b37347 the mirrored seed is tried first at
        9 sites and proven unroutable; the search's second ordering at 9 sites
        fails too, which leaves 9 sites proven. At 10 sites the search's first
-       ordering fails packed and routes with room (65.8 s of CPU in all, 3
-       tries, reports/generator.md). The rest of this row is the finding at
+       ordering fails packed and routes with room (3 tries, 97.6 s of CPU in
+       reports/generator.md). The rest of this row is the finding at
        9fd1a88. Side-by-side seeds of a22oi_2 break the rim order in the n row,
        where n0 and n1 each have four contacts and Y may not stand between
        two of them, so the model refuses them at once. The mirrored seeds
@@ -744,37 +745,39 @@ figures in the bench run of reports/generator.md.
      - 6
      - search
      - 2
-     - 41.6
+     - 40.1
      - proven
    * - ogtop__a22oi_out_mixed
      - 0.745, 0.42, 1.2
      - 6
      - cached
      - 1
-     - 5.7
+     - 6.1
      - not proven
    * - ogtop__a22oi_out_largest
      - 0.745, 0.745, 1.44
      - 6
      - cached
      - 1
-     - 5.9
+     - 6.1
      - not proven
 
 The widths are W_n1, W_n and W_p, and the CPU seconds are those of the whole
 process. The mixed and largest corners lose the upper pads that a22oi_1 uses at
-5 sites, so they take its ordering one site wider, in 5.7 s and 5.9 s against
-the 10 s aim (bench run at 0b37347). Their widths are not proven, because their keys differ from
+5 sites, so they take its ordering one site wider, in 5.9 s and 6.1 s against
+the 10 s aim (bench run of reports/generator.md at 90227c4). Their widths are not proven, because their keys differ from
 a22oi_1's, and each stands in signoff/pending.
 
 The floor corner does not start from a22oi_1's ordering: at 0.42 um every p
 contact is on the rim, and that ordering puts Y between two p0 contacts, so the
 model refuses it and the variant is searched like a new cell. With room for the
 crossing nets it routes at 6 sites on its second try, its width proven, in
-41.6 s against the aim of 10 s; at 9fd1a88 it took 7 sites, 10 tries and
+40.1 s against the aim of 10 s; at 9fd1a88 it took 7 sites, 10 tries and
 132.5 s, unproven.
 
-The bench run at 0b37347 drew every other cell within its aim on a quiet core:
-a22oi_1 in 19.8 s, nand3_1 in 20.0 s and a31oi_1 in 15.6 s of CPU, where the run
-at 9fd1a88 gave 24.7, 23.3 and 22.6 s. a22oi_1 and nand3_1 stand at the edge of
-the 20 s aim, and drawings beside other load here took 21 to 24 s.
+CPU seconds moved by a third between two bench runs of the same drawing code on
+this machine, each drawing alone on its core (other cores drew other cells in the
+first run and were idle in the second): a22oi_1
+took 19.8 s at 0b37347 and 23.1 s at 90227c4, a31oi_1 15.6 s and 25.6 s,
+nand3_1 20.0 s and 25.3 s, and a22oi_2 65.8 s and 97.6 s. The committed report
+is the later run, and the aims it misses stand in signoff/pending.
