@@ -596,11 +596,21 @@ at 10 sites, its width proven, in 3 tries: 9 sites had two orderings left, each
 proven unroutable, and at 10 sites the packed try failed and the same ordering
 with room routed.
 
-Three cells written here and in no list of the plan's, drawn with the same code,
-joined the cases of signoff/cases.toml to show that the changes are general:
+Three netlists written here, drawn with the same code, joined the cases of
+signoff/cases.toml to show that the changes are general (o22ai_1 and a211oi_1
+are cells of the plan's step 9, drawn here as cases only, not as library cells):
 o22ai_1 (6 sites, 3 tries), a211oi_1 (5 sites, 1 try) and xor2_1, a nor2 and
 an a21oi of unequal widths in one cell (7 sites, 3 tries, its route found with
-room), each width proven, and clean in drc, lvs, lef and abutment here.
+room), each width proven, and clean in drc, lvs, lef and abutment here. Three
+more followed, each width proven: nor4_1 (four p fingers in series, 6 sites,
+routed with room), a32oi_1 (6 sites) and buf_2 (an inverter driving two
+fingers, 4 sites). A fourth, maj3_1, Y = !(A & B | C & (A | B)), whose A and B
+each drive four gates, is a listed miss (plan:layout:case:ogtop__maj3_1). One
+run drew it at 8 sites in 20 tries and 202 s of CPU, not proven; three later
+runs of the same code, two with fixed hash seeds, routed nothing in 32 tries,
+and their tries parted from the first run's at the first try of 7 sites. The
+cause of that difference was not found, so a drawing of this cell is not yet
+known to repeat.
 
 The improvement of licons and pins was also tried with CP-SAT's whole linear
 relaxation. It proved a22oi_1's best route in 11.4 s of CPU against 22 s, with

@@ -6,7 +6,7 @@ import tomllib
 
 import pytest
 
-from ogtop.layout.cell import load
+from ogtop.layout.cell import draw, load
 
 from conftest import CASES, ROOT, pending_rows
 
@@ -29,6 +29,9 @@ DRAWN = {
     "ogtop__o22ai_1":           (8, 6),
     "ogtop__a211oi_1":          (8, 5),
     "ogtop__xor2_1":            (10, 7),
+    "ogtop__nor4_1":            (8, 6),
+    "ogtop__a32oi_1":           (10, 6),
+    "ogtop__buf_2":             (6, 4),
 }
 
 # sized variants of a22oi_1 at three corners of its search box, and where each starts
@@ -88,6 +91,15 @@ def test_sixteen_fingers_draw_no_wider_than_the_kits_cell():
     stats = report("ogtop__a22oi_2")
     assert stats["fingers"] == 16 and stats["sites"] <= 10
     assert stats["log"][-1]["result"] == "routed" and stats["log"][-1]["from"].endswith("with room")
+
+
+@pytest.mark.xfail(run=False, reason="listed miss (plan:layout:case:ogtop__maj3_1): no placement of ogtop__maj3_1 "
+                                      "routed in its 32 tries in three runs here, after one run had drawn it at 8 "
+                                      "sites in 20 tries")
+def test_a_majority_gate_draws_within_its_tries(rules):
+    """maj3_1, whose A and B each drive four gates, draws within its try count and the 120 s aim of ten fingers."""
+    source = load("ogtop__maj3_1", CELLS / "ogtop__maj3_1.spice", rules)
+    assert draw(source, rules).stats["fingers"] == 10
 
 
 @pytest.mark.parametrize("name, start", VARIANTS.items())

@@ -143,7 +143,9 @@ can be deleted at any time. The study calls the same drawing as
 `ogtop.layout.cell.generate(name, path, rules, cache=FILE, read_only=True)`.
 
 Every solve stops at a fixed count of deterministic time (ogtop/layout/solver.py),
-so a cell draws the same on any machine. The routing model is solved first by
+so that a cell draws the same on any machine. One run of the case maj3_1 took
+other tries than three later runs of the same code, for a reason not found
+(plan:layout:case:ogtop__maj3_1 in signoff/pending). The routing model is solved first by
 propagation alone within a small count, which proves most placements
 unroutable soonest, and where that leaves it open, again with presolve, which
 finds the routes of large cells far sooner. A try whose second routing solve
