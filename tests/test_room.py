@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import pytest
 
-from ogtop.layout import order, solver
+from ogtop.layout import LayoutError, order, solver
 from ogtop.layout.cell import generate, load
 from ogtop.layout.fold import Finger
 from ogtop.layout.place import Model, Placed, Placement, columns
@@ -122,5 +122,5 @@ def test_a_route_left_open_by_propagation_is_found_with_presolve(rules, monkeypa
 def test_both_routing_solves_at_their_limit_leave_the_try_undecided(rules, monkeypatch):
     monkeypatch.setitem(solver.LIMITS, "route", 1e-9)
     monkeypatch.setitem(solver.LIMITS, "route presolved", 1e-9)
-    with pytest.raises(Exception, match=r"no placement routed in (\d+) tries, \1 of them undecided"):
+    with pytest.raises(LayoutError, match=r"no placement routed in (\d+) tries, \1 of them undecided"):
         generate("ogtop__inv_1", INV, rules, tries=2)

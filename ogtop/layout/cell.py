@@ -205,7 +205,7 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
     started = time.process_time()
     circuit, name, fingers = source.circuit, source.name, source.fingers
     model = Model(fingers, circuit.ports, rules)
-    proven, undecided, tried, sites, at_width = True, [], 0, 0, 0
+    proven, undecided, tried, sites, at_width = True, set(), 0, 0, 0
     best, start, log = None, "search", []
 
     def attempt(placement, origin, quick=False, roomy=True):
@@ -217,8 +217,8 @@ def logic(source, rules, tries=TRIES, cache=None, prove=False, trace=False):
         plan = planning.build(name, placement, circuit.ports, rules)
         router = Router(plan, circuit.ports, rules, quick)
         routed = router.solve()
-        if not routed and router.undecided and (roomy or undecided[-1:] != [(tried, placement.sites)]):
-            undecided.append((tried, placement.sites))
+        if not routed and router.undecided:
+            undecided.add((tried, placement.sites))
         verdict = ("routed" if routed else "undecided" if router.undecided
                    else f"unroutable ({', '.join(router.core)})" if router.core else "unroutable")
         log.append({"sites": placement.sites, "from": origin, "result": verdict,

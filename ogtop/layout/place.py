@@ -452,7 +452,6 @@ class Model:
         cap = max(0, 2 * (self.units("li.1") + self.units("li.3")) - self.units("contacted_pitch"))
         margin = self.units("edge_margin")
         crossing = set(self.crossing)
-        index = {id(one): n for n, one in enumerate(placement.fingers)}  # placement.fingers follow self.fingers
         lit = m.NewBoolVar(f"room_{len(m.Proto().variables)}")
         rooms = []
 
@@ -462,17 +461,21 @@ class Model:
             rooms.append(room)
 
         for row in ("n", "p"):
-            members = sorted((one for one in placement.fingers if one.finger.row == row), key=lambda one: one.x)
-            if not members or not all(walled(rules, row, one.finger.width) for one in members):
+            # placement.fingers follow self.fingers, so an index names the same finger in both
+            members = sorted((n for n, one in enumerate(placement.fingers) if one.finger.row == row),
+                             key=lambda n: placement.fingers[n].x)
+            placed = placement.fingers
+            if not members or not all(walled(rules, row, placed[n].finger.width) for n in members):
                 continue
-            if members[0].left in crossing:
-                count(self.x[index[id(members[0])]] - margin)
-            if members[-1].right in crossing:
-                count(self.width - self.x[index[id(members[-1])]] - margin)
-            for one, right in zip(members, members[1:]):
-                if one.right in crossing:
-                    least = pitch(rules, one.finger, right.finger, one.right, right.left, self.internal) // self.grid
-                    count(self.x[index[id(right)]] - self.x[index[id(one)]] - least)
+            if placed[members[0]].left in crossing:
+                count(self.x[members[0]] - margin)
+            if placed[members[-1]].right in crossing:
+                count(self.width - self.x[members[-1]] - margin)
+            for n, k in zip(members, members[1:]):
+                if placed[n].right in crossing:
+                    least = pitch(rules, placed[n].finger, placed[k].finger, placed[n].right, placed[k].left,
+                                  self.internal) // self.grid
+                    count(self.x[k] - self.x[n] - least)
         return rooms, lit
 
     def held(self):
