@@ -10,6 +10,9 @@ PY      := $(VENV)/bin/python
 CELLS   := $(sort $(wildcard cells/*.spice))
 CONFIG  := signoff/ogtop.toml
 
+# workers of every stage: the cores this run may use, or JOBS=N on the command line
+JOBS    ?= $(shell nproc)
+
 .PHONY: all env cells views test signoff check clean
 
 # main job: draw the library and sign it off
@@ -35,7 +38,7 @@ LEF        := $(patsubst cells/%.spice,build/lef/%.lef,$(CELLS))
 cells: $(CELL_STAMP)
 
 $(CELL_STAMP): $(CELLS) $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
-	$(PY) -m ogtop.layout $(CELLS) --gds build/gds --lef build/lef --report build/report/cells.json
+	$(PY) -m ogtop.layout $(CELLS) --gds build/gds --lef build/lef --report build/report/cells.json --jobs $(JOBS)
 	touch $@
 
 $(GDS) $(LEF): $(CELL_STAMP) ;
@@ -64,7 +67,7 @@ build/extracted/.stamp: $(GDS) $(CONFIG)
 charlib: build/charlib/.stamp
 
 build/charlib/.stamp: build/extracted/.stamp $(LEF) $(wildcard ogtop/charlib/*.py) signoff/ogtop.limits.toml | env
-	$(PY) -m ogtop.charlib $(CELLS) --jobs 2
+	$(PY) -m ogtop.charlib $(CELLS) --jobs $(JOBS)
 	touch $@
 
 # Liberty at each corner, and Verilog models timed from the typical one
@@ -176,21 +179,24 @@ signoff-cases: cases cells
 	signoff run $(CASES_CONFIG) --only drc,lvs,lef,abutment | tee build/cases/signoff.log
 	tail -n 1 build/cases/signoff.log | grep -Eq '^SIGNOFF PARTIAL'
 
-# CI: every stage timed against its budget
+# CI: every stage timed against its budget on two cores, as the plan's budget table gives them
+# The times are printed, not gated, because seconds vary by machine; reports/ci.py reads this log.
 check:
 	@stage() { local name=$$1 budget=$$2; shift 2; local start=$$SECONDS; "$$@"; \
 	  echo "stage $$name: $$((SECONDS - start)) s of a $$budget s budget" | tee -a build/stages.txt; }; \
 	mkdir -p build && : > build/stages.txt; \
-	stage environment 180 $(MAKE) env; \
-	stage layout 180 $(MAKE) cells; \
-	stage characterisation 900 $(MAKE) libs; \
-	stage cases 600 $(MAKE) -j2 cases; \
+	echo "ci: commit $$(git rev-parse --short HEAD) on $(JOBS) cores" | tee -a build/stages.txt; \
+	stage environment 120 $(MAKE) env; \
+	stage layout 240 $(MAKE) cells; \
+	stage characterisation 1080 $(MAKE) libs; \
+	stage cases 300 $(MAKE) -j$(JOBS) cases; \
 	stage block 480 $(MAKE) block; \
-	stage tests 480 $(MAKE) -j2 test; \
-	stage signoff 900 $(MAKE) signoff; \
-	stage signoff-cases 600 $(MAKE) signoff-cases; \
+	stage tests 300 $(MAKE) -j$(JOBS) test; \
+	stage signoff 600 $(MAKE) signoff; \
+	stage signoff-cases 120 $(MAKE) signoff-cases; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
-	cat build/stages.txt
+	echo "ci: total $$SECONDS s" | tee -a build/stages.txt; \
+	sed 's/^/summary: /' build/stages.txt
 
 clean:
 	rm -rf build

@@ -8,7 +8,6 @@ set core_margin     4.8
 set place_density   0.45
 set pin_layers      {met3 met2}
 set signal_layers   met1-met5
-set route_threads   2
 
 # Global routing leaves more of met1 to the pin access of the li1 pins than of the other layers.
 set layer_adjustment {met1 0.5 met2 0.2 met3 0.2 met4 0.2 met5 0.2}

@@ -26,7 +26,7 @@ build/platform/setup.tcl: flow/block.py flow/pin_access.py $(GDS) $(LEF) lef/sit
 $(BLOCK)/6_final.odb: $(BLOCK)/1_synth.v build/platform/setup.tcl flow/block.tcl flow/tracks.tcl \
                       block/settings.tcl block/constraints.sdc
 	rm -f $@
-	openroad -no_init -no_splash -exit flow/block.tcl 2>&1 | tee $(BLOCK)/openroad.log
+	OGTOP_JOBS=$(JOBS) openroad -no_init -no_splash -exit flow/block.tcl 2>&1 | tee $(BLOCK)/openroad.log
 	test -s $@
 
 # stream out: routing from the DEF, cells from their own GDS

@@ -76,7 +76,8 @@ foreach {layer adjustment} $layer_adjustment {
   set_global_routing_layer_adjustment $layer $adjustment
 }
 global_route -congestion_report_file [file join $results congestion.rpt]
-set_thread_count $route_threads
+# The detailed router takes the cores that make gives it. Two and three threads gave the same DEF at a0140e5.
+set_thread_count $::env(OGTOP_JOBS)
 detailed_route -output_drc [file join $results 5_route_drc.rpt] -verbose 1
 stage 5_route
 

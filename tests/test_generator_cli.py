@@ -138,3 +138,24 @@ def test_command_from_another_folder_prints_no_traceback(tmp_path):
     assert run.returncode == 1
     assert "Traceback" not in run.stderr and len(run.stderr.splitlines()) == 1, run.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+# ------------------------------------------------------------------
+# Worker count
+# ------------------------------------------------------------------
+def test_cells_drawn_side_by_side_equal_those_drawn_in_turn(tmp_path):
+    netlists = [str(INV), str(ROOT / "cells" / "ogtop__nand2_1.spice"), str(ROOT / "cells" / "ogtop__tap_1.spice")]
+    views = {}
+    for workers in (1, 3):
+        out = tmp_path / f"jobs{workers}"
+        assert main([*netlists, "--gds", str(out / "gds"), "--lef", str(out / "lef"), "--jobs", str(workers)]) == 0
+        views[workers] = {path.relative_to(out): data for path, data in snapshot(out).items()}
+    assert len(views[1]) == 7
+    assert views[1] == views[3]
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", ""])
+def test_a_worker_count_below_one_is_refused(text, capsys):
+    with pytest.raises(SystemExit):
+        main([str(INV), "--jobs", text])
+    assert "is not a count of one or more" in capsys.readouterr().err

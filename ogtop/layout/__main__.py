@@ -4,8 +4,11 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
+from .. import jobs
 from .. import rules as rule_table
 from ..errors import OgtopError
 from ..files import publish
@@ -27,6 +30,8 @@ def main(argv=None):
     parser.add_argument("--trace", action="store_true", help="print each try as it ends")
     parser.add_argument("--prove", action="store_true",
                         help="prove a variant's width again where its key differs from the stored one's")
+    parser.add_argument("--jobs", type=jobs.count, default=jobs.available(),
+                        help="cells drawn at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
     try:
         rules = rule_table.load(args.rules)
@@ -39,7 +44,7 @@ def main(argv=None):
         if args.read_only and not args.cache:
             raise LayoutError("--read-only needs --cache")
         cache = order.Cache(args.cache, writable=not args.read_only) if args.cache else None
-        cells = [draw(source, rules, cache=cache, prove=args.prove, trace=args.trace) for source in sources]
+        cells = draw_all(sources, rules, cache, args)
         views = {Path(args.lef) / "site.lef": lef.site(rules)}
         for source, cell in zip(sources, cells):
             views[Path(args.gds) / f"{cell.name}.gds"] = lambda path, cell=cell: gds.write(cell, path)
@@ -57,6 +62,23 @@ def main(argv=None):
     for cell in cells:
         print(f"{cell.name}: {cell.width / rule_table.NM:g} um ({cell.width // rules.site} sites) {summary(cell.stats)}".rstrip())
     return 0
+
+
+def draw_all(sources, rules, cache, args):
+    """Every cell drawn, in the order given; side by side unless a cache is written, whose stores follow that order."""
+    workers = min(args.jobs, len(sources))
+    if workers == 1 or (cache is not None and cache.writable):
+        return [draw(source, rules, cache=cache, prove=args.prove, trace=args.trace) for source in sources]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(draw, source, rules, cache=cache, prove=args.prove, trace=args.trace)
+                   for source in sources]
+        try:
+            return [future.result() for future in futures]
+        except BrokenProcessPool:
+            raise LayoutError("a drawing process ended before its cell was drawn") from None
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def summary(stats):
