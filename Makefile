@@ -78,10 +78,13 @@ build/lib/.stamp: build/charlib/.stamp
 	touch $@
 
 # committed copies of the built views
+# A committed view that the build no longer writes is removed. The Verilog writer keeps only the models of the
+# typical Liberty in its folder, so that folder is taken whole, while a cell or corner dropped from the
+# specification leaves its LEF and Liberty behind in build/, so those are named here.
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/ogtop_$(corner).lib)
+
 views: cells libs
-	cp build/lef/*.lef lef/
-	cp build/lib/*/*.lib lib/
-	cp build/verilog/*.v verilog/
+	$(PY) flow/views.py --into lef $(LEF) build/lef/site.lef --into lib $(LIBS) --into verilog build/verilog/*.v
 
 # the cases' drawings, the enumeration, the pin access and the extracted netlists are read by the tests
 test: env cases enumerate pin-access extract study-smoke
