@@ -128,6 +128,12 @@ datasheet: env
 	$(PY) doc/datasheet.py > build/datasheet.rst
 	mv build/datasheet.rst doc/datasheet.rst
 
+# the README's cell table, from the committed views and the kit's
+.PHONY: readme
+
+readme: env
+	$(PY) doc/datasheet.py --readme README.md
+
 # the cell table of reports/cells.md, from the drawing and enumeration figures
 .PHONY: report
 

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------
-# datasheet.py      Cell tables of doc/datasheet.rst
+# datasheet.py      Cell tables of doc/datasheet.rst and the README
 # ------------------------------------------------------------------
 """Writes doc/datasheet.rst from the committed Liberty and LEF views, beside the kit's hs widths and hd figures
-(make datasheet)."""
+(make datasheet), and the README's cell table from the same views (make readme)."""
 import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,13 +16,15 @@ from ogtop import ROOT
 from ogtop import rules as rule_table
 from ogtop.charlib import CharlibError
 from ogtop.errors import OgtopError
-from ogtop.charlib.verilog import grid, read_liberty
+from ogtop.charlib.verilog import expression_tokens, grid, read_liberty
+from ogtop.files import publish
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 KIT_HS_LEF = Path("platforms") / "sky130hs" / "lef" / "sky130_fd_sc_hs_merged.lef"
 KIT_HD_LEF = Path("platforms") / "sky130hd" / "lef" / "sky130_fd_sc_hd_merged.lef"
 KIT_HD_LIB = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 PREFIX = "ogtop__"
+LIBRARY = ROOT / "signoff" / "ogtop.toml"
 
 # the point at which one delay of each cell is read: input slew (ns) and load (pF)
 SLEW_NS = 0.1
@@ -157,14 +160,137 @@ def document(rows, command, row):
     return "\n".join(text).rstrip() + "\n"
 
 
+# ------------------------------------------------------------------
+# README cell table
+# ------------------------------------------------------------------
+TABLE_START = "<!-- cell table: written by make readme from lef/, lib/ and the kit's hs LEF; do not edit -->"
+TABLE_END = "<!-- end of the cell table -->"
+
+
+def whole_sites(width, site, where):
+    """A width in sites, which must be a whole number of them."""
+    width_nm, site_nm = round(width * rule_table.NM), round(site * rule_table.NM)
+    if width_nm % site_nm:
+        raise CharlibError(f"{where}: a width of {width:g} um is not a whole number of {site:g} um sites")
+    return width_nm // site_nm
+
+
+def spaced(function, where):
+    """A Liberty function with a space on each side of every binary operator."""
+    return "".join(f" {token} " if token in "&|^" else token for token in expression_tokens(function, where))
+
+
+def title(netlist, name):
+    """The text after NAME: on the first line of a cell's netlist."""
+    first = read(netlist).partition("\n")[0]
+    match = re.fullmatch(rf"\*\s*{re.escape(name)}:\s*(\S.*?)\s*", first)
+    if not match:
+        raise CharlibError(f"{netlist}: line 1 is not a title '* {name}: ...'")
+    return match[1]
+
+
+def library_order(config=LIBRARY):
+    """The cells in the order of the library's list in the sign-off configuration."""
+    try:
+        with open(config, "rb") as file:
+            return tomllib.load(file)["library"]["cells"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise CharlibError(f"{config}: no [library] list of cells ({error})") from None
+
+
+def cell_table(flow_home, site, root=ROOT, order=None):
+    """The README's cell table with the sentence above it, between its markers."""
+    typical = CORNERS[0]
+    liberty = read_liberty(root / "lib" / f"ogtop_{typical}.lib")
+    own = {}
+    for path in sorted((root / "lef").glob(f"{PREFIX}*.lef")):
+        sizes = macro_sizes(read(path))
+        if path.stem not in sizes:
+            raise CharlibError(f"{path}: no MACRO {path.stem} with a SIZE")
+        own[path.stem] = whole_sites(sizes[path.stem][0], site, path)
+    if not own:
+        raise CharlibError(f"{root / 'lef'} holds no {PREFIX}*.lef")
+    hs_path = Path(flow_home) / KIT_HS_LEF
+    hs = macro_sizes(read(hs_path))
+    order = library_order() if order is None else order
+    names = sorted(own, key=lambda name: (order.index(name) if name in order else len(order), name))
+
+    lines = [TABLE_START,
+             f"The library holds the following cells. Widths are in sites of {site:g} um, read",
+             "from the LEF views in lef/, with the width of the kit's high-speed (hs) cell of",
+             "the same name beside them. A logic cell's function is the one given in",
+             f"lib/ogtop_{typical}.lib, and a cell without logic is described by the title",
+             "line of its netlist.", "",
+             "| Cell | Function | Sites | hs sites |", "|---|---|---|---|"]
+    for name in names:
+        figures = cell_figures(liberty, name, f"lib/ogtop_{typical}.lib")
+        if figures is None:
+            raise CharlibError(f"lib/ogtop_{typical}.lib has no cell {name}, whose LEF is in lef/")
+        if figures["function"]:
+            function = f"Y = {spaced(figures['function'], f'lib/ogtop_{typical}.lib: {name}')}"
+        else:
+            function = title(root / "cells" / f"{name}.spice", name)
+        short = name.removeprefix(PREFIX)
+        kit = hs.get(f"sky130_fd_sc_hs__{short}")
+        kit_sites = whole_sites(kit[0], site, f"{hs_path}: sky130_fd_sc_hs__{short}") if kit else "none"
+        escaped = function.replace("|", r"\|")
+        lines.append(f"| {name} | {escaped} | {own[name]} | {kit_sites} |")
+    return "\n".join(lines + ["", TABLE_END])
+
+
+def table_span(text, path):
+    """Start and end offsets of the cell table in a README, markers included."""
+    starts, ends = text.count(TABLE_START), text.count(TABLE_END)
+    if starts != 1 or ends != 1:
+        raise CharlibError(f"{path}: {starts} start and {ends} end markers of the cell table, where one of each "
+                           "belongs")
+    start, end = text.index(TABLE_START), text.index(TABLE_END)
+    if end < start:
+        raise CharlibError(f"{path}: the end marker of the cell table comes before its start")
+    return start, end + len(TABLE_END)
+
+
+def readme_table(text, path):
+    start, end = table_span(text, path)
+    return text[start:end]
+
+
+def with_table(text, table, path):
+    start, end = table_span(text, path)
+    return text[:start] + table + text[end:]
+
+
+def table_rows(table, path):
+    """Function, sites and hs sites of every cell row of the README's table."""
+    rows = {}
+    for line in table.splitlines():
+        if not line.startswith(f"| {PREFIX}"):
+            continue
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
+        if len(cells) != 4 or not cells[2].isdigit() or not (cells[3].isdigit() or cells[3] == "none"):
+            raise CharlibError(f"{path}: cannot read the row {line!r}")
+        rows[cells[0]] = (cells[1], int(cells[2]), int(cells[3]) if cells[3].isdigit() else None)
+    if not rows:
+        raise CharlibError(f"{path}: the cell table has no row")
+    return rows
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst.")
-    parser.parse_args(argv)
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.rst, or the README's cell table.")
+    parser.add_argument("--readme", help="rewrite the cell table of this README in place")
+    args = parser.parse_args(argv)
     try:
         pdk_root, flow_home = os.environ.get("PDK_ROOT"), os.environ.get("FLOW_HOME")
+        row = rule_table.load().row
+        if args.readme:
+            if not flow_home:
+                raise CharlibError("FLOW_HOME must be set to read the kit's hs widths")
+            text = read(args.readme)
+            table = cell_table(flow_home, row["site_width_um"])
+            publish({Path(args.readme): with_table(text, table, args.readme)})
+            return 0
         if not pdk_root or not flow_home:
             raise CharlibError("PDK_ROOT and FLOW_HOME must be set to read the kit's figures")
-        row = rule_table.load().row
         sys.stdout.write(document(tables(pdk_root, flow_home, row["site_width_um"]), "make datasheet", row))
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -7,16 +7,22 @@ by the installed command `signoff`.
 
 ## 1 Cells
 
-The library holds the following cells. Widths are in sites of 0.48 um, from the
-layout run of `make cells`, with the kit's high-speed (hs) width beside them.
+<!-- cell table: written by make readme from lef/, lib/ and the kit's hs LEF; do not edit -->
+The library holds the following cells. Widths are in sites of 0.48 um, read
+from the LEF views in lef/, with the width of the kit's high-speed (hs) cell of
+the same name beside them. A logic cell's function is the one given in
+lib/ogtop_tt_025C_1v80.lib, and a cell without logic is described by the title
+line of its netlist.
 
 | Cell | Function | Sites | hs sites |
 |---|---|---|---|
 | ogtop__inv_1 | Y = !A | 2 | 3 |
 | ogtop__nand2_1 | Y = !(A & B) | 3 | 3 |
-| ogtop__a22oi_1 | Y = !(A1 & A2 \| B1 & B2) | 6 | 6 |
+| ogtop__a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | 5 | 6 |
 | ogtop__tap_1 | ties the n well to VPWR and the substrate to VGND | 1 | 1 |
-| ogtop__fill_1 | rails and wells | 1 | 1 |
+| ogtop__fill_1 | rails and wells only | 1 | 1 |
+
+<!-- end of the cell table -->
 
 Every cell sits in one row template, whose numbers are in rules/row.toml. The
 nfet and pfet floor is 0.42 um, because the kit's combined ngspice models have
@@ -44,9 +50,10 @@ Other targets are listed in the following table.
 | `make extract` | the netlists that `signoff extract` writes, in build/extracted/ |
 | `make charlib` | ngspice characterisation of every cell at every corner, in build/charlib/ |
 | `make libs` | Liberty of each corner in build/lib/, and Verilog models in build/verilog/ |
-| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/ |
+| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and removes from them every view that the build no longer writes |
 | `make block` | the block of section 6, synthesised, placed and routed into build/block/ |
 | `make datasheet` | doc/datasheet.rst, from the committed views and the kit's |
+| `make readme` | the cell table of section 1, from the committed views and the kit's |
 | `make cases` | the generator's own cases of 6 to 12 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
 | `make enumerate` | the least width of each logic cell by listing every ordering, in build/enumerate/ |
