@@ -78,9 +78,9 @@ build/lib/.stamp: build/charlib/.stamp
 	touch $@
 
 # committed copies of the built views
-# A committed view that the build no longer writes is removed. The Verilog writer keeps only the models of the
-# typical Liberty in its folder, so that folder is taken whole, while a cell or corner dropped from the
-# specification leaves its LEF and Liberty behind in build/, so those are named here.
+# A committed view that the build no longer writes is removed. The LEF and Liberty are named from the cells
+# and corners, because a dropped cell or corner leaves its old view in build/. The Verilog folder is taken
+# whole, since its writer keeps there only the models of the typical Liberty.
 LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/ogtop_$(corner).lib)
 
 views: cells libs
