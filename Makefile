@@ -81,10 +81,13 @@ build/lib/.stamp: build/charlib/.stamp
 	touch $@
 
 # committed copies of the built views
+# A committed view that the build no longer writes is removed. The LEF and Liberty are named from the cells
+# and corners, because a dropped cell or corner leaves its old view in build/. The Verilog folder is taken
+# whole, since its writer keeps there only the models of the typical Liberty.
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/ogtop_$(corner).lib)
+
 views: cells libs
-	cp build/lef/*.lef lef/
-	cp build/lib/*/*.lib lib/
-	cp build/verilog/*.v verilog/
+	$(PY) flow/views.py --into lef $(LEF) build/lef/site.lef --into lib $(LIBS) --into verilog build/verilog/*.v
 
 # the cases' drawings, the enumeration, the pin access and the extracted netlists are read by the tests
 test: env cases enumerate pin-access extract study-smoke
@@ -127,6 +130,12 @@ include flow/block.mk
 datasheet: env
 	$(PY) doc/datasheet.py > build/datasheet.rst
 	mv build/datasheet.rst doc/datasheet.rst
+
+# the README's cell table, from the committed views and the kit's
+.PHONY: readme
+
+readme: env
+	$(PY) doc/datasheet.py --readme README.md
 
 # the cell table of reports/cells.md, from the drawing and enumeration figures
 .PHONY: report
