@@ -39,7 +39,14 @@ create the Python environment in .venv on their first run.
 | Command | What it does |
 |---|---|
 | `make` | the main job: draws every cell and runs `signoff run signoff/ogtop.toml` |
-| `make check` | the tests and sign-off, each stage timed; this is what CI runs (.ci/run) |
+| `make check` | the tests and sign-off, each stage timed against its budget on two cores; this is what CI runs (.ci/run) |
+
+Every stage runs as many workers as the cores that the run may use (`nproc`,
+which taskset narrows), or `JOBS=N` on the make command line. The drawings,
+Liberty and routed block are the same at any count. `make check` prints each
+stage's time against its budget, and `python reports/ci.py LOG` turns the log
+of one run into reports/ci.md, with each stage projected to the library of step
+9 of the build order.
 
 Other targets are listed in the following table.
 
@@ -250,8 +257,8 @@ with the ones just built.
 ## 6 Block
 
 The block in block/rtl/ogtop_block.v picks two of eight 8-bit words and compares
-them, which maps onto and-or-invert logic. `make block` runs the whole flow on
-two cores:
+them, which maps onto and-or-invert logic. `make block` runs the whole flow,
+with the detailed router on JOBS threads:
 
 1. Yosys (block/synth.tcl) maps the RTL onto the typical Liberty with ABC's
    `map` mapper, because ABC's other mappers stop on a library without a buffer.
