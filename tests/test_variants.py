@@ -6,8 +6,8 @@ import pytest
 from ogtop.layout import order, solver
 from ogtop.layout import plan as planning
 from ogtop.layout.cell import generate, load
+from ogtop.layout.common import walled
 from ogtop.layout.place import Model
-from ogtop.layout.plan import walled
 from ogtop.layout.route import Router
 
 from conftest import CASES, ROOT

@@ -7,11 +7,10 @@ from ortools.sat.python import cp_model
 
 from . import LayoutError
 from . import solver as sat
+from .common import GROUND, POWER, SHIFTS, internal_nets, walled
 
-GROUND, POWER = "VGND", "VPWR"
 WELL_PORTS = ("VPB", "VNB")
 BODY = {"n": "VNB", "p": "VPB"}
-SHIFTS = (-1, 0, 1)
 
 # Weight of net spans against the packing of gates, once the width is least
 SPAN_WEIGHT = 8
@@ -50,16 +49,6 @@ class Placement:
     crossings: dict = field(default_factory=dict)  # net: x where it crosses the gate track, nm
     proven: bool = True  # the solve ended with a proof of its least width
     room: bool = False  # arranged with room where crossing nets pass the gate track
-
-
-def internal_nets(fingers, ports):
-    """Nets that join exactly two diffusion terminals and nothing else, so a shared diffusion needs no contact."""
-    count = {}
-    for finger in fingers:
-        for net in (finger.drain, finger.source):
-            count[net] = count.get(net, 0) + 1
-    gates = {finger.gate for finger in fingers}
-    return {net for net, seen in count.items() if seen == 2 and net not in gates and net not in ports}
 
 
 def crossing_nets(fingers, ports):
@@ -326,8 +315,6 @@ class Model:
         contact between them is cut off from its other row, at any width. A net on two terminals has a contact
         at each once another finger stands between them. Gate nets, which poly also joins, are left out.
         """
-        from .plan import walled  # plan reads this module's names
-
         gates = {finger.gate for finger in self.fingers}
         carried = {}
         for finger in self.fingers:
@@ -441,13 +428,11 @@ class Model:
         """Room beyond the least gap at each place where a crossing net must pass the gate track, and the literal
         that holds them, for placement's ordering.
 
-        In a row whose contacts are all walled (see plan.walled), a contact of a net with diffusion in both rows
+        In a row whose contacts are all walled (see common.walled), a contact of a net with diffusion in both rows
         cannot reach its net along that row, so its net leaves it across the gate track, between the gates on
         either side of it or beside the cell's edge. Each such place counts up to the room that a vertical li1
         wire needs between two pads (li.1 + li.3 from each pad's centre) beyond the contacted pitch.
         """
-        from .plan import walled  # plan reads this module's names
-
         m, rules = self.model, self.rules
         cap = max(0, 2 * (self.units("li.1") + self.units("li.3")) - self.units("contacted_pitch"))
         margin = self.units("edge_margin")

@@ -4,12 +4,7 @@
 from dataclasses import dataclass, field
 
 from ..rules import NM
-from . import LayoutError
-from .place import GROUND, POWER, SHIFTS, internal_nets
-
-
-class PlanError(LayoutError):
-    pass
+from .common import GROUND, POWER, SHIFTS, PlanError, internal_nets, licon_column
 
 
 @dataclass(frozen=True)
@@ -68,43 +63,6 @@ def wells(rules, width):
     return [Shape("nwell", (-side, nwell, width + side, height)), Shape("nsdm", (0, -edge, width, nwell)),
             Shape("psdm", (0, nwell, width, height + edge)), Shape("areaid_sc", (0, 0, width, height)),
             Shape("boundary", (0, 0, width, height))]
-
-
-def licon_column(rules, row, x, bottom, top):
-    """The licons of a diffusion contact between bottom and top of its diffusion, from the rail side inward."""
-    half, size, step = rules.nm("licon.1") // 2, rules.nm("licon.1"), rules.nm("licon_pitch")
-    inset, reach = rules.nm("licon.5c"), rules.nm("li.5")
-    cuts = []
-    if row == "n":
-        limit = min(top - inset, rules.nm("ncontact_li_top") - reach)
-        y = bottom + inset
-        while y + size <= limit:
-            cuts.append((x - half, y, x + half, y + size))
-            y += step
-    else:
-        limit = max(bottom + inset, rules.nm("pcontact_li_bottom") + reach)
-        y = top - inset
-        while y - size >= limit:
-            cuts.append((x - half, y - size, x + half, y))
-            y -= step
-    if not cuts:
-        raise PlanError(f"no licon fits the {row} diffusion at x = {x / NM:g} um")
-    return sorted(cuts, key=lambda cut: cut[1])
-
-
-def walled(rules, row, finger_width):
-    """Whether every contact of a finger this wide leaves no li1 row free between itself and its rail.
-
-    Each drawing of a contact keeps at least the licon nearest the gate track, so the outermost routing row is
-    free only where that licon alone stands li.3 clear of it.
-    """
-    bottom = rules.nm("ndiff_bottom") if row == "n" else rules.nm("pdiff_top") - finger_width
-    cuts = licon_column(rules, row, 0, bottom, bottom + finger_width)
-    reach, half_li, space = rules.nm("li.5"), rules.nm("li.1") // 2, rules.nm("li.3")
-    tracks = rules.tracks["route_tracks"]
-    if row == "n":
-        return cuts[-1][1] - reach - (rules.li1_y(min(tracks)) + half_li) < space
-    return rules.li1_y(max(tracks)) - half_li - (cuts[0][3] + reach) < space
 
 
 def build(name, placement, ports, rules):
