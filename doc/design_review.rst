@@ -563,19 +563,73 @@ row up, a choice of the router, where every p finger of the cell is at most
 1.12 um. Routed orderings are kept in a cache for sized variants, keyed as the
 architecture's section 3.3 asks.
 
-Two of the six changes are not built, and each is a row of signoff/pending: the
-track-density bound of each gap (plan:layout:density_bound) and cuts learned
-from CP-SAT's infeasible subset (plan:layout:learned_cuts). A sound density
-bound counts the nets that must cross the vertical line of a contact against
-the seven li1 rows less those its contacts hold. A probe of the routed
-placements of a22oi_2, a22oi_1, a222oi_1, a31oi_1, mux2i_1 and nand2_1 at
-0b37347 found at most 3 such nets (a22oi_2) against 5 rows, so the bound prunes
-only where six nets cross one line, which none of these cells has. A learned cut
-must hold the grid on which the subset was found, and the router takes its
-columns from every terminal's place, so a cut would hold only with every
-terminal in place, that is for the one arrangement tried, which the exclusion
-of its whole ordering already covers. The plan's two changes need a router grid
-that does not move with the placement.
+The track-density bound of each gap (plan:layout:density_bound) is not built,
+because it removes no failed try. It was written as a screen on the plan of
+each try. At any vertical line across the cell, a net with a terminal wholly on
+each side must cross the line on li1, and unless it holds a terminal on the
+line it takes a routing row there of its own. A row is lost to the other nets
+where the drawings chosen for the contacts and pads on the line stand within
+li.3 of it, and the screen takes the choice that loses fewest rows. A net may
+pass through its own contact, because the router's flow enters and leaves a
+terminal at any grid node that its drawing touches, so a net with a terminal
+on the line needs no row. A signal contact may keep only its licon nearest the
+rail or nearest the gate track, so a 0.74 um n contact loses the first row in
+every drawing, and a 1.12 um p contact drawn with its rail-side licon alone
+loses only the top row. The screen, a probe that is not kept, was run on the
+plan of every try of the generator at 90f8a9d (the tries that ``python -m
+ogtop.layout --trace`` lists, one cell at a time on one core, and a22oi_2 with
+the ordering cache of ``make cases``), with the results in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 18 18 18
+
+   * - Cell
+     - Tries (arrangements)
+     - Failed arrangements
+     - CPU of failed arrangements
+     - Removed by the bound
+     - Tightest line of a failed arrangement (nets needing a row, rows left)
+   * - a22oi_1
+     - 1 (1)
+     - 0
+     - 0 s
+     - 0
+     - none failed
+   * - o22ai_1
+     - 3 (4)
+     - 3
+     - 7.2 s
+     - 0
+     - 3 nets, 6 rows
+   * - a22oi_2
+     - 3 (4)
+     - 3
+     - 10.6 s
+     - 0
+     - 3 nets, 5 rows
+   * - xor2_1
+     - 3 (6)
+     - 5
+     - 33.2 s
+     - 0
+     - 3 nets, 5 rows
+   * - mux2i_1
+     - 3 (4)
+     - 3
+     - 0.4 s
+     - 0
+     - 4 nets, 6 rows
+
+No line of these cells asks more than four rows, and every line leaves at least
+five. At the join of the mirrored a22oi_2 seed only Y and p0 have terminals on
+both sides, and each holds a contact there. The seven nets of finding J2
+include nets that end at the join and need not cross it. The same screen cut
+none of the 23 routed plans of the library's cells and the generator's cases
+(maj3_1 left out, which routes nothing), and a count that denies a net passage
+through its own contact cut none either, routed or failed. The cuts learned
+from CP-SAT's infeasible subset, first planned as the second change, are
+dropped from the plan.
 
 Three changes then let a22oi_2 draw. Probes here held the kit-like mirrored
 stacks at 10 sites and forced their gate columns to chosen places. The packed
