@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # test_place.py     Placement model: twins, bars, crossings, exclusion
 # ------------------------------------------------------------------
+import ast
+
 import pytest
 from ortools.sat.python import cp_model
 
@@ -183,3 +185,26 @@ def test_least_width_counts_each_internal_net_once(rules):
     placement = Model(fingers, ports, rules).solve()
     assert placement.sites * rules.site >= 2 * rules.nm("edge_margin") + rules.nm("poly_pitch")
     assert placement.sites == 3
+
+
+# ------------------------------------------------------------------
+# Module imports
+# ------------------------------------------------------------------
+def imported_modules(path):
+    """The modules of ogtop.layout that a source imports, wherever in the file the import stands."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text(encoding="utf-8"))):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found |= {node.module} if node.module else {alias.name for alias in node.names}
+    return found
+
+
+@pytest.mark.parametrize("module, other", [("place", "plan"), ("plan", "place")])
+def test_place_and_plan_import_neither_the_other(module, other):
+    assert other not in imported_modules(ROOT / "ogtop" / "layout" / f"{module}.py")
+
+
+def test_an_import_inside_a_function_is_found(tmp_path):
+    source = tmp_path / "source.py"
+    source.write_text("def walls():\n    from .plan import walled\n    return walled\n")
+    assert imported_modules(source) == {"plan"}
