@@ -6,8 +6,9 @@ import json
 from pathlib import Path
 
 from . import LayoutError
+from .common import PlanError, licon_column
 from .fold import Finger
-from .plan import PlanError, licon_column, upper_pads
+from .plan import upper_pads
 
 
 class CacheError(LayoutError):

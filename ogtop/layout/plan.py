@@ -4,7 +4,7 @@
 from dataclasses import dataclass, field
 
 from ..rules import NM
-from .common import GROUND, POWER, SHIFTS, PlanError, internal_nets, licon_column
+from .common import GROUND, POWER, SHIFTS, internal_nets, licon_column
 
 
 @dataclass(frozen=True)
