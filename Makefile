@@ -91,7 +91,7 @@ views: cells libs
 
 # the cases' drawings, the enumeration, the pin access and the extracted netlists are read by the tests
 test: env cases enumerate pin-access extract study-smoke
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(JOBS)
 
 # one evaluation of the library's a22oi_1 at ss, with its cost against the plan's ceiling
 .PHONY: study-smoke objectives

@@ -67,7 +67,7 @@ Other targets are listed in the following table.
 | `make enumerate-cases` | the same, to its count limits, for the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
 | `make pin-access` | OpenROAD's pin access on a small placement of the cells, in build/pin_access/ |
 | `make report` | reports/cells.md, from the drawing and enumeration figures, the 16-finger case included |
-| `make test` | the cases, the enumeration and the pin access, then pytest |
+| `make test` | the cases, the enumeration and the pin access, then pytest on JOBS workers (pytest-xdist) |
 
 `bench/generator.py` draws every cell and case one at a time on one core and
 writes reports/generator.md. It is not part of CI.
