@@ -158,10 +158,10 @@ def test_edge_measurement_by_hand(rising_input):
     drive = np.where(time < 0.5e-9, -2e-6 if rising_input else 2e-6, 0.0)
     edge, direction = bench.measure((time, source, output, supply, drive), vdd, rising_input, 0.5e-6, "case", "A")
     assert direction == ("fall" if rising_input else "rise")
-    assert edge.delay == pytest.approx(100e-12, rel=1e-3)
-    assert edge.slew == pytest.approx(120e-12, rel=1e-3)
-    assert edge.energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-3)
-    assert edge.charge == pytest.approx(1e-15, rel=1e-3)
+    assert edge.delay == pytest.approx(100e-12, rel=1e-3, abs=0)
+    assert edge.slew == pytest.approx(120e-12, rel=1e-3, abs=0)
+    assert edge.energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-3, abs=0)
+    assert edge.charge == pytest.approx(1e-15, rel=1e-3, abs=0)
     assert edge.input_rising == rising_input
 
 
@@ -243,7 +243,7 @@ def test_inv_1_charges_a_large_load_with_c_v_squared(tmp_path):
     finally:
         session.close()
     load_energy = 0.1e-12 * 1.8 ** 2
-    assert edges["rise"].energy == pytest.approx(load_energy, rel=0.05)
+    assert edges["rise"].energy == pytest.approx(load_energy, rel=0.05, abs=0)
     assert abs(edges["fall"].energy) < 0.05 * load_energy
 
 

@@ -88,7 +88,7 @@ def window(output):
 def test_held_edge_energy_by_hand(rising_input):
     """1 uA from VPWR over 1 ns at 1.8 V is 1.8 fJ, less 0.5 uW of static power over the same 1 ns."""
     energy = bench.held(window(lambda time: np.full_like(time, 1.8)), 1.8, rising_input, 0.5e-6, "case", "A")
-    assert energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-6)
+    assert energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("moved, refused", [(0.071, False), (0.073, True)])
@@ -99,7 +99,7 @@ def test_an_output_that_moves_just_past_twice_the_settling_share_is_refused(move
         with pytest.raises(CharlibError, match=r"^case: the output switched when A rose, where it should hold$"):
             bench.held(output, 1.8, True, 0.0, "case", "A")
     else:
-        assert bench.held(output, 1.8, True, 0.0, "case", "A") == pytest.approx(1.8e-15, rel=1e-6)
+        assert bench.held(output, 1.8, True, 0.0, "case", "A") == pytest.approx(1.8e-15, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------
@@ -131,8 +131,8 @@ def test_tables_of_one_pin_over_the_grid_slews_at_the_least_load():
     found = characterise.hidden_power(session, table_of(inputs, lambda a, b: 1 - (a & b)), inputs, "A", leakage)
     slews = [0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5]
     assert [(pin, side, leak) for pin, side, _, _, leak in session.calls] == [("A", {"B": 0}, (3e-12, 1e-12))] * 7
-    assert [call[2] for call in session.calls] == pytest.approx([slew * 1e-9 for slew in slews], rel=1e-12)
-    assert [call[3] for call in session.calls] == pytest.approx([0.5e-15] * 7, rel=1e-12)
+    assert [call[2] for call in session.calls] == pytest.approx([slew * 1e-9 for slew in slews], rel=1e-12, abs=0)
+    assert [call[3] for call in session.calls] == pytest.approx([0.5e-15] * 7, rel=1e-12, abs=0)
     assert found["side_state"] == {"B": 0} and found["slews_ns"] == slews
     assert found["rise_power_pj"] == pytest.approx([-(3 + slew) * 1e-3 for slew in slews], rel=1e-9)
     assert found["fall_power_pj"] == pytest.approx([(4 + slew) * 1e-3 for slew in slews], rel=1e-9)

@@ -478,9 +478,9 @@ def test_a_capacitor_and_a_switch_inverter_measure_as_worked_by_hand(tmp_path):
 
     assert not found["rise"].rising_input and found["fall"].rising_input
     for edge in found.values():
-        assert edge.charge / vdd == pytest.approx(10e-15, rel=1e-3)
-        assert edge.delay == pytest.approx(math.log(2) * 10e3 * 10e-15, rel=0.005)
-    assert found["rise"].energy == pytest.approx(10e-15 * vdd ** 2, rel=1e-3)
+        assert edge.charge / vdd == pytest.approx(10e-15, rel=1e-3, abs=0)
+        assert edge.delay == pytest.approx(math.log(2) * 10e3 * 10e-15, rel=0.005, abs=0)
+    assert found["rise"].energy == pytest.approx(10e-15 * vdd ** 2, rel=1e-3, abs=0)
     assert abs(found["fall"].energy) < 1e-3 * 10e-15 * vdd ** 2
 
 
@@ -496,9 +496,9 @@ def test_leakage_is_left_out_over_the_whole_window():
     supply, drive = np.full_like(time, -1e-6), np.where(time < 0.5e-9, -2e-6, 0.0)
     edge = measure(time, source, output, supply, drive, 1.8, True, 0.5e-6, "case")
     assert (edge.direction, edge.rising_input) == ("fall", True)
-    assert edge.delay == pytest.approx(100e-12, rel=1e-6)
-    assert edge.energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-6)
-    assert edge.charge == pytest.approx(1e-15, rel=1e-3)
+    assert edge.delay == pytest.approx(100e-12, rel=1e-6, abs=0)
+    assert edge.energy == pytest.approx(1.8e-15 - 0.5e-15, rel=1e-6, abs=0)
+    assert edge.charge == pytest.approx(1e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("end, settled", [(1.8 - 0.99e-3 * 1.8, True), (1.8 - 1.01e-3 * 1.8, False),
@@ -564,7 +564,7 @@ def test_side_states_are_picked_by_their_summed_delay_in_either_order(first, sec
 
 @pytest.mark.parametrize("slews", [[0.01e-9, 1.5e-9], [1.5e-9, 0.01e-9]])
 def test_the_window_follows_the_slowest_ramp_in_either_order(slews):
-    assert window_for(slews).back == pytest.approx(START_S + 2.5e-9 + SETTLE_S)
+    assert window_for(slews).back == pytest.approx(START_S + 2.5e-9 + SETTLE_S, abs=0)
 
 
 def test_a22oi_1_a1_has_three_side_states_in_input_order():

@@ -113,7 +113,7 @@ def test_energy_is_c_v_squared_of_load_and_input_less_leakage(standins):
     expected = (LOAD + 5e-15) * VDD ** 2
     for side in objectives.SIDES:
         samples = session.samples((), side)
-        assert samples["energy"] == pytest.approx(np.full(session.copies, expected), rel=1e-4), side
+        assert samples["energy"] == pytest.approx(np.full(session.copies, expected), rel=1e-4, abs=0), side
 
 
 def test_static_power_averages_the_sixteen_input_states(standins):
@@ -230,7 +230,7 @@ def test_the_library_cell_as_a_fixed_netlist_matches_the_topology_without_mismat
         finally:
             session.close()
     for name in objectives.NAMES:
-        assert found[0][name] == pytest.approx(found[1][name], rel=1e-9), name
+        assert found[0][name] == pytest.approx(found[1][name], rel=1e-9, abs=0), name
         assert found[0][name] > 0, name
 
 
@@ -270,9 +270,9 @@ def test_the_objective_runs_in_a_process_pool_with_one_session_a_worker(tmp_path
         assert objective(points[0], TYPICAL, 1) == first
     finally:
         objective.close()
-    assert values[0] == pytest.approx(first, rel=1e-12)
+    assert values[0] == pytest.approx(first, rel=1e-12, abs=0)
     for (capacitance,), judged in zip(points, values):
-        assert judged[1] == pytest.approx((LOAD + capacitance * 1e-15) * VDD ** 2, rel=1e-4)
+        assert judged[1] == pytest.approx((LOAD + capacitance * 1e-15) * VDD ** 2, rel=1e-4, abs=0)
     folders = [folder for folder in tmp_path.iterdir() if folder.is_dir()]
     assert len(folders) == 2
     for folder in folders:
