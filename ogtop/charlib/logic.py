@@ -83,19 +83,35 @@ def prime_implicants(minterms, width):
     return primes
 
 
-def cover(minterms, width):
+def cover(minterms, width, cell=None, path=None):
     """A small sum of products: essential primes first, then the primes covering most of what is left."""
     primes = sorted(prime_implicants(minterms, width), key=lambda term: (sum(v is not None for v in term), repr(term)))
     left, chosen = set(map(tuple, minterms)), []
+    count = len(left)
 
     def covers(term, minterm):
         return all(v is None or v == bit for v, bit in zip(term, minterm))
 
-    while left:
+    # essential primes
+    for minterm in sorted(left, key=repr):
+        covering = [term for term in primes if covers(term, minterm)]
+        if len(covering) == 1 and covering[0] not in chosen:
+            chosen.append(covering[0])
+    left = {m for m in left if not any(covers(term, m) for term in chosen)}
+
+    # The picks stop at one a minterm, and a cover still short then is an error. Each sound pick covers at least
+    # one minterm that is left, and a pick that covers none would otherwise repeat without end.
+    for _ in range(count - len(chosen)):
+        if not left:
+            break
         best = max(primes, key=lambda term: (sum(covers(term, m) for m in left),
                                              -sum(v is not None for v in term)))
         chosen.append(best)
         left = {m for m in left if not covers(best, m)}
+    if left:
+        where = f"{named(cell, path)}: " if cell else ""
+        raise CharlibError(f"{where}the cover leaves {len(left)} of {count} minterms uncovered after "
+                           f"{len(chosen)} picks")
     return sorted(chosen, key=repr)
 
 
@@ -112,12 +128,12 @@ def expression(terms, inputs):
     return "|".join(f"({product})" if "&" in product else product for product in products)
 
 
-def function(table, inputs):
+def function(table, inputs, cell=None, path=None):
     """The output as a Liberty function, written as the inverse of the low terms where that is shorter."""
     high = [values for values, level in table.items() if level]
     low = [values for values, level in table.items() if not level]
-    direct = expression(cover(high, len(inputs)), inputs) if high else "0"
-    inverse = expression(cover(low, len(inputs)), inputs) if low else "0"
+    direct = expression(cover(high, len(inputs), cell, path), inputs) if high else "0"
+    inverse = expression(cover(low, len(inputs), cell, path), inputs) if low else "0"
     def cost(text):
         return sum(text.count(name) for name in inputs) + text.count("!")
 
