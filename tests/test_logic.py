@@ -25,7 +25,8 @@ def table_of(inputs, rule):
 # Cells whose output stage is driven by an inner net
 # ------------------------------------------------------------------
 # The output's gates take a level only once the first stage has settled, so these cells fail with "floats"
-# wherever VPWR's level is anything but 1. A cell of one stage still passes with another level that is truthy.
+# wherever the level that VPWR passes to its nets is anything but 1. A cell of one stage still passes with any
+# other level that is truthy.
 @pytest.mark.parametrize("name, inputs, output, rule", [
     ("ogtop__buf_2", ["A"], "X", lambda a: a),
     ("ogtop__xor2_1", ["A", "B"], "Y", lambda a, b: a ^ b),
