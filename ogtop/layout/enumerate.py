@@ -4,7 +4,10 @@
 """Exhaustive enumeration of finger orderings, as a second answer to the CP-SAT placement.
 
 It shares the rule table, the netlist reader and the folding of devices with the generator, and none of the
-placement model. Its placements go to the same planner and router, with the same count limits.
+placement model. Its placements go to the same planner and router, with the same count limits, in the same two
+arrangements: packed, and with room where nets of both rows must pass the gate track. The places that get room,
+and how much, follow the placement's rule and are worked out here from the rule table. Whether every contact of a
+row reaches its rail is read from the planner (plan.walled), because its licon columns decide it.
 """
 import argparse
 import json
@@ -52,6 +55,15 @@ class Result:
     finished: bool = True  # every candidate that could beat the answer was decided
     limit: str | None = None  # the count limit that stopped the search, as "COUNT KIND"
     seconds: float = 0.0
+    with_room: int = 0  # tries routed again in the arrangement with room
+    by_order: int = 0  # tries proven unroutable by the rim order, which skip the arrangement with room
+    widest: int | None = None  # sites where every pair first fitted, the last width tried where none routed
+
+    @property
+    def arrangement(self):
+        if self.placement is None:
+            return None
+        return "with room" if self.placement.room else "packed"
 
     @property
     def proven(self):
@@ -66,7 +78,8 @@ class Result:
         narrower = sum(1 for sites in self.undecided if self.sites is None or sites < self.sites)
         if self.sites is None:
             told = f", {narrower} of them undecided by the router" if narrower else ""
-            return f"not routed, no ordering routed at any width in {self.tries} tries{told}"
+            return (f"not routed, no ordering routed at any width up to {self.widest} sites, where every ordering "
+                    f"fits, in {self.tries} tries{told}")
         return (f"{self.sites} sites not proven, the router left {narrower} narrower "
                 f"{'try' if narrower == 1 else 'tries'} undecided")
 
@@ -94,6 +107,7 @@ class Arithmetic:
         self.bar = 2 * self.poly - self.grid  # farthest neighbours that one poly bar joins
         self.clear = nm("li.1") + nm("li.3")  # li1 crossing to a pad centre, or to another crossing
         self.crossing_edge = nm("li.1")
+        self.room = 2 * self.clear - self.contacted  # most room a crossing place counts past its least gap
 
     def gap(self, left, right, left_flipped, right_flipped, internal):
         """Least gate distance of two row neighbours, left and right being fingers."""
@@ -187,15 +201,21 @@ class Packing:
     pad moved by at most one pad shift. A finger within two poly pitches of its row neighbour on the same gate
     is joined to it by a poly bar and has no pad. Each net with diffusion in both rows crosses the gate track
     li.1 + li.3 from every pad of another gate and from every other crossing. Positions are packed to the left.
+
+    room asks for more than the least gap at some places, keyed (row, place), the place being "left" or "right"
+    for an edge margin or the position in the row of the finger left of a gap.
     """
 
-    def __init__(self, fingers, rows, arithmetic, internal, nets):
+    def __init__(self, fingers, rows, arithmetic, internal, nets, room=None):
         self.a, self.nets = arithmetic, nets
+        room = room or {}
         self.rows = {row: [(fingers[k], flipped) for k, flipped in ordering] for row, ordering in rows.items()}
-        self.gaps = {row: [arithmetic.gap(left, right, left_flipped, right_flipped, internal)
-                           for (left, left_flipped), (right, right_flipped) in zip(placed, placed[1:])]
+        self.gaps = {row: [arithmetic.gap(left, right, left_flipped, right_flipped, internal) + room.get((row, k), 0)
+                           for k, ((left, left_flipped), (right, right_flipped)) in enumerate(zip(placed, placed[1:]))]
                      for row, placed in self.rows.items()}
         self.tails = {row: [sum(gaps[k:]) for k in range(len(gaps) + 1)] for row, gaps in self.gaps.items()}
+        self.start = {row: arithmetic.margin + room.get((row, "left"), 0) for row in self.rows}
+        self.end = {row: arithmetic.margin + room.get((row, "right"), 0) for row in self.rows}
         self.best, self.found = 0, None
 
     def least(self, bound):
@@ -209,8 +229,8 @@ class Packing:
         a, least = self.a, 0
         for row, tails in self.tails.items():
             placed = counts[row]
-            start = last[row] if placed else a.margin
-            least = max(least, start + tails[max(placed - 1, 0)] + a.margin)
+            start = last[row] if placed else self.start[row]
+            least = max(least, start + tails[max(placed - 1, 0)] + self.end[row])
         if crossings:
             least = max(least, crossings[-1][0] + a.crossing_edge)
         return least
@@ -248,7 +268,7 @@ class Packing:
         a = self.a
         members = tuple((row, counts[row]) for row in rows)
         gate = self.rows[rows[0]][counts[rows[0]]][0].gate
-        x = max(last[row] + self.gaps[row][counts[row] - 1] if counts[row] else a.margin for row in rows)
+        x = max(last[row] + self.gaps[row][counts[row] - 1] if counts[row] else self.start[row] for row in rows)
 
         # bare, where a bar joins it
         bare = x
@@ -284,8 +304,12 @@ class Packing:
 def least_width(source, rules, limits=None):
     """The least width at which some ordering routes, trying candidates in order of increasing width.
 
-    Every candidate that fits a width is handed to the router at its packed positions before the next width is
-    opened, so the first width where one routes is the least, unless a narrower candidate was undecided.
+    Every candidate that fits a width is handed to the router before the next width is opened, so the first
+    width where one routes is the least, unless a narrower try was undecided. A candidate is tried again at every
+    greater width, in the same packed columns of a wider cell and with more room, as the placement model offers
+    an excluded ordering again one site wider. Each try routes the packed arrangement and, where that fails, the
+    arrangement with room. A failure proven by the rim order holds in every arrangement at every width, so it
+    skips the second and retires the candidate.
     """
     limits = dict(LIMITS, **(limits or {}))
     started = time.process_time()
@@ -299,6 +323,7 @@ def least_width(source, rules, limits=None):
         raise EnumerationError(f"{source.path}: {source.name}: a static CMOS cell needs fingers in both rows")
     listed = math.prod(count_orderings([fingers[k] for k in ks]) for ks in members.values())
     result = Result(source.name, None, {}, None, listed, 0, 0)
+    walls = {row: all(planning.walled(rules, row, fingers[k].width) for k in ks) for row, ks in members.items()}
 
     def stop(limit):
         result.finished, result.limit = False, f"{limits[limit]} {limit}"
@@ -315,45 +340,158 @@ def least_width(source, rules, limits=None):
                 return None
         return sorted(found)
 
-    fitted, sites = set(), 1
-    while len(fitted) < listed:
+    def routes(orderings, path, sites, room):
+        placement = place(fingers, orderings, path, sites, rules, arithmetic, room)
+        plan = planning.build(source.name, placement, source.circuit.ports, rules)
+        router = Router(plan, source.circuit.ports, rules)
+        return router.routes(), router.by_order, placement
+
+    def attempt(pair, sites):
+        """One try of a pair at a width, packed and then with room; True where it routes."""
+        orderings, path = dict(zip(("p", "n"), pair)), packed[pair][1]
+        result.tries += 1
+        verdict, by_order, placement = routes(orderings, path, sites, room=False)
+        undecided = verdict is None
+        if by_order:
+            result.by_order += 1
+            retired.add(pair)
+        elif not verdict:
+            spread = with_room(fingers, orderings, path, sites * rules.site, arithmetic, internal, nets, walls)
+            if spread is not None:
+                result.with_room += 1
+                verdict, by_order, placement = routes(orderings, spread, sites, room=True)
+                undecided |= verdict is None
+                if by_order:
+                    retired.add(pair)
+        if verdict:
+            result.sites, result.placement, result.rows = sites, placement, orderings
+            result.seconds = time.process_time() - started
+            return True
+        if undecided:
+            result.undecided.append(sites)
+        return False
+
+    packed, retired, sites = {}, set(), 1
+    while True:
         limit = sites * rules.site
         rows = {row: listing(row, limit) for row in members}
         if None in rows.values():
             return stop("rows")
-        fits = []
-        for p_width, p_order in rows["p"]:
-            for n_width, n_order in rows["n"]:
-                if (p_order, n_order) in fitted:
+
+        # pairs that fitted a narrower width, narrowest first
+        for _, pair in sorted((width, pair) for pair, (width, _) in packed.items() if pair not in retired):
+            if result.tries >= limits["tries"]:
+                return stop("tries")
+            if attempt(pair, sites):
+                return result
+
+        # pairs that fit this width for the first time, each tried once it packs
+        for _, p_order in rows["p"]:
+            for _, n_order in rows["n"]:
+                pair = (p_order, n_order)
+                if pair in packed:
                     continue
                 result.packed += 1
                 if result.packed > limits["candidates"]:
                     return stop("candidates")
-                found = Packing(fingers, {"p": p_order, "n": n_order}, arithmetic, internal, nets).least(limit)
-                if found:
-                    fitted.add((p_order, n_order))
-                    fits.append((found[0], p_order, n_order, found[1]))
-        for width, p_order, n_order, path in sorted(fits):
-            if result.tries >= limits["tries"]:
-                return stop("tries")
-            result.tries += 1
-            placement = place(fingers, {"p": p_order, "n": n_order}, path, sites, rules, arithmetic)
-            plan = planning.build(source.name, placement, source.circuit.ports, rules)
-            verdict = Router(plan, source.circuit.ports, rules).routes()
-            if verdict:
-                result.sites, result.placement = sites, placement
-                result.rows = {"p": p_order, "n": n_order}
-                result.seconds = time.process_time() - started
-                return result
-            if verdict is None:
-                result.undecided.append(sites)
+                found = Packing(fingers, dict(zip(("p", "n"), pair)), arithmetic, internal, nets).least(limit)
+                if not found:
+                    continue
+                packed[pair] = found
+                if result.tries >= limits["tries"]:
+                    return stop("tries")
+                if attempt(pair, sites):
+                    return result
+
+        # past the width where every pair fits, only the slack grows
+        if len(packed) == listed:
+            result.widest = sites
+            result.seconds = time.process_time() - started
+            return result
         sites += 1
-    result.seconds = time.process_time() - started
-    return result
 
 
-def place(fingers, orderings, path, sites, rules, arithmetic):
-    """A placement record of one packed candidate, as the planner and router read it."""
+# ------------------------------------------------------------------
+# Arrangement with room
+# ------------------------------------------------------------------
+def room_places(fingers, orderings, nets, walls):
+    """Places where a net of both rows leaves a walled row across the gate track, keyed as Packing reads room.
+
+    In a row whose every contact reaches its rail, a contact of such a net is left across the gate track,
+    beside the cell's edge or between the gates on either side of it. A place is named by the finger on its
+    left, as the placement's own rooms are.
+    """
+    found = []
+    for row, ordering in orderings.items():
+        if not walls[row]:
+            continue
+        sides = []
+        for k, flipped in ordering:
+            finger = fingers[k]
+            sides.append((finger.source, finger.drain) if flipped else (finger.drain, finger.source))
+        if sides[0][0] in nets:
+            found.append((row, "left"))
+        found += [(row, index) for index, (_, right) in enumerate(sides[:-1]) if right in nets]
+        if sides[-1][1] in nets:
+            found.append((row, "right"))
+    return found
+
+
+def with_room(fingers, orderings, path, limit, arithmetic, internal, nets, walls):
+    """The packed columns of a pair given room at each place of room_places, within limit; None where the
+    pair has no such place or the room leaves every column where it was.
+
+    Each place is given the most room up to its cap that still lets the pair pack within limit, and the packing
+    takes what is left. The edges come first, the right one before the left, and then the gaps from right to
+    left, which lengthen the fewest nets, as the placement model's spans and packing would have it. The model
+    settles ties between arrangements of equal room by its own sums, so the columns may differ from its
+    arrangement where the slack is short of every cap.
+    """
+    places = room_places(fingers, orderings, nets, walls)
+    if not places:
+        return None
+    x = {}
+    for item in path:
+        if isinstance(item, Column):
+            for member in item.members:
+                x[member] = item.x
+
+    def rank(place):
+        row, at = place
+        return (0, 0) if at == "right" else (1, 0) if at == "left" else (2, -x[row, at + 1])
+
+    room = {}
+    for place in sorted(places, key=rank):
+
+        def fits(extra):
+            return Packing(fingers, orderings, arithmetic, internal, nets, room | {place: extra}).least(limit)
+
+        # most room on the grid, the cap first and then by halving
+        low, high = 0, arithmetic.room // arithmetic.grid
+        if fits(high * arithmetic.grid):
+            low = high
+        else:
+            high -= 1
+        while low < high:
+            middle = (low + high + 1) // 2
+            if fits(middle * arithmetic.grid):
+                low = middle
+            else:
+                high = middle - 1
+        room[place] = low * arithmetic.grid
+
+    found = Packing(fingers, orderings, arithmetic, internal, nets, room).least(limit)
+    if found is None or columns_of(found[1]) == columns_of(path):
+        return None
+    return found[1]
+
+
+def columns_of(path):
+    return [(item.x, item.centre) for item in path if isinstance(item, Column)]
+
+
+def place(fingers, orderings, path, sites, rules, arithmetic, room=False):
+    """A placement record of one candidate's columns, as the planner and router read it."""
     placed, crossings = {}, {}
     for item in path:
         if isinstance(item, Column):
@@ -370,7 +508,7 @@ def place(fingers, orderings, path, sites, rules, arithmetic):
                     and placed[right].x - placed[left].x <= arithmetic.bar):
                 placed[left].joined = True
     ordered = [placed[k] for k in range(len(fingers))]
-    return Placement(sites * rules.site, sites, ordered, columns(ordered), crossings)
+    return Placement(sites * rules.site, sites, ordered, columns(ordered), crossings, room=room)
 
 
 def writable(path):
@@ -415,14 +553,15 @@ def main(argv=None):
             report[source.name] = {"sites": result.sites, "proven": result.proven, "finished": result.finished,
                                    "limit": result.limit, "limits": dict(LIMITS, **limits),
                                    "listed": result.listed, "visited": result.visited, "packed": result.packed,
-                                   "tries": result.tries,
+                                   "tries": result.tries, "with_room": result.with_room,
+                                   "by_order": result.by_order, "arrangement": result.arrangement,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
                                    "rows": rows, "failure": result.failure()}
-            verdict = f"{result.sites} sites" if result.sites else "no width routed"
+            verdict = f"{result.sites} sites {result.arrangement}" if result.sites else "no width routed"
             print(f"{source.name}: {verdict}, {'proven' if result.proven else 'not proven'}, {result.listed} "
-                  f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} routed, "
-                  f"{len(result.undecided)} "
-                  f"undecided, {result.seconds:.1f} s of CPU")
+                  f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} tries "
+                  f"({result.with_room} again with room, {result.by_order} failed by the rim order), "
+                  f"{len(result.undecided)} undecided, {result.seconds:.1f} s of CPU")
             for row, text in rows.items():
                 print(f"  {row}: {text}")
 
