@@ -104,16 +104,39 @@ objectives: extract
 test-pareto: env
 	$(PY) -m pytest -q tests/study/test_pareto.py
 
-# least widths by listing every ordering, one process a logic cell
-LOGIC      := $(filter-out cells/ogtop__tap_% cells/ogtop__fill_%,$(CELLS))
-ENUMERATED := $(patsubst cells/%.spice,build/enumerate/%.json,$(LOGIC))
+# least widths by listing every ordering, one process a cell
+# CI enumerates the logic cells of at most eight fingers, and nor4_1's case, which routes only with room.
+# Larger cells and cases run apart, by branch and bound to the count limits. The lists are read from the
+# netlists' finger counts only when an enumerate target is made, so a garbled netlist stops no other target.
+LOGIC       := $(filter-out cells/ogtop__tap_% cells/ogtop__fill_%,$(CELLS))
+CI_CASES    := tests/cases/cells/ogtop__nor4_1.spice
+APART_CASES := tests/cases/cells/ogtop__a22oi_2.spice
+fingers      = $(shell $(PYTHON) -m ogtop.layout.fingers $(1))$(if $(filter 0,$(.SHELLSTATUS)),,$(error the finger \
+               counts of the enumeration's netlists could not be read))
+ENUMERATED   = $(sort $(patsubst %.spice,build/enumerate/%.json,$(notdir \
+               $(call fingers,--ci $(LOGIC) $(CI_CASES)))))
+APART        = $(sort $(patsubst %.spice,build/enumerate-cases/%.json,$(notdir \
+               $(call fingers,--apart $(LOGIC) $(APART_CASES)))))
 
-.PHONY: enumerate
+.PHONY: enumerate enumerate-cases
+.SECONDEXPANSION:
 
-enumerate: $(ENUMERATED)
+enumerate: $$(ENUMERATED)
 
 build/enumerate/%.json: cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
 	$(PY) -m ogtop.layout.enumerate $< --report $@
+
+build/enumerate/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	$(PY) -m ogtop.layout.enumerate $< --report $@
+
+# a run of over an hour for a22oi_2, not part of CI, whose report is written unproven
+enumerate-cases: $$(APART)
+
+build/enumerate-cases/%.json: cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	$(PY) -m ogtop.layout.enumerate $< --report $@ --unproven
+
+build/enumerate-cases/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
+	$(PY) -m ogtop.layout.enumerate $< --report $@ --unproven
 
 include flow/pin_access.mk
 include flow/block.mk
@@ -128,17 +151,12 @@ datasheet: env
 # the cell table of reports/cells.md, from the drawing and enumeration figures
 .PHONY: report
 
-report: cells enumerate enumerate-cases
-	$(PY) reports/cells.py build/report/cells.json build/enumerate --cases build/enumerate-cases > build/cells.md
+CI_DRAWN := $(patsubst tests/cases/cells/%.spice,build/cases/report/%.json,$(CI_CASES))
+
+report: cells enumerate enumerate-cases $(CI_DRAWN)
+	$(PY) reports/cells.py build/report/cells.json build/enumerate --cases build/enumerate-cases \
+	  $(addprefix --case-drawn ,$(CI_DRAWN)) > build/cells.md
 	mv build/cells.md reports/cells.md
-
-# the 16-finger case by branch and bound, to its count limits; a run of over an hour, not part of CI
-.PHONY: enumerate-cases
-
-enumerate-cases: build/enumerate-cases/ogtop__a22oi_2.json
-
-build/enumerate-cases/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
-	$(PY) -m ogtop.layout.enumerate $< --report $@ --unproven
 
 signoff: cells libs block
 	signoff run $(CONFIG) | tee build/signoff.log

@@ -2,21 +2,28 @@
 # test_enumerate.py Enumeration of orderings against the solver
 # ------------------------------------------------------------------
 import json
+import subprocess
 
 import pytest
 
+from ogtop import rules as rule_table
 from ogtop.layout import LayoutError, solver
 from ogtop.layout import enumerate as enumeration
+from ogtop.layout import fingers as finger_counts
 from ogtop.layout.cell import load
+from ogtop.layout.fold import FoldError
 from ogtop.layout.place import Model
 from ogtop.netlist import NetlistError
 
 from conftest import CASES, ROOT
 
 HAND = CASES / "enumerate"
-LOGIC = sorted(path.stem for path in (ROOT / "cells").glob("*.spice")
-               if not path.stem.startswith(("ogtop__tap_", "ogtop__fill_")))
+# the library's logic cells that CI enumerates, by the rule of make's list
+LOGIC = sorted(path.stem for path in finger_counts.split(
+    [path for path in sorted((ROOT / "cells").glob("*.spice"))
+     if not path.stem.startswith(("ogtop__tap_", "ogtop__fill_"))], rule_table.load())[0])
 DRAWN = ROOT / "build" / "report" / "cells.json"
+DRAWN_CASES = ROOT / "build" / "cases" / "report"
 ENUMERATED = ROOT / "build" / "enumerate"
 
 
@@ -37,13 +44,14 @@ def listed(cell, side, rules):
 # ------------------------------------------------------------------
 # Solver against enumeration
 # ------------------------------------------------------------------
-def reports(name):
-    if not DRAWN.exists():
-        pytest.fail(f"{DRAWN} is missing; make cells writes it")
+def reports(name, drawn=None):
+    drawn = drawn or DRAWN
+    if not drawn.exists():
+        pytest.fail(f"{drawn} is missing; make {'cells' if drawn == DRAWN else 'cases'} writes it")
     path = ENUMERATED / f"{name}.json"
     if not path.exists():
         pytest.fail(f"{path} is missing; make enumerate writes it")
-    return json.loads(DRAWN.read_text())[name], json.loads(path.read_text())[name]
+    return json.loads(drawn.read_text())[name], json.loads(path.read_text())[name]
 
 
 def test_the_first_release_is_enumerated():
@@ -58,6 +66,27 @@ def test_solver_width_equals_the_enumerated_least(name):
     assert drawn["sites"] == found["sites"]
 
 
+@pytest.mark.parametrize("name, drawn", [
+    ("ogtop__a22oi_1", DRAWN),
+    ("ogtop__nor4_1", DRAWN_CASES / "ogtop__nor4_1.json"),
+])
+def test_both_arrangements_are_tried_and_equal_the_solver(name, drawn):
+    """nor4_1 routes only with room in the generator; a22oi_1's first try at 5 sites fails in both."""
+    drawn, found = reports(name, drawn)
+    assert found["with_room"] >= 1
+    assert found["finished"] and found["proven"]
+    assert drawn["width"] == "proven"
+    assert drawn["sites"] == found["sites"]
+
+
+def test_nor4_1_routes_with_room_in_both():
+    """The generator's first try at 6 sites routes only with room, and so does the enumeration's."""
+    drawn, found = reports("ogtop__nor4_1", DRAWN_CASES / "ogtop__nor4_1.json")
+    routed = [entry for entry in drawn["log"] if entry["result"] == "routed"]
+    assert routed[0]["from"] == "search, with room"
+    assert found["arrangement"] == "with room"
+
+
 def test_a22oi_1_lists_every_ordering():
     """Four fingers a row, each in two orientations: (4! x 2^4)^2 = 384^2."""
     assert reports("ogtop__a22oi_1")[1]["listed"] == 147_456
@@ -70,6 +99,77 @@ def test_a_missing_report_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(globals(), "ENUMERATED", tmp_path)
     with pytest.raises(pytest.fail.Exception, match="make enumerate writes it"):
         reports("ogtop__inv_1")
+
+
+# ------------------------------------------------------------------
+# Cells that CI enumerates
+# ------------------------------------------------------------------
+EIGHT = ROOT / "cells" / "ogtop__a22oi_1.spice"
+NINE = HAND / "ogtop__nine_1.spice"
+SIXTEEN = CASES / "cells" / "ogtop__a22oi_2.spice"
+
+
+def test_ci_keeps_eight_fingers_and_leaves_out_nine_and_sixteen(rules):
+    assert [finger_counts.count(path, rules) for path in (EIGHT, NINE, SIXTEEN)] == [8, 9, 16]
+    assert finger_counts.split([SIXTEEN, EIGHT, NINE], rules) == ([EIGHT], [SIXTEEN, NINE])
+
+
+def test_a_netlist_without_a_transistor_is_in_neither_list(rules):
+    assert finger_counts.split([ROOT / "cells" / "ogtop__tap_1.spice"], rules) == ([], [])
+
+
+def make_lists(*settings):
+    """make's enumerate lists, CI's and the one run apart, as their targets' names."""
+    shown = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "show: ; @echo $(ENUMERATED) / $(APART)",
+                            "show", *settings], cwd=ROOT, capture_output=True, text=True, check=False)
+    return shown
+
+
+def names(targets):
+    return [target.rsplit("/", 1)[-1].removesuffix(".json") for target in targets.split()]
+
+
+def test_make_lists_split_at_eight_fingers():
+    shown = make_lists(f"LOGIC={EIGHT.relative_to(ROOT)} {NINE.relative_to(ROOT)} {SIXTEEN.relative_to(ROOT)}",
+                       "CI_CASES=", "APART_CASES=")
+    assert shown.returncode == 0, shown.stderr
+    ci, apart = shown.stdout.split(" / ")
+    assert names(ci) == ["ogtop__a22oi_1"]
+    assert names(apart) == ["ogtop__a22oi_2", "ogtop__nine_1"]
+
+
+def test_make_lists_of_the_library():
+    shown = make_lists()
+    assert shown.returncode == 0, shown.stderr
+    ci, apart = shown.stdout.split(" / ")
+    assert names(ci) == sorted(LOGIC + ["ogtop__nor4_1"])
+    assert "ogtop__a22oi_2" in names(apart)
+
+
+def test_make_stops_on_a_garbled_netlist():
+    shown = make_lists("LOGIC=tests/cases/netlists/bad_number.spice")
+    assert shown.returncode != 0
+    assert "is not a number" in shown.stderr and "finger counts" in shown.stderr
+
+
+def test_finger_counts_refuse_bad_input(rules, tmp_path, capsys):
+    with pytest.raises(NetlistError, match="no such netlist"):
+        finger_counts.count(tmp_path / "ogtop__gone_1.spice", rules)
+    wide = tmp_path / "ogtop__wide_1.spice"
+    wide.write_text(".subckt ogtop__wide_1 A VGND VNB VPB VPWR Y\n"
+                    "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 nf=99\n.ends\n")
+    with pytest.raises(FoldError, match=rf"^{tmp_path}/ogtop__wide_1.spice: line 2: XMN0: nf = 99"):
+        finger_counts.count(wide, rules)
+    assert finger_counts.main(["--ci", str(EIGHT), str(wide)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith(f"error: {wide}: line 2")
+
+
+def test_finger_counts_print_one_side(capsys):
+    assert finger_counts.main(["--apart", str(EIGHT), str(NINE)]) == 0
+    assert capsys.readouterr().out == f"{NINE}\n"
+    with pytest.raises(SystemExit):
+        finger_counts.main([str(EIGHT)])
 
 
 # ------------------------------------------------------------------
@@ -140,6 +240,113 @@ def test_a_pad_keeps_clear_of_another_net_crossing(rules):
 
 
 # ------------------------------------------------------------------
+# Arrangement with room
+# ------------------------------------------------------------------
+def twins(rules, p_index, n_index):
+    """twins_1 with one of its row orderings of 1.38 um in each row: 0 is Y [A] VGND [A] Y, 1 VGND [A] Y [A] VGND."""
+    cell = source("ogtop__twins_1", rules)
+    orderings = {side: [ordering for width, ordering in listed(cell, side, rules) if width == 1380]
+                 for side in ("p", "n")}
+    for side in orderings:
+        members = [k for k, finger in enumerate(cell.fingers) if finger.row == side]
+        orderings[side] = [tuple((members[k], flipped) for k, flipped in ordering) for ordering in orderings[side]]
+    chosen = {"p": orderings["p"][p_index], "n": orderings["n"][n_index]}
+    internal = enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
+    return cell, chosen, internal
+
+
+def spread(rules, p_index, n_index, sites, walls=None):
+    cell, chosen, internal = twins(rules, p_index, n_index)
+    arithmetic = enumeration.Arithmetic(rules)
+    path = enumeration.Packing(cell.fingers, chosen, arithmetic, internal, ["Y"]).least(sites * rules.site)[1]
+    walls = walls or {"p": True, "n": True}
+    found = enumeration.with_room(cell.fingers, chosen, path, sites * rules.site, arithmetic, internal, ["Y"], walls)
+    return path, found
+
+
+def gate_x(path):
+    return sorted({item.x for item in path if isinstance(item, enumeration.Column)})
+
+
+def test_the_room_cap_is_0_25_um(rules):
+    """li.1 + li.3 on either side of a vertical wire, 0.68 um between pad centres, less the 0.43 um pitch."""
+    assert enumeration.Arithmetic(rules).room == 250
+
+
+def test_places_of_room_by_row(rules):
+    """Y holds both ends of ordering 0 and the middle of ordering 1; a row not walled has none."""
+    cell, chosen, _ = twins(rules, 0, 1)
+    walls = {"p": True, "n": True}
+    assert enumeration.room_places(cell.fingers, chosen, ["Y"], walls) == [("p", "left"), ("p", "right"), ("n", 0)]
+    assert enumeration.room_places(cell.fingers, chosen, ["Y"], walls | {"p": False}) == [("n", 0)]
+    assert enumeration.room_places(cell.fingers, chosen, [], walls) == []
+
+
+def test_the_middle_gap_takes_its_cap_where_the_width_allows(rules):
+    """VGND [A] Y [A] VGND in both rows at 4 sites: 1.92 um leaves 0.54 um past the packed 1.38 um, so the gap
+    over Y grows from 0.43 um to 0.68 um."""
+    path, found = spread(rules, 1, 1, 4)
+    assert gate_x(path) == [475, 905]
+    assert gate_x(found) == [475, 1155]
+
+
+def test_room_short_of_the_cap_takes_all_the_slack(rules):
+    """At 3 sites the 1.44 um cell leaves 60 nm past 1.38 um, which all goes to the gap over Y."""
+    _, found = spread(rules, 1, 1, 3)
+    assert gate_x(found) == [475, 965]
+
+
+def test_the_right_edge_is_served_before_the_left(rules):
+    """Y [A] VGND [A] Y in both rows at 4 sites: the right margin takes its cap of 0.25 um first, and the left
+    margin the 0.29 um left, capped at 0.25 um; packed, the left margin had none."""
+    path, found = spread(rules, 0, 0, 4)
+    assert gate_x(path) == [475, 905]
+    assert gate_x(found) == [725, 1155]
+
+
+def test_the_right_edge_first_when_the_slack_is_short(rules):
+    """At 3 sites the 60 nm of slack already stand at the right edge, so the room leaves every column where it was
+    packed, and there is no second arrangement."""
+    _, found = spread(rules, 0, 0, 3)
+    assert found is None
+
+
+def test_a_pair_without_a_place_has_no_second_arrangement(rules):
+    _, found = spread(rules, 1, 1, 4, walls={"p": False, "n": False})
+    assert found is None
+
+
+def test_a_failure_by_the_rim_order_skips_room_and_retires_the_pair(rules, monkeypatch):
+    """Each of twins_1's 16 pairs is tried once, at the first width that it fits, and never with room."""
+    def by_order(router):
+        router.by_order = True
+        return False
+
+    monkeypatch.setattr(enumeration.Router, "routes", by_order)
+    result = enumeration.least_width(source("ogtop__twins_1", rules), rules)
+    assert (result.tries, result.by_order, result.with_room) == (16, 16, 0)
+    assert result.sites is None and result.widest == 4
+
+
+def test_a_pair_that_fails_is_tried_again_one_site_wider(rules, monkeypatch):
+    """Every try at 3 sites fails; at 4 sites the pairs of 3 sites are tried again first, and the first routes."""
+    seen = []
+
+    def only_at_four(router):
+        seen.append(router.plan.width)
+        return router.plan.width == 4 * rules.site
+
+    monkeypatch.setattr(enumeration.Router, "routes", only_at_four)
+    cell = source("ogtop__twins_1", rules)
+    result = enumeration.least_width(cell, rules)
+    assert result.sites == 4 and result.proven
+    assert seen.count(3 * rules.site) >= 4 and seen[-1] == 4 * rules.site and seen.count(4 * rules.site) == 1
+    narrow = {ordering for _, ordering in listed(cell, "n", rules) if _ == 1380}
+    members = [k for k, finger in enumerate(cell.fingers) if finger.row == "n"]
+    assert tuple((members.index(k), flipped) for k, flipped in result.rows["n"]) in narrow
+
+
+# ------------------------------------------------------------------
 # Least picks, whatever the order of the input
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("name", ["ogtop__pair_1", "ogtop__pair_2"])
@@ -161,11 +368,11 @@ def test_least_width_whatever_the_device_order(rules, name):
 # ------------------------------------------------------------------
 @pytest.mark.parametrize("kind, count, finished", [
     ("rows", 2, True), ("rows", 1, False),
-    ("candidates", 4, True), ("candidates", 3, False),
+    ("candidates", 1, True), ("candidates", 0, False),
     ("tries", 1, True), ("tries", 0, False),
 ])
 def test_count_limits(rules, kind, count, finished):
-    """twins_1 lists 2 orderings a row no wider than 3 sites, packs their 4 pairs and routes the first."""
+    """twins_1 lists 2 orderings a row no wider than 3 sites, packs the first of their 4 pairs and routes it."""
     result = enumeration.least_width(source("ogtop__twins_1", rules), rules, {kind: count})
     assert result.finished == finished
     assert result.proven == finished
@@ -239,24 +446,26 @@ def test_a_report_under_a_file_fails_in_one_line(tmp_path, capsys):
 
 
 def test_no_width_routed_fails_and_writes_no_report(tmp_path, capsys, monkeypatch):
-    """twins_1 hands its 16 pairs to a router that routes none."""
+    """twins_1 hands the 4 pairs that fit 3 sites to a router that routes none, then all 16 at 4 sites, where
+    every pair fits: 20 tries."""
     monkeypatch.setattr(enumeration.Router, "routes", lambda self: False)
     report = tmp_path / "twins.json"
     path = HAND / "ogtop__twins_1.spice"
     assert enumeration.main([str(path), "--report", str(report)]) == 1
     error = capsys.readouterr().err
-    assert error == (f"error: {path}: ogtop__twins_1: not routed, no ordering routed at any width in 16 tries\n")
+    assert error == (f"error: {path}: ogtop__twins_1: not routed, no ordering routed at any width up to 4 sites, "
+                     f"where every ordering fits, in 20 tries\n")
     assert list(tmp_path.iterdir()) == []
 
 
 def test_a_search_at_its_count_limit_fails_and_keeps_the_old_report(tmp_path, capsys, monkeypatch):
-    monkeypatch.setitem(enumeration.LIMITS, "candidates", 3)
+    monkeypatch.setitem(enumeration.LIMITS, "rows", 1)
     report = tmp_path / "twins.json"
     report.write_text("{}\n")
     path = HAND / "ogtop__twins_1.spice"
     assert enumeration.main([str(path), "--report", str(report)]) == 1
     error = capsys.readouterr().err
-    assert error == f"error: {path}: ogtop__twins_1: not proven, the search stopped at its limit of 3 candidates\n"
+    assert error == f"error: {path}: ogtop__twins_1: not proven, the search stopped at its limit of 1 rows\n"
     assert report.read_text() == "{}\n" and list(tmp_path.iterdir()) == [report]
 
 
@@ -269,11 +478,11 @@ def test_an_unproven_search_is_reported_when_asked(tmp_path, capsys):
     """--unproven writes the report of a search stopped at a limit given on the command line, and exits 0."""
     report = tmp_path / "twins.json"
     path = HAND / "ogtop__twins_1.spice"
-    assert enumeration.main([str(path), "--report", str(report), "--limit", "candidates=3", "--unproven"]) == 0
+    assert enumeration.main([str(path), "--report", str(report), "--limit", "rows=1", "--unproven"]) == 0
     written = json.loads(report.read_text())["ogtop__twins_1"]
-    assert (written["proven"], written["finished"], written["limit"]) == (False, False, "3 candidates")
-    assert written["limits"]["candidates"] == 3
-    assert capsys.readouterr().err == f"{path}: ogtop__twins_1: not proven, the search stopped at its limit of 3 candidates\n"
+    assert (written["proven"], written["finished"], written["limit"]) == (False, False, "1 rows")
+    assert written["limits"]["rows"] == 1
+    assert capsys.readouterr().err == f"{path}: ogtop__twins_1: not proven, the search stopped at its limit of 1 rows\n"
 
 
 @pytest.mark.parametrize("given", ["candidates=0", "tries=", "rounds=3", "tries=-1", "tries"])

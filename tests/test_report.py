@@ -31,7 +31,7 @@ def drawn(sites=2, width="proven"):
 
 def listed(sites=2, proven=True):
     return {"ogtop__inv_1": {"sites": sites, "proven": proven, "seconds": 0.2, "listed": 4, "tries": 1,
-                             "rows": {"p": "Y [A] VPWR", "n": "Y [A] VGND"}}}
+                             "with_room": 0, "rows": {"p": "Y [A] VPWR", "n": "Y [A] VGND"}}}
 
 
 def table(drawn_figures, listed_figures, hs=None):
@@ -75,11 +75,65 @@ def test_a_cell_without_enumeration_fails():
         table(drawn(), {})
 
 
-def test_a_missing_figure_fails():
+@pytest.mark.parametrize("key", ["proven", "with_room"])
+def test_a_missing_figure_fails(key):
     figures = listed()
-    del figures["ogtop__inv_1"]["proven"]
-    with pytest.raises(cells.ReportError, match=r"^ogtop__inv_1\.json: ogtop__inv_1 lacks proven$"):
+    del figures["ogtop__inv_1"][key]
+    with pytest.raises(cells.ReportError, match=rf"^ogtop__inv_1\.json: ogtop__inv_1 lacks {key}$"):
         table(drawn(), figures)
+
+
+def test_the_tries_with_room_stand_beside_the_tries():
+    figures = listed()
+    figures["ogtop__inv_1"]["tries"], figures["ogtop__inv_1"]["with_room"] = 5, 4
+    text = cells.markdown(table(drawn(), figures), "make report")
+    assert "| 2 (proven) | 4 | 5 | 4 | 0.2 | yes |" in text
+
+
+def test_proven_is_told_as_least_in_two_arrangements():
+    text = " ".join(cells.markdown(table(drawn(), listed()), "make report").split())
+    assert ("A proven width is the least over every ordering and orientation of the fingers in those two "
+            "arrangements. Other spreads of the slack are not tried") in text
+
+
+def test_a_case_drawn_apart_is_named_and_joins_the_table():
+    case_drawn = {"ogtop__nor4_1": dict(drawn()["ogtop__inv_1"], sites=6)}
+    figures = listed() | {"ogtop__nor4_1": dict(listed(6)["ogtop__inv_1"])}
+    files = {cell: Path(f"{cell}.json") for cell in figures}
+    rows = cells.rows(drawn() | case_drawn, figures, {}, 0.48, 3.33, Path("cells.json"), files,
+                      {"ogtop__nor4_1": Path("nor4_1.json")})
+    assert [row["cell"] for row in rows] == ["ogtop__inv_1", "ogtop__nor4_1"]
+    text = cells.markdown(rows, "make report", drawn_cases=["ogtop__nor4_1"])
+    assert "the generator's case ogtop__nor4_1, drawn by `make cases`" in " ".join(text.split())
+
+
+def test_a_case_drawn_without_its_enumeration_names_its_own_file():
+    case_drawn = {"ogtop__nor4_1": drawn()["ogtop__inv_1"]}
+    files = {"ogtop__inv_1": Path("ogtop__inv_1.json")}
+    with pytest.raises(cells.ReportError, match=r"^nor4_1\.json: ogtop__nor4_1 has no enumeration report$"):
+        cells.rows(drawn() | case_drawn, listed(), {}, 0.48, 3.33, Path("cells.json"), files,
+                   {"ogtop__nor4_1": Path("nor4_1.json")})
+
+
+def test_a_cell_enumerated_twice_fails(tmp_path):
+    for folder in ("enumerate", "cases"):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / "ogtop__inv_1.json").write_text(json.dumps(listed()))
+    with pytest.raises(cells.ReportError, match="is reported in .* already"):
+        cells.reports_in(tmp_path / "enumerate", tmp_path / "cases")
+
+
+def test_a_library_cell_past_eight_fingers_is_read_among_the_cases(tmp_path):
+    for folder in ("enumerate", "cases"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "cases" / "ogtop__inv_1.json").write_text(json.dumps(listed()))
+    found, files = cells.reports_in(tmp_path / "enumerate", tmp_path / "cases")
+    assert set(found) == {"ogtop__inv_1"} and files["ogtop__inv_1"].parent.name == "cases"
+
+
+def test_a_missing_folder_of_reports_fails(tmp_path):
+    with pytest.raises(cells.ReportError, match="no such folder"):
+        cells.reports_in(tmp_path, tmp_path / "gone")
 
 
 def test_a_logic_cell_without_tries_fails():
@@ -131,16 +185,16 @@ def test_command_line_needs_the_flow(tmp_path, monkeypatch, capsys):
 # ------------------------------------------------------------------
 def case(proven=False, failure="not proven, the search stopped at its limit of 400 tries", packed=120):
     return {"ogtop__a22oi_2": {"sites": None, "proven": proven, "seconds": 10.0, "listed": 165150720000,
-                               "visited": 5120, "tries": 400, "packed": packed, "failure": failure}}
+                               "visited": 5120, "tries": 400, "with_room": 380, "packed": packed, "failure": failure}}
 
 
 def test_an_unproven_case_is_told_with_its_counts():
     files = {"ogtop__a22oi_2": Path("ogtop__a22oi_2.json")}
     rows = cells.case_rows(case(), files)
     assert rows == [{"cell": "ogtop__a22oi_2", "least": "none", "listed": 165150720000, "visited": 5120,
-                     "packed": 120, "routed": 400, "seconds": "10.0",
+                     "packed": 120, "routed": 400, "with_room": 380, "seconds": "10.0",
                      "result": "not proven, the search stopped at its limit of 400 tries"}]
-    assert ("| ogtop__a22oi_2 | none | 165150720000 | 5120 | 120 | 400 | 10.0 | not proven"
+    assert ("| ogtop__a22oi_2 | none | 165150720000 | 5120 | 120 | 400 | 380 | 10.0 | not proven"
             in cells.markdown([], "make report", rows))
 
 

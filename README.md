@@ -49,8 +49,8 @@ Other targets are listed in the following table.
 | `make datasheet` | doc/datasheet.rst, from the committed views and the kit's |
 | `make cases` | the generator's own cases of 6 to 12 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
-| `make enumerate` | the least width of each logic cell by listing every ordering, in build/enumerate/ |
-| `make enumerate-cases` | the same, to its count limits, for the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
+| `make enumerate` | the least width of each logic cell of at most eight fingers and of the case nor4_1, by listing every ordering, in build/enumerate/ |
+| `make enumerate-cases` | the same, to its count limits, for larger cells and the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
 | `make pin-access` | OpenROAD's pin access on a small placement of the cells, in build/pin_access/ |
 | `make report` | reports/cells.md, from the drawing and enumeration figures, the 16-finger case included |
 | `make test` | the cases, the enumeration and the pin access, then pytest |
@@ -101,7 +101,13 @@ what is left. A failure by the rim order holds in every arrangement and skips
 this. A try that routes in neither is excluded at its width with its ordering
 and orientations of both rows, whatever columns the rows share. The same ordering
 may come back at a greater width, where its gates have room to spread. A width
-is left as proven when the placement model has no ordering left there. When the
+is left as proven when the placement model has no ordering left there. A proven
+width is therefore the least over every ordering and orientation of the fingers
+in two arrangements, packed and with room. Other spreads of the slack are not
+tried, and an ordering that fails in both can still route in a third. A probe
+of a22oi_2 at 10 sites in the review of the Ogtop architecture (section 5,
+finding J1) routed the kit's column places where the packed arrangement and
+even spreads of the slack did not. When the
 stated count of tries at one width runs out first, the cell is drawn wider and
 reported with "width not proven", which must then stand as a row of
 signoff/pending. A try that routes is arranged again within the full count
@@ -162,17 +168,35 @@ least width a second way, apart from the CP-SAT model. It lists the orderings
 and orientations of each row's fingers, with the fingers of one device in a
 fixed order, and works out each row's width from the rule table. Each pair of
 rows is then packed on the gate track, over every interleaving of their gate
-columns, with the same pad, poly bar and crossing rules as the placement. The
-pairs that fit a width go to the same router, at their packed positions, before
-the next width is opened, and the first width where one routes is the least. A
-routing solve at its limit is undecided, and an undecided pair at a narrower
-width leaves the answer not proven. The rows, pairs and routing tries are each
-limited by a count. The test requires the solver's width to equal this least
-width for every library cell. A cell whose width is not routed or not proven
-ends the run with status 1 and writes no report, so an earlier report stays as it
-was and make runs the enumeration again. `--unproven` writes the report and
-exits 0 all the same, for a case such as a22oi_2 whose listing passes the
-count limits.
+columns, with the same pad, poly bar and crossing rules as the placement. Every
+pair that fits a width goes to the same router before the next width is opened,
+and each is tried again at every greater width, as the placement model offers an
+excluded ordering again. A try routes the packed columns and, where they do not
+route, the same pair with room. Each place where a net of both rows leaves a
+walled row (section 3) is given up to 0.25 um past its least gap, the right edge
+first, then the left edge, then the gaps from right to left, and the packing
+takes what is left. The places and the room are worked out by the enumeration,
+and only whether a row is walled is read from the planner. A failure proven by the
+rim order skips the second arrangement and drops the pair at every width.
+
+The first width where a try routes is the least in the same sense as the
+generator's proven width, the least over every ordering and orientation in the
+packed arrangement and the arrangement with room, with other spreads of the
+slack not tried. A routing solve at its limit is undecided, and an undecided try
+at a narrower width leaves the answer not proven. The rows, pairs and routing
+tries are each limited by a count. A cell whose width is not routed or not
+proven ends the run with status 1 and writes no report, so an earlier report
+stays as it was and make runs the enumeration again. `--unproven` writes the
+report and exits 0 all the same, for a case such as a22oi_2 whose listing passes
+the count limits.
+
+`make enumerate`, which CI runs, covers the logic cells of at most eight
+fingers, as `python -m ogtop.layout.fingers` counts them from the folded
+netlists, and the case nor4_1, which the generator routes only with room. The
+test requires the solver's width to equal the enumeration's for each of them,
+both proven. Larger cells and cases, a22oi_2 among them, are enumerated by
+`make enumerate-cases` outside CI, and a width that this search does not prove
+stands as a row of signoff/pending.
 
 `make pin-access` places every logic cell in four rows (N, FS, FN and S),
 abutting each other and the tap and fill cells, with the rule table's met1

@@ -17,7 +17,7 @@ The run is described in the following table.
 
 ## 2 Cells
 
-The following table gives each cell's drawing statistics as the generator reports them (`--report`), with the CPU time of the whole process beside the drawing's own.
+The following table gives each cell's drawing statistics as the generator reports them (`--report`), with the CPU time of the whole process beside the drawing's own. Width reads proven where the drawn width is the least over every ordering and orientation of the fingers in two arrangements, packed and with room where nets of both rows must pass the gate track. Other spreads of the slack are not tried.
 
 | Cell | Fingers | Sites | Width | Start | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | Pin crossings | Result |
 |---|--:|--:|---|---|--:|--:|--:|--:|---|---|
