@@ -2,6 +2,7 @@
 # test_enumerate.py Enumeration of orderings against the solver
 # ------------------------------------------------------------------
 import json
+import os
 import subprocess
 
 import pytest
@@ -12,7 +13,8 @@ from ogtop.layout import enumerate as enumeration
 from ogtop.layout import fingers as finger_counts
 from ogtop.layout.cell import load
 from ogtop.layout.fold import FoldError
-from ogtop.layout.place import Model
+from ogtop.layout.place import Model, PlaceError
+from ogtop.layout.plan import describe
 from ogtop.netlist import NetlistError
 
 from conftest import CASES, ROOT
@@ -70,10 +72,11 @@ def test_solver_width_equals_the_enumerated_least(name):
     ("ogtop__a22oi_1", DRAWN),
     ("ogtop__nor4_1", DRAWN_CASES / "ogtop__nor4_1.json"),
 ])
-def test_both_arrangements_are_tried_and_equal_the_solver(name, drawn):
-    """nor4_1 routes only with room in the generator; a22oi_1's first try at 5 sites fails in both."""
+def test_both_arrangements_are_sought_and_equal_the_solver(name, drawn):
+    """Each cell has a try at its least width whose packed arrangement fails and which then seeks its arrangement
+    with room. nor4_1 routes with room; a22oi_1's failed try is an ordering that the placement model refuses."""
     drawn, found = reports(name, drawn)
-    assert found["with_room"] >= 1
+    assert found["with_room"] + found["refused"] >= 1
     assert found["finished"] and found["proven"]
     assert drawn["width"] == "proven"
     assert drawn["sites"] == found["sites"]
@@ -120,9 +123,10 @@ def test_a_netlist_without_a_transistor_is_in_neither_list(rules):
 
 def make_lists(*settings):
     """make's enumerate lists, CI's and the one run apart, as their targets' names."""
-    shown = subprocess.run(["make", "-s", "--no-print-directory", "--eval", "show: ; @echo $(ENUMERATED) / $(APART)",
-                            "show", *settings], cwd=ROOT, capture_output=True, text=True, check=False)
-    return shown
+    # a make that runs pytest would pass its own flags and variables down
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "-s", "--no-print-directory", "--eval", "show: ; @echo $(ENUMERATED) / $(APART)",
+                           "show", *settings], cwd=ROOT, env=environment, capture_output=True, text=True, check=False)
 
 
 def names(targets):
@@ -242,78 +246,82 @@ def test_a_pad_keeps_clear_of_another_net_crossing(rules):
 # ------------------------------------------------------------------
 # Arrangement with room
 # ------------------------------------------------------------------
-def twins(rules, p_index, n_index):
-    """twins_1 with one of its row orderings of 1.38 um in each row: 0 is Y [A] VGND [A] Y, 1 VGND [A] Y [A] VGND."""
-    cell = source("ogtop__twins_1", rules)
-    orderings = {side: [ordering for width, ordering in listed(cell, side, rules) if width == 1380]
-                 for side in ("p", "n")}
-    for side in orderings:
+def pair(cell, rules, texts):
+    """The pair of row orderings that describe gives as texts, with indices into the cell's fingers."""
+    found = {}
+    for side, text in texts.items():
         members = [k for k, finger in enumerate(cell.fingers) if finger.row == side]
-        orderings[side] = [tuple((members[k], flipped) for k, flipped in ordering) for ordering in orderings[side]]
-    chosen = {"p": orderings["p"][p_index], "n": orderings["n"][n_index]}
-    internal = enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
-    return cell, chosen, internal
+        for _, ordering in listed(cell, side, rules):
+            indexed = tuple((members[k], flipped) for k, flipped in ordering)
+            if describe(cell.fingers, indexed) == text:
+                found[side] = indexed
+    return found
 
 
-def spread(rules, p_index, n_index, sites, walls=None):
-    cell, chosen, internal = twins(rules, p_index, n_index)
+def spread(rules, texts, sites, cell=None):
+    """A pair packed at sites, and the placement model's arrangement of it with room."""
+    cell = cell or source("ogtop__twins_1", rules)
+    orderings = pair(cell, rules, texts)
     arithmetic = enumeration.Arithmetic(rules)
-    path = enumeration.Packing(cell.fingers, chosen, arithmetic, internal, ["Y"]).least(sites * rules.site)[1]
-    walls = walls or {"p": True, "n": True}
-    found = enumeration.with_room(cell.fingers, chosen, path, sites * rules.site, arithmetic, internal, ["Y"], walls)
-    return path, found
+    internal = enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
+    nets = enumeration.through_nets(cell.fingers)
+    path = enumeration.Packing(cell.fingers, orderings, arithmetic, internal, nets).least(sites * rules.site)[1]
+    packed = enumeration.place(cell.fingers, orderings, path, sites, rules, arithmetic)
+    found, placed = enumeration.with_room(cell, orderings, sites, packed, rules)
+    return packed, found, placed
 
 
-def gate_x(path):
-    return sorted({item.x for item in path if isinstance(item, enumeration.Column)})
+def gate_x(placement):
+    return sorted({one.x for one in placement.fingers})
 
 
-def test_the_room_cap_is_0_25_um(rules):
-    """li.1 + li.3 on either side of a vertical wire, 0.68 um between pad centres, less the 0.43 um pitch."""
-    assert enumeration.Arithmetic(rules).room == 250
+ENDS = {"p": "Y [A] VPWR [A] Y", "n": "Y [A] VGND [A] Y"}
+MIDDLE = {"p": "VPWR [A] Y [A] VPWR", "n": "VGND [A] Y [A] VGND"}
 
 
-def test_places_of_room_by_row(rules):
-    """Y holds both ends of ordering 0 and the middle of ordering 1; a row not walled has none."""
-    cell, chosen, _ = twins(rules, 0, 1)
-    walls = {"p": True, "n": True}
-    assert enumeration.room_places(cell.fingers, chosen, ["Y"], walls) == [("p", "left"), ("p", "right"), ("n", 0)]
-    assert enumeration.room_places(cell.fingers, chosen, ["Y"], walls | {"p": False}) == [("n", 0)]
-    assert enumeration.room_places(cell.fingers, chosen, [], walls) == []
-
-
-def test_the_middle_gap_takes_its_cap_where_the_width_allows(rules):
-    """VGND [A] Y [A] VGND in both rows at 4 sites: 1.92 um leaves 0.54 um past the packed 1.38 um, so the gap
-    over Y grows from 0.43 um to 0.68 um."""
-    path, found = spread(rules, 1, 1, 4)
-    assert gate_x(path) == [475, 905]
-    assert gate_x(found) == [475, 1155]
+def test_the_gap_over_y_takes_its_cap_where_the_width_allows(rules):
+    """Y in the middle of both rows at 4 sites: 1.92 um leaves 0.54 um past the packed 1.38 um, so the gap over
+    Y grows from 0.43 um by its cap of 0.25 um."""
+    packed, found, placed = spread(rules, MIDDLE, 4)
+    assert gate_x(packed) == [475, 905]
+    assert placed and found.room and gate_x(found) == [475, 1155]
 
 
 def test_room_short_of_the_cap_takes_all_the_slack(rules):
     """At 3 sites the 1.44 um cell leaves 60 nm past 1.38 um, which all goes to the gap over Y."""
-    _, found = spread(rules, 1, 1, 3)
+    _, found, _ = spread(rules, MIDDLE, 3)
     assert gate_x(found) == [475, 965]
 
 
-def test_the_right_edge_is_served_before_the_left(rules):
-    """Y [A] VGND [A] Y in both rows at 4 sites: the right margin takes its cap of 0.25 um first, and the left
-    margin the 0.29 um left, capped at 0.25 um; packed, the left margin had none."""
-    path, found = spread(rules, 0, 0, 4)
-    assert gate_x(path) == [475, 905]
+def test_both_edges_take_their_caps(rules):
+    """Y at both ends of both rows at 4 sites: the left margin grows by 0.25 um, and the right keeps 0.29 um."""
+    _, found, _ = spread(rules, ENDS, 4)
     assert gate_x(found) == [725, 1155]
 
 
-def test_the_right_edge_first_when_the_slack_is_short(rules):
-    """At 3 sites the 60 nm of slack already stand at the right edge, so the room leaves every column where it was
-    packed, and there is no second arrangement."""
-    _, found = spread(rules, 0, 0, 3)
-    assert found is None
+def test_room_that_leaves_the_packed_columns_is_no_second_arrangement(rules):
+    """At 3 sites the 60 nm of slack already stand at the right edge, where Y leaves both rows."""
+    _, found, placed = spread(rules, ENDS, 3)
+    assert placed and found is None
 
 
-def test_a_pair_without_a_place_has_no_second_arrangement(rules):
-    _, found = spread(rules, 1, 1, 4, walls={"p": False, "n": False})
-    assert found is None
+def test_a_pair_that_the_placement_model_refuses_has_no_room(rules):
+    """a22oi_1's first try at 5 sites puts contacts of Y between those of n0 in the n row, which the model's rim
+    order refuses at every width."""
+    cell = load("ogtop__a22oi_1", ROOT / "cells" / "ogtop__a22oi_1.spice", rules)
+    texts = {"p": "Y [A1] p0 [B1] VPWR [B2] p0 [A2] Y", "n": "n0 [A1] Y [B1] n1 [B2] VGND [A2] n0"}
+    _, found, placed = spread(rules, texts, 5, cell)
+    assert (found, placed) == (None, False)
+
+
+def test_an_arrangement_at_the_solve_limit_leaves_the_try_undecided(rules, monkeypatch):
+    def limit(*arguments, **options):
+        raise PlaceError("the placement solve reached its limit")
+
+    monkeypatch.setattr(enumeration.Router, "routes", lambda self: False)
+    monkeypatch.setattr(enumeration.Model, "solve", limit)
+    result = enumeration.least_width(source("ogtop__twins_1", rules), rules, {"tries": 4})
+    assert result.undecided == [3, 3, 3, 3] and result.with_room == 0 and not result.proven
 
 
 def test_a_failure_by_the_rim_order_skips_room_and_retires_the_pair(rules, monkeypatch):

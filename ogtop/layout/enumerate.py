@@ -3,11 +3,15 @@
 # ------------------------------------------------------------------
 """Exhaustive enumeration of finger orderings, as a second answer to the CP-SAT placement.
 
-It shares the rule table, the netlist reader and the folding of devices with the generator, and none of the
-placement model. Its placements go to the same planner and router, with the same count limits, in the same two
-arrangements: packed, and with room where nets of both rows must pass the gate track. The places that get room,
-and how much, follow the placement's rule and are worked out here from the rule table. Whether every contact of a
-row reaches its rail is read from the planner (plan.walled), because its licon columns decide it.
+It shares the rule table, the netlist reader and the folding of devices with the generator. It lists the
+orderings and packs them by its own arithmetic, apart from the placement model, and its placements go to the
+same planner and router, with the same count limits.
+
+A pair whose packed arrangement does not route is arranged once more with room, as the generator does, and that
+arrangement is the placement model's own, solved with the pair's ordering held at its width. The enumeration's
+own shares of the slack (the most room at each place, given in every order of the places) did not arrange alike:
+for a22oi_out_floor they gave 0.23 um of room at 6 sites where the model gives 0.28 um, and only the model's
+arrangement routes there. So the second arrangement is not an answer apart from the placement model.
 """
 import argparse
 import json
@@ -22,8 +26,8 @@ from ..errors import OgtopError
 from ..files import publish
 from . import LayoutError
 from . import plan as planning
-from .cell import load
-from .place import Placed, Placement, columns
+from .cell import load, same_places
+from .place import Model, Placed, Placement, PlaceError, columns
 from .plan import describe
 from .route import Router
 
@@ -57,6 +61,7 @@ class Result:
     seconds: float = 0.0
     with_room: int = 0  # tries routed again in the arrangement with room
     by_order: int = 0  # tries proven unroutable by the rim order, which skip the arrangement with room
+    refused: int = 0  # tries whose pair the placement model does not place at that width, so has no room for
     widest: int | None = None  # sites where every pair first fitted, the last width tried where none routed
 
     @property
@@ -107,7 +112,6 @@ class Arithmetic:
         self.bar = 2 * self.poly - self.grid  # farthest neighbours that one poly bar joins
         self.clear = nm("li.1") + nm("li.3")  # li1 crossing to a pad centre, or to another crossing
         self.crossing_edge = nm("li.1")
-        self.room = 2 * self.clear - self.contacted  # most room a crossing place counts past its least gap
 
     def gap(self, left, right, left_flipped, right_flipped, internal):
         """Least gate distance of two row neighbours, left and right being fingers."""
@@ -201,21 +205,15 @@ class Packing:
     pad moved by at most one pad shift. A finger within two poly pitches of its row neighbour on the same gate
     is joined to it by a poly bar and has no pad. Each net with diffusion in both rows crosses the gate track
     li.1 + li.3 from every pad of another gate and from every other crossing. Positions are packed to the left.
-
-    room asks for more than the least gap at some places, keyed (row, place), the place being "left" or "right"
-    for an edge margin or the position in the row of the finger left of a gap.
     """
 
-    def __init__(self, fingers, rows, arithmetic, internal, nets, room=None):
+    def __init__(self, fingers, rows, arithmetic, internal, nets):
         self.a, self.nets = arithmetic, nets
-        room = room or {}
         self.rows = {row: [(fingers[k], flipped) for k, flipped in ordering] for row, ordering in rows.items()}
-        self.gaps = {row: [arithmetic.gap(left, right, left_flipped, right_flipped, internal) + room.get((row, k), 0)
-                           for k, ((left, left_flipped), (right, right_flipped)) in enumerate(zip(placed, placed[1:]))]
+        self.gaps = {row: [arithmetic.gap(left, right, left_flipped, right_flipped, internal)
+                           for (left, left_flipped), (right, right_flipped) in zip(placed, placed[1:])]
                      for row, placed in self.rows.items()}
         self.tails = {row: [sum(gaps[k:]) for k in range(len(gaps) + 1)] for row, gaps in self.gaps.items()}
-        self.start = {row: arithmetic.margin + room.get((row, "left"), 0) for row in self.rows}
-        self.end = {row: arithmetic.margin + room.get((row, "right"), 0) for row in self.rows}
         self.best, self.found = 0, None
 
     def least(self, bound):
@@ -229,8 +227,8 @@ class Packing:
         a, least = self.a, 0
         for row, tails in self.tails.items():
             placed = counts[row]
-            start = last[row] if placed else self.start[row]
-            least = max(least, start + tails[max(placed - 1, 0)] + self.end[row])
+            start = last[row] if placed else a.margin
+            least = max(least, start + tails[max(placed - 1, 0)] + a.margin)
         if crossings:
             least = max(least, crossings[-1][0] + a.crossing_edge)
         return least
@@ -268,7 +266,7 @@ class Packing:
         a = self.a
         members = tuple((row, counts[row]) for row in rows)
         gate = self.rows[rows[0]][counts[rows[0]]][0].gate
-        x = max(last[row] + self.gaps[row][counts[row] - 1] if counts[row] else self.start[row] for row in rows)
+        x = max(last[row] + self.gaps[row][counts[row] - 1] if counts[row] else a.margin for row in rows)
 
         # bare, where a bar joins it
         bare = x
@@ -306,7 +304,7 @@ def least_width(source, rules, limits=None):
 
     Every candidate that fits a width is handed to the router before the next width is opened, so the first
     width where one routes is the least, unless a narrower try was undecided. A candidate is tried again at every
-    greater width, in the same packed columns of a wider cell and with more room, as the placement model offers
+    greater width, its packed columns in a wider cell and its room arranged anew, as the placement model offers
     an excluded ordering again one site wider. Each try routes the packed arrangement and, where that fails, the
     arrangement with room. A failure proven by the rim order holds in every arrangement at every width, so it
     skips the second and retires the candidate.
@@ -323,7 +321,6 @@ def least_width(source, rules, limits=None):
         raise EnumerationError(f"{source.path}: {source.name}: a static CMOS cell needs fingers in both rows")
     listed = math.prod(count_orderings([fingers[k] for k in ks]) for ks in members.values())
     result = Result(source.name, None, {}, None, listed, 0, 0)
-    walls = {row: all(planning.walled(rules, row, fingers[k].width) for k in ks) for row, ks in members.items()}
 
     def stop(limit):
         result.finished, result.limit = False, f"{limits[limit]} {limit}"
@@ -340,8 +337,7 @@ def least_width(source, rules, limits=None):
                 return None
         return sorted(found)
 
-    def routes(orderings, path, sites, room):
-        placement = place(fingers, orderings, path, sites, rules, arithmetic, room)
+    def routed(placement):
         plan = planning.build(source.name, placement, source.circuit.ports, rules)
         router = Router(plan, source.circuit.ports, rules)
         return router.routes(), router.by_order, placement
@@ -350,16 +346,20 @@ def least_width(source, rules, limits=None):
         """One try of a pair at a width, packed and then with room; True where it routes."""
         orderings, path = dict(zip(("p", "n"), pair)), packed[pair][1]
         result.tries += 1
-        verdict, by_order, placement = routes(orderings, path, sites, room=False)
+        verdict, by_order, placement = routed(place(fingers, orderings, path, sites, rules, arithmetic))
         undecided = verdict is None
         if by_order:
             result.by_order += 1
             retired.add(pair)
         elif not verdict:
-            spread = with_room(fingers, orderings, path, sites * rules.site, arithmetic, internal, nets, walls)
+            try:
+                spread, placed = with_room(source, orderings, sites, placement, rules)
+            except PlaceError:
+                spread, placed, undecided = None, True, True
+            result.refused += not placed
             if spread is not None:
                 result.with_room += 1
-                verdict, by_order, placement = routes(orderings, spread, sites, room=True)
+                verdict, by_order, placement = routed(spread)
                 undecided |= verdict is None
                 if by_order:
                     retired.add(pair)
@@ -414,84 +414,25 @@ def least_width(source, rules, limits=None):
 # ------------------------------------------------------------------
 # Arrangement with room
 # ------------------------------------------------------------------
-def room_places(fingers, orderings, nets, walls):
-    """Places where a net of both rows leaves a walled row across the gate track, keyed as Packing reads room.
+def with_room(source, orderings, sites, packed, rules):
+    """The placement model's arrangement with room of a pair held at sites, as the generator arranges it, and
+    whether the model places the pair at that width at all. The arrangement is None where the model does not, the
+    pair has no place for room, or the room leaves every finger where packed stands.
 
-    In a row whose every contact reaches its rail, a contact of such a net is left across the gate track,
-    beside the cell's edge or between the gates on either side of it. A place is named by the finger on its
-    left, as the placement's own rooms are.
+    A model of the cell's own is built for each pair, so that no earlier try shapes the solve.
     """
-    found = []
-    for row, ordering in orderings.items():
-        if not walls[row]:
-            continue
-        sides = []
-        for k, flipped in ordering:
-            finger = fingers[k]
-            sides.append((finger.source, finger.drain) if flipped else (finger.drain, finger.source))
-        if sides[0][0] in nets:
-            found.append((row, "left"))
-        found += [(row, index) for index, (_, right) in enumerate(sides[:-1]) if right in nets]
-        if sides[-1][1] in nets:
-            found.append((row, "right"))
-    return found
+    model = Model(source.fingers, source.circuit.ports, rules)
+    held = model.solve(model.holding(orderings) + [model.at_least(sites)])
+    if held is None or held.sites != sites:
+        return None, False
+    spread = model.solve(model.held() + [model.at_least(sites)], room=held)
+    if spread is None or spread.sites != sites or same_places(spread, packed):
+        return None, True
+    return spread, True
 
 
-def with_room(fingers, orderings, path, limit, arithmetic, internal, nets, walls):
-    """The packed columns of a pair given room at each place of room_places, within limit; None where the
-    pair has no such place or the room leaves every column where it was.
-
-    Each place is given the most room up to its cap that still lets the pair pack within limit, and the packing
-    takes what is left. The edges come first, the right one before the left, and then the gaps from right to
-    left, which lengthen the fewest nets, as the placement model's spans and packing would have it. The model
-    settles ties between arrangements of equal room by its own sums, so the columns may differ from its
-    arrangement where the slack is short of every cap.
-    """
-    places = room_places(fingers, orderings, nets, walls)
-    if not places:
-        return None
-    x = {}
-    for item in path:
-        if isinstance(item, Column):
-            for member in item.members:
-                x[member] = item.x
-
-    def rank(place):
-        row, at = place
-        return (0, 0) if at == "right" else (1, 0) if at == "left" else (2, -x[row, at + 1])
-
-    room = {}
-    for place in sorted(places, key=rank):
-
-        def fits(extra):
-            return Packing(fingers, orderings, arithmetic, internal, nets, room | {place: extra}).least(limit)
-
-        # most room on the grid, the cap first and then by halving
-        low, high = 0, arithmetic.room // arithmetic.grid
-        if fits(high * arithmetic.grid):
-            low = high
-        else:
-            high -= 1
-        while low < high:
-            middle = (low + high + 1) // 2
-            if fits(middle * arithmetic.grid):
-                low = middle
-            else:
-                high = middle - 1
-        room[place] = low * arithmetic.grid
-
-    found = Packing(fingers, orderings, arithmetic, internal, nets, room).least(limit)
-    if found is None or columns_of(found[1]) == columns_of(path):
-        return None
-    return found[1]
-
-
-def columns_of(path):
-    return [(item.x, item.centre) for item in path if isinstance(item, Column)]
-
-
-def place(fingers, orderings, path, sites, rules, arithmetic, room=False):
-    """A placement record of one candidate's columns, as the planner and router read it."""
+def place(fingers, orderings, path, sites, rules, arithmetic):
+    """A placement record of one packed candidate, as the planner and router read it."""
     placed, crossings = {}, {}
     for item in path:
         if isinstance(item, Column):
@@ -508,7 +449,7 @@ def place(fingers, orderings, path, sites, rules, arithmetic, room=False):
                     and placed[right].x - placed[left].x <= arithmetic.bar):
                 placed[left].joined = True
     ordered = [placed[k] for k in range(len(fingers))]
-    return Placement(sites * rules.site, sites, ordered, columns(ordered), crossings, room=room)
+    return Placement(sites * rules.site, sites, ordered, columns(ordered), crossings)
 
 
 def writable(path):
@@ -554,13 +495,15 @@ def main(argv=None):
                                    "limit": result.limit, "limits": dict(LIMITS, **limits),
                                    "listed": result.listed, "visited": result.visited, "packed": result.packed,
                                    "tries": result.tries, "with_room": result.with_room,
-                                   "by_order": result.by_order, "arrangement": result.arrangement,
+                                   "by_order": result.by_order, "refused": result.refused,
+                                   "arrangement": result.arrangement,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
                                    "rows": rows, "failure": result.failure()}
             verdict = f"{result.sites} sites {result.arrangement}" if result.sites else "no width routed"
             print(f"{source.name}: {verdict}, {'proven' if result.proven else 'not proven'}, {result.listed} "
                   f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} tries "
-                  f"({result.with_room} again with room, {result.by_order} failed by the rim order), "
+                  f"({result.with_room} again with room, {result.by_order} failed by the rim order, "
+                  f"{result.refused} refused by the placement model), "
                   f"{len(result.undecided)} undecided, {result.seconds:.1f} s of CPU")
             for row, text in rows.items():
                 print(f"  {row}: {text}")
