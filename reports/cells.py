@@ -145,7 +145,8 @@ def markdown(table, command, cases=(), drawn_cases=()):
         "Times are CPU seconds of one process.",
         "",
         "Both searches try each ordering at a width packed and, where that does not route, once more with room "
-        "where nets of both rows must pass the gate track. A proven width is the least over every ordering and "
+        "where nets of both rows must pass the gate track, an arrangement that the enumeration takes from the "
+        "placement model. A proven width is the least over every ordering and "
         "orientation of the fingers in those two arrangements. Other spreads of the slack are not tried, so an "
         "ordering that fails in both could still route narrower in a third.",
         "",

@@ -8,10 +8,10 @@ orderings and packs them by its own arithmetic, apart from the placement model, 
 same planner and router, with the same count limits.
 
 A pair whose packed arrangement does not route is arranged once more with room, as the generator does, and that
-arrangement is the placement model's own, solved with the pair's ordering held at its width. The enumeration's
-own shares of the slack (the most room at each place, given in every order of the places) did not arrange alike:
-for a22oi_out_floor they gave 0.23 um of room at 6 sites where the model gives 0.28 um, and only the model's
-arrangement routes there. So the second arrangement is not an answer apart from the placement model.
+arrangement is the placement model's own, solved with the pair's ordering held at its width. Shares of the slack
+worked out here, the most room at each place in turn, did not arrange alike: they gave a22oi_out_floor less room
+at 6 sites than the model does, and only the model's arrangement routes there. So the second arrangement is not
+an answer apart from the placement model.
 """
 import argparse
 import json

@@ -164,7 +164,7 @@ the same list of tries.
 ## 4 Enumeration and pin access
 
 `python -m ogtop.layout.enumerate NETLIST... [--report FILE]` finds each cell's
-least width a second way, apart from the CP-SAT model. It lists the orderings
+least width a second way, apart from the CP-SAT search. It lists the orderings
 and orientations of each row's fingers, with the fingers of one device in a
 fixed order, and works out each row's width from the rule table. Each pair of
 rows is then packed on the gate track, over every interleaving of their gate
@@ -172,17 +172,23 @@ columns, with the same pad, poly bar and crossing rules as the placement. Every
 pair that fits a width goes to the same router before the next width is opened,
 and each is tried again at every greater width, as the placement model offers an
 excluded ordering again. A try routes the packed columns and, where they do not
-route, the same pair with room. Each place where a net of both rows leaves a
-walled row (section 3) is given up to 0.25 um past its least gap, the right edge
-first, then the left edge, then the gaps from right to left, and the packing
-takes what is left. The places and the room are worked out by the enumeration,
-and only whether a row is walled is read from the planner. A failure proven by the
-rim order skips the second arrangement and drops the pair at every width.
+route, the same pair arranged with room by the placement model (section 3), with
+the pair's ordering held at that width. This second arrangement is shared with
+the generator rather than worked out apart, so that both searches arrange alike.
+Shares of the slack worked out by the enumeration itself, the most room at each
+place in turn with the edges first, proved a22oi_out_floor 7 sites wide (`python
+-m ogtop.layout.enumerate tests/cases/cells/ogtop__a22oi_out_floor.spice
+--unproven` at c40fcf6, 126.5 s of CPU), where the model's arrangement routes it
+at 6. A pair that the model does not place at that width, because its rim-order
+rule refuses the ordering, has no arrangement with room. A failure that the
+router proves by the rim order skips the second arrangement and drops the pair
+at every width.
 
 The first width where a try routes is the least in the same sense as the
 generator's proven width, the least over every ordering and orientation in the
 packed arrangement and the arrangement with room, with other spreads of the
-slack not tried. A routing solve at its limit is undecided, and an undecided try
+slack not tried. A routing solve at its limit is undecided, as is a try whose
+arrangement with room reaches the placement solve's limit, and an undecided try
 at a narrower width leaves the answer not proven. The rows, pairs and routing
 tries are each limited by a count. A cell whose width is not routed or not
 proven ends the run with status 1 and writes no report, so an earlier report
