@@ -129,7 +129,7 @@ build/enumerate/%.json: cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) r
 build/enumerate/%.json: tests/cases/cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env
 	$(PY) -m ogtop.layout.enumerate $< --report $@
 
-# a run of over an hour for a22oi_2, not part of CI, whose report is written unproven
+# about 700 s of CPU for a22oi_2, past the tests stage, so not part of CI; a report is written even unproven
 enumerate-cases: $$(APART)
 
 build/enumerate-cases/%.json: cells/%.spice $(wildcard ogtop/*.py ogtop/layout/*.py) rules/row.toml | env

@@ -50,7 +50,7 @@ Other targets are listed in the following table.
 | `make cases` | the generator's own cases of 6 to 12 fingers and three sized variants of a22oi_1, listed in signoff/cases.toml, drawn into build/cases/ |
 | `make signoff-cases` | drc, lvs, lef and abutment of those cases |
 | `make enumerate` | the least width of each logic cell of at most eight fingers and of the case nor4_1, by listing every ordering, in build/enumerate/ |
-| `make enumerate-cases` | the same, to its count limits, for larger cells and the 16-finger case a22oi_2, in build/enumerate-cases/; over an hour, not part of CI |
+| `make enumerate-cases` | the same, to its count limits, for larger cells and the 16-finger case a22oi_2, in build/enumerate-cases/; about 700 s of CPU for a22oi_2, not part of CI |
 | `make pin-access` | OpenROAD's pin access on a small placement of the cells, in build/pin_access/ |
 | `make report` | reports/cells.md, from the drawing and enumeration figures, the 16-finger case included |
 | `make test` | the cases, the enumeration and the pin access, then pytest |
@@ -193,16 +193,18 @@ at a narrower width leaves the answer not proven. The rows, pairs and routing
 tries are each limited by a count. A cell whose width is not routed or not
 proven ends the run with status 1 and writes no report, so an earlier report
 stays as it was and make runs the enumeration again. `--unproven` writes the
-report and exits 0 all the same, for a case such as a22oi_2 whose listing passes
-the count limits.
+report and exits 0 all the same, for a cell past eight fingers whose search may
+stop at its count limits.
 
 `make enumerate`, which CI runs, covers the logic cells of at most eight
 fingers, as `python -m ogtop.layout.fingers` counts them from the folded
 netlists, and the case nor4_1, which the generator routes only with room. The
 test requires the solver's width to equal the enumeration's for each of them,
-both proven. Larger cells and cases, a22oi_2 among them, are enumerated by
-`make enumerate-cases` outside CI, and a width that this search does not prove
-stands as a row of signoff/pending.
+both proven. Library cells of more than eight fingers and the case a22oi_2 are
+enumerated by `make enumerate-cases` outside CI, because their branch and bound
+takes longer than the tests stage, and each stands as a row of signoff/pending.
+That target's command for a22oi_2, run at 84c9217 on one core, proved 10 sites,
+the generator's width, in 41 tries and 698.7 s of CPU (reports/cells.md).
 
 `make pin-access` places every logic cell in four rows (N, FS, FN and S),
 abutting each other and the tap and fill cells, with the rule table's met1
