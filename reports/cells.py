@@ -15,7 +15,7 @@ from ogtop.layout.cell import FIXED
 
 HS_LEF = "platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"
 PREFIX = "ogtop__"
-NUMBERS = ("sites", "seconds", "listed", "tries")
+NUMBERS = ("sites", "seconds", "listed", "tries", "with_room")
 SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", re.M)
 
 
@@ -80,17 +80,18 @@ def figures(stats, keys, path, cell, nullable=()):
     return stats
 
 
-def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files):
-    """The table's rows, one a logic cell, from the drawing figures of drawn_file and the enumeration figures
-    of each cell's file in enumerated_files."""
+def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files, drawn_files=None):
+    """The table's rows, one a logic cell, from the drawing figures of drawn_file (or of the cell's file in
+    drawn_files) and the enumeration figures of each cell's file in enumerated_files."""
     table = []
     for cell, stats in sorted(drawn.items()):
         if FIXED.fullmatch(cell):
             continue
-        stats = figures(stats, ("sites", "width", "seconds", "tries", "rows"), drawn_file, cell)
+        where = (drawn_files or {}).get(cell, drawn_file)
+        stats = figures(stats, ("sites", "width", "seconds", "tries", "rows"), where, cell)
         if cell not in enumerated:
-            raise ReportError(f"{drawn_file}: {cell} has no enumeration report")
-        listed = figures(enumerated[cell], ("sites", "proven", "seconds", "listed", "tries"),
+            raise ReportError(f"{where}: {cell} has no enumeration report")
+        listed = figures(enumerated[cell], ("sites", "proven", "seconds", "listed", "tries", "with_room"),
                          enumerated_files[cell], cell, nullable=("sites",))
         short = cell.removeprefix(PREFIX)
         least = listed["sites"] if listed["sites"] is not None else "none"
@@ -98,7 +99,8 @@ def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files
             "cell": cell, "sites": stats["sites"], "area": stats["sites"] * site_um * height_um,
             "solver": f"{stats['seconds']:.1f}", "solver_width": stats["width"], "tries": stats["tries"],
             "least": least, "least_proven": "proven" if listed["proven"] else "not proven",
-            "listed": listed["listed"], "routed": listed["tries"], "enumeration": f"{listed['seconds']:.1f}",
+            "listed": listed["listed"], "routed": listed["tries"], "with_room": listed["with_room"],
+            "enumeration": f"{listed['seconds']:.1f}",
             "hs": hs.get(short) if hs.get(short) is not None else "none", "equal": least == stats["sites"],
             "solver_rows": stats["rows"], "least_rows": listed.get("rows", {}),
         })
@@ -108,11 +110,11 @@ def rows(drawn, enumerated, hs, site_um, height_um, drawn_file, enumerated_files
 
 
 def case_rows(enumerated, files):
-    """One row a generator case past eight fingers, from its enumeration report, which may be unproven."""
+    """One row a cell or case past eight fingers, from its enumeration report, which may be unproven."""
     table = []
     for cell, stats in sorted(enumerated.items()):
-        listed = figures(stats, ("sites", "proven", "seconds", "listed", "visited", "tries", "packed", "failure"),
-                         files[cell], cell, nullable=("sites",))
+        listed = figures(stats, ("sites", "proven", "seconds", "listed", "visited", "tries", "with_room", "packed",
+                                 "failure"), files[cell], cell, nullable=("sites",))
         for key in ("visited", "packed"):
             if not isinstance(listed[key], int) or isinstance(listed[key], bool):
                 raise ReportError(f"{files[cell]}: {cell}: {key} is {json.dumps(listed[key])}, not a number")
@@ -120,32 +122,44 @@ def case_rows(enumerated, files):
             raise ReportError(f"{files[cell]}: {cell}: proven and failure disagree")
         table.append({"cell": cell, "least": listed["sites"] if listed["sites"] is not None else "none",
                       "listed": listed["listed"], "visited": listed["visited"], "packed": listed["packed"],
-                      "routed": listed["tries"],
+                      "routed": listed["tries"], "with_room": listed["with_room"],
                       "seconds": f"{listed['seconds']:.1f}", "result": listed["failure"] or "proven"})
     return table
 
 
-def markdown(table, command, cases=()):
+def markdown(table, command, cases=(), drawn_cases=()):
+    opening = ("Each logic cell's width as the CP-SAT placement drew it, beside the least width found by listing "
+               "every ordering and orientation of its fingers (ogtop.layout.enumerate) and the width of the kit's "
+               "sky130_fd_sc_hs cell of the same name, read from the hs platform's merged LEF. ")
+    if drawn_cases:
+        opening += (f"The table also holds the generator's {'case' if len(drawn_cases) == 1 else 'cases'} "
+                    f"{', '.join(sorted(drawn_cases))}, drawn by `make cases`, which CI enumerates beside the "
+                    "library. ")
     lines = [
         "# Cell widths",
         "",
         f"Generated by reports/cells.py, run by `{command}`; do not edit.",
         "",
-        "Each logic cell's width as the CP-SAT placement drew it, beside the least width found by listing every",
-        "ordering and orientation of its fingers (ogtop.layout.enumerate) and the width of the kit's",
-        "sky130_fd_sc_hs cell of the same name, read from the hs platform's merged LEF. Times are CPU seconds of",
-        "one process.",
+        opening + "Times are CPU seconds of one process.",
         "",
-        "The following table gives the widths and times.",
+        "Both searches try each ordering at a width packed and, where that does not route, once more with room "
+        "where nets of both rows must pass the gate track, an arrangement that the enumeration takes from the "
+        "placement model. A proven width is the least over every ordering and "
+        "orientation of the fingers in those two arrangements. Other spreads of the slack are not tried, so an "
+        "ordering that fails in both could still route narrower in a third.",
         "",
-        "| Cell | Sites | Area (um2) | Solver (s) | Width | Tries | Enumeration | Listed | Routed | Enumeration (s) "
-        "| Equal | hs sites |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "The following table gives the widths and times. Routed counts the enumeration's tries, and With room "
+        "those of them arranged again with room.",
+        "",
+        "| Cell | Sites | Area (um2) | Solver (s) | Width | Tries | Enumeration | Listed | Routed | With room "
+        "| Enumeration (s) | Equal | hs sites |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in table:
         lines.append(f"| {row['cell']} | {row['sites']} | {row['area']:.4f} | {row['solver']} | {row['solver_width']} "
                      f"| {row['tries']} | {row['least']} ({row['least_proven']}) | {row['listed']} | {row['routed']} "
-                     f"| {row['enumeration']} | {'yes' if row['equal'] else 'no'} | {row['hs']} |")
+                     f"| {row['with_room']} | {row['enumeration']} | {'yes' if row['equal'] else 'no'} "
+                     f"| {row['hs']} |")
     lines += ["", "The following table gives each row's ordering, as diffusion nets and [gates] from left to right,"
               " with | at a diffusion break.", "",
               "| Cell | Row | Solver | Enumeration |", "|---|---|---|---|"]
@@ -154,26 +168,27 @@ def markdown(table, command, cases=()):
             solved, least = (row[key].get(side, "").replace("|", "\\|") for key in ("solver_rows", "least_rows"))
             lines.append(f"| {row['cell']} | {side} | {solved} | {least} |")
     if cases:
-        lines += ["", "The generator's cases of more than eight fingers are enumerated by branch and bound over each "
-                  "row's orderings, with equal fingers in a fixed order, within the count limits of "
-                  "ogtop.layout.enumerate. The following table gives what each run listed, packed and routed, and "
-                  "its result. Orderings counts every ordering and orientation of both rows, and Reached the row "
-                  "orderings that the branch and bound reached at the widths it tried.", "",
-                  "| Case | Least routed | Orderings | Reached | Packed | Routed | Enumeration (s) | Result |",
-                  "|---|---|---|---|---|---|---|---|"]
+        lines += ["", "Cells and cases of more than eight fingers are enumerated apart from CI (`make enumerate-cases`), "
+                  "by branch and bound over each row's orderings, with equal fingers in a fixed order, within the "
+                  "count limits of ogtop.layout.enumerate. The following table gives what each run listed, packed "
+                  "and routed, and its result. Orderings counts every ordering and orientation of both rows, and "
+                  "Reached the row orderings that the branch and bound reached at the widths it tried.", "",
+                  "| Case | Least routed | Orderings | Reached | Packed | Routed | With room | Enumeration (s) "
+                  "| Result |",
+                  "|---|---|---|---|---|---|---|---|---|"]
         for row in cases:
             lines.append(f"| {row['cell']} | {row['least']} | {row['listed']} | {row['visited']} | {row['packed']} "
-                         f"| {row['routed']} | {row['seconds']} | {row['result']} |")
+                         f"| {row['routed']} | {row['with_room']} | {row['seconds']} | {row['result']} |")
     return "\n".join(lines) + "\n"
 
 
-def reports_in(folder):
-    """Each cell's enumeration figures in a folder of reports, and the file that holds them."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ReportError(f"{folder}: no such folder of enumeration reports")
+def reports_in(*folders):
+    """Each cell's enumeration figures in folders of reports, and the file that holds them."""
     found, files = {}, {}
-    for path in sorted(folder.glob("*.json")):
+    for folder in map(Path, folders):
+        if not folder.is_dir():
+            raise ReportError(f"{folder}: no such folder of enumeration reports")
+    for path in sorted(path for folder in map(Path, folders) for path in folder.glob("*.json")):
         for cell, stats in load(path).items():
             if cell in found:
                 raise ReportError(f"{path}: {cell} is reported in {files[cell]} already")
@@ -185,7 +200,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the cell table of reports/cells.md.")
     parser.add_argument("drawn", help="the generator's --report file, build/report/cells.json")
     parser.add_argument("enumerated", help="folder of the enumeration's reports, build/enumerate")
-    parser.add_argument("--cases", help="folder of the enumeration's reports of cases past eight fingers")
+    parser.add_argument("--cases", help="folder of the enumeration's reports of cells and cases past eight fingers")
+    parser.add_argument("--case-drawn", action="append", default=[], metavar="FILE",
+                        help="the generator's --report of a case that CI enumerates, whose rows join the table")
     options = parser.parse_args(argv)
     try:
         flow = os.environ.get("FLOW_HOME")
@@ -195,12 +212,20 @@ def main(argv=None):
         if not hs_lef.exists():
             raise ReportError(f"{hs_lef} is missing")
         drawn = load(options.drawn)
-        enumerated, enumerated_files = reports_in(options.enumerated)
+        drawn_cases, drawn_files = {}, {}
+        for path in options.case_drawn:
+            for cell, stats in load(path).items():
+                if cell in drawn or cell in drawn_cases:
+                    raise ReportError(f"{path}: {cell} is drawn in another report already")
+                drawn_cases[cell], drawn_files[cell] = stats, path
+        # a cell past eight fingers has its enumeration among the cases
+        folders = [options.enumerated] + ([options.cases] if options.cases else [])
+        enumerated, enumerated_files = reports_in(*folders)
         rules = rule_table.load()
         site, height = rules.site / rule_table.NM, rules.height / rule_table.NM
-        names = [cell.removeprefix(PREFIX) for cell in drawn]
+        names = [cell.removeprefix(PREFIX) for cell in drawn | drawn_cases]
         hs = hs_widths(read(hs_lef), names, site)
-        table = rows(drawn, enumerated, hs, site, height, options.drawn, enumerated_files)
+        table = rows(drawn | drawn_cases, enumerated, hs, site, height, options.drawn, enumerated_files, drawn_files)
         cases = []
         if options.cases:
             found, files = reports_in(options.cases)
@@ -210,7 +235,7 @@ def main(argv=None):
     except (ReportError, OgtopError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(markdown(table, "make report", cases))
+    sys.stdout.write(markdown(table, "make report", cases, list(drawn_cases)))
     return 0
 
 

@@ -3,8 +3,15 @@
 # ------------------------------------------------------------------
 """Exhaustive enumeration of finger orderings, as a second answer to the CP-SAT placement.
 
-It shares the rule table, the netlist reader and the folding of devices with the generator, and none of the
-placement model. Its placements go to the same planner and router, with the same count limits.
+It shares the rule table, the netlist reader and the folding of devices with the generator. It lists the
+orderings and packs them by its own arithmetic, apart from the placement model, and its placements go to the
+same planner and router, with the same count limits.
+
+A pair whose packed arrangement does not route is arranged once more with room, as the generator does, and that
+arrangement is the placement model's own, solved with the pair's ordering held at its width. Shares of the slack
+worked out here, the most room at each place in turn, did not arrange alike: they gave a22oi_out_floor less room
+at 6 sites than the model does, and only the model's arrangement routes there. So the second arrangement is not
+an answer apart from the placement model.
 """
 import argparse
 import json
@@ -19,8 +26,8 @@ from ..errors import OgtopError
 from ..files import publish
 from . import LayoutError
 from . import plan as planning
-from .cell import load
-from .place import Placed, Placement, columns
+from .cell import load, same_places
+from .place import Model, Placed, Placement, PlaceError, columns
 from .plan import describe
 from .route import Router
 
@@ -52,6 +59,16 @@ class Result:
     finished: bool = True  # every candidate that could beat the answer was decided
     limit: str | None = None  # the count limit that stopped the search, as "COUNT KIND"
     seconds: float = 0.0
+    with_room: int = 0  # tries routed again in the arrangement with room
+    by_order: int = 0  # tries proven unroutable by the rim order, which skip the arrangement with room
+    refused: int = 0  # tries whose pair the placement model does not place at that width, so has no room for
+    widest: int | None = None  # sites where every pair first fitted, the last width tried where none routed
+
+    @property
+    def arrangement(self):
+        if self.placement is None:
+            return None
+        return "with room" if self.placement.room else "packed"
 
     @property
     def proven(self):
@@ -66,7 +83,8 @@ class Result:
         narrower = sum(1 for sites in self.undecided if self.sites is None or sites < self.sites)
         if self.sites is None:
             told = f", {narrower} of them undecided by the router" if narrower else ""
-            return f"not routed, no ordering routed at any width in {self.tries} tries{told}"
+            return (f"not routed, no ordering routed at any width up to {self.widest} sites, where every ordering "
+                    f"fits, in {self.tries} tries{told}")
         return (f"{self.sites} sites not proven, the router left {narrower} narrower "
                 f"{'try' if narrower == 1 else 'tries'} undecided")
 
@@ -284,8 +302,12 @@ class Packing:
 def least_width(source, rules, limits=None):
     """The least width at which some ordering routes, trying candidates in order of increasing width.
 
-    Every candidate that fits a width is handed to the router at its packed positions before the next width is
-    opened, so the first width where one routes is the least, unless a narrower candidate was undecided.
+    Every candidate that fits a width is handed to the router before the next width is opened, so the first
+    width where one routes is the least, unless a narrower try was undecided. A candidate is tried again at every
+    greater width, its packed columns in a wider cell and its room arranged anew, as the placement model offers
+    an excluded ordering again one site wider. Each try routes the packed arrangement and, where that fails, the
+    arrangement with room. A failure proven by the rim order holds in every arrangement at every width, so it
+    skips the second and retires the candidate.
     """
     limits = dict(LIMITS, **(limits or {}))
     started = time.process_time()
@@ -315,41 +337,98 @@ def least_width(source, rules, limits=None):
                 return None
         return sorted(found)
 
-    fitted, sites = set(), 1
-    while len(fitted) < listed:
+    def routed(placement):
+        plan = planning.build(source.name, placement, source.circuit.ports, rules)
+        router = Router(plan, source.circuit.ports, rules)
+        return router.routes(), router.by_order, placement
+
+    def attempt(pair, sites):
+        """One try of a pair at a width, packed and then with room; True where it routes."""
+        orderings, path = dict(zip(("p", "n"), pair)), packed[pair][1]
+        result.tries += 1
+        verdict, by_order, placement = routed(place(fingers, orderings, path, sites, rules, arithmetic))
+        undecided = verdict is None
+        if by_order:
+            result.by_order += 1
+            retired.add(pair)
+        elif not verdict:
+            try:
+                spread, placed = with_room(source, orderings, sites, placement, rules)
+            except PlaceError:
+                spread, placed, undecided = None, True, True
+            result.refused += not placed
+            if spread is not None:
+                result.with_room += 1
+                verdict, by_order, placement = routed(spread)
+                undecided |= verdict is None
+                if by_order:
+                    retired.add(pair)
+        if verdict:
+            result.sites, result.placement, result.rows = sites, placement, orderings
+            result.seconds = time.process_time() - started
+            return True
+        if undecided:
+            result.undecided.append(sites)
+        return False
+
+    packed, retired, sites = {}, set(), 1
+    while True:
         limit = sites * rules.site
         rows = {row: listing(row, limit) for row in members}
         if None in rows.values():
             return stop("rows")
-        fits = []
-        for p_width, p_order in rows["p"]:
-            for n_width, n_order in rows["n"]:
-                if (p_order, n_order) in fitted:
+
+        # pairs that fitted a narrower width, narrowest first
+        for _, pair in sorted((width, pair) for pair, (width, _) in packed.items() if pair not in retired):
+            if result.tries >= limits["tries"]:
+                return stop("tries")
+            if attempt(pair, sites):
+                return result
+
+        # pairs that fit this width for the first time, each tried once it packs
+        for _, p_order in rows["p"]:
+            for _, n_order in rows["n"]:
+                pair = (p_order, n_order)
+                if pair in packed:
                     continue
                 result.packed += 1
                 if result.packed > limits["candidates"]:
                     return stop("candidates")
-                found = Packing(fingers, {"p": p_order, "n": n_order}, arithmetic, internal, nets).least(limit)
-                if found:
-                    fitted.add((p_order, n_order))
-                    fits.append((found[0], p_order, n_order, found[1]))
-        for width, p_order, n_order, path in sorted(fits):
-            if result.tries >= limits["tries"]:
-                return stop("tries")
-            result.tries += 1
-            placement = place(fingers, {"p": p_order, "n": n_order}, path, sites, rules, arithmetic)
-            plan = planning.build(source.name, placement, source.circuit.ports, rules)
-            verdict = Router(plan, source.circuit.ports, rules).routes()
-            if verdict:
-                result.sites, result.placement = sites, placement
-                result.rows = {"p": p_order, "n": n_order}
-                result.seconds = time.process_time() - started
-                return result
-            if verdict is None:
-                result.undecided.append(sites)
+                found = Packing(fingers, dict(zip(("p", "n"), pair)), arithmetic, internal, nets).least(limit)
+                if not found:
+                    continue
+                packed[pair] = found
+                if result.tries >= limits["tries"]:
+                    return stop("tries")
+                if attempt(pair, sites):
+                    return result
+
+        # past the width where every pair fits, only the slack grows
+        if len(packed) == listed:
+            result.widest = sites
+            result.seconds = time.process_time() - started
+            return result
         sites += 1
-    result.seconds = time.process_time() - started
-    return result
+
+
+# ------------------------------------------------------------------
+# Arrangement with room
+# ------------------------------------------------------------------
+def with_room(source, orderings, sites, packed, rules):
+    """The placement model's arrangement with room of a pair held at sites, as the generator arranges it, and
+    whether the model places the pair at that width at all. The arrangement is None where the model does not, the
+    pair has no place for room, or the room leaves every finger where packed stands.
+
+    A model of the cell's own is built for each pair, so that no earlier try shapes the solve.
+    """
+    model = Model(source.fingers, source.circuit.ports, rules)
+    held = model.solve(model.holding(orderings) + [model.at_least(sites)])
+    if held is None or held.sites != sites:
+        return None, False
+    spread = model.solve(model.held() + [model.at_least(sites)], room=held)
+    if spread is None or spread.sites != sites or same_places(spread, packed):
+        return None, True
+    return spread, True
 
 
 def place(fingers, orderings, path, sites, rules, arithmetic):
@@ -415,14 +494,17 @@ def main(argv=None):
             report[source.name] = {"sites": result.sites, "proven": result.proven, "finished": result.finished,
                                    "limit": result.limit, "limits": dict(LIMITS, **limits),
                                    "listed": result.listed, "visited": result.visited, "packed": result.packed,
-                                   "tries": result.tries,
+                                   "tries": result.tries, "with_room": result.with_room,
+                                   "by_order": result.by_order, "refused": result.refused,
+                                   "arrangement": result.arrangement,
                                    "undecided": len(result.undecided), "seconds": round(result.seconds, 1),
                                    "rows": rows, "failure": result.failure()}
-            verdict = f"{result.sites} sites" if result.sites else "no width routed"
+            verdict = f"{result.sites} sites {result.arrangement}" if result.sites else "no width routed"
             print(f"{source.name}: {verdict}, {'proven' if result.proven else 'not proven'}, {result.listed} "
-                  f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} routed, "
-                  f"{len(result.undecided)} "
-                  f"undecided, {result.seconds:.1f} s of CPU")
+                  f"orderings, {result.visited} row orderings reached, {result.packed} packed, {result.tries} tries "
+                  f"({result.with_room} again with room, {result.by_order} failed by the rim order, "
+                  f"{result.refused} refused by the placement model), "
+                  f"{len(result.undecided)} undecided, {result.seconds:.1f} s of CPU")
             for row, text in rows.items():
                 print(f"  {row}: {text}")
 
