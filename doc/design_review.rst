@@ -357,11 +357,13 @@ and G5 belong to later steps and stay open as rows of signoff/pending.
      - Test: the solver's width equals the enumeration on inv_1, nand2_1 and
        a22oi_1, each reported as proven.
      - Exists. tests/test_enumerate.py requires the width of every logic
-       cell in build/report/cells.json (``make cells``) to equal the least
-       width of ogtop.layout.enumerate (``make enumerate``), both proven.
-       In the run of reports/cells.md they are equal: inv_1 2, nand2_1 3 and
-       a22oi_1 6 sites. tests/test_cells.py requires a pending row for any
-       library cell whose width is not proven.
+       cell of at most eight fingers in build/report/cells.json
+       (``make cells``), and of the case nor4_1, to equal the least width of
+       ogtop.layout.enumerate (``make enumerate``), both proven. In the run of
+       reports/cells.md they are equal: inv_1 2, nand2_1 3, a22oi_1 5 and
+       nor4_1 6 sites. tests/test_cells.py requires a pending row for any
+       library cell whose width is not proven. Section 8 gives what "proven"
+       covers.
    * - G2
      - The study budget closes at about 121 minutes on eight cores with 4
        core-seconds an evaluation, once the 200-draw runs and 144 layouts are
@@ -705,12 +707,16 @@ The findings are listed in the following table with their state.
      - Above eight fingers the enumeration is branch and bound, and a width
        it cannot settle stays a pending row.
      - Run: the enumeration on a22oi_2, with its count and result.
-     - Open (plan:layout:enumerate:ogtop__a22oi_2). ``make enumerate-cases``
-       here, on the code of 8dc2191, reached 5256 row orderings of the
-       4.2 x 10^11 of both rows, routed the 40 pairs that fit 9 sites (none
-       routed, none undecided), and stopped while packing the pairs of 10
-       sites, at its limit of 20,000 packed pairs, after 1465 s of CPU. The
-       least width is not known.
+     - Met outside CI. ``make enumerate-cases`` at 84c9217, with each
+       candidate routed packed and then with room (section 8), reached 5256
+       row orderings and packed 17,280 pairs. None of the 40 pairs that fit
+       9 sites routed (30 failed by the rim order, 8 are refused by the
+       placement model, 2 failed packed and with room), and at 10 sites a
+       pair routed with room, so 10 sites is proven, equal to the generator's
+       width, in 41 tries and 698.7 s of CPU. At 8dc2191, routing packed
+       places only, the same search had stopped at its limit of 20,000 packed
+       pairs after 1465 s. The run takes longer than CI's tests stage allows,
+       so no test in CI compares the two widths.
    * - H2
      - The seed places each device's fingers side by side and is screened;
        the width proof still comes from the model.
