@@ -851,3 +851,74 @@ first run and were idle in the second): a22oi_1
 took 19.8 s at 0b37347 and 23.1 s at 90227c4, a31oi_1 15.6 s and 25.6 s,
 nand3_1 20.0 s and 25.3 s, and a22oi_2 65.8 s and 97.6 s. The committed report
 is the later run, and the aims it misses stand in signoff/pending.
+
+
+8 The width proof's scope and CI on two cores
+=============================================
+
+Section 5 of the design review read the plan with the project's reports and
+code after step 7a's first part, and found the faults J1 to J5. A width is
+"proven" when no ordering and orientation of the fingers routes at a narrower
+width in either of two arrangements: the packed one, every gap at its least and
+the slack at the right, and the arrangement with room of section 7. Other
+spreads of the slack are not tried, and reports/cells.md, reports/generator.md
+and the README say so. The enumeration now routes each candidate in the same
+two arrangements. Its packed places are its own arithmetic, and its arrangement
+with room is taken from the placement model with the pair of row orderings held
+at its width, because an arrangement computed apart gave less room than the
+model and proved a22oi_out_floor at 7 sites, where the generator draws it at 6
+with room.
+
+The findings are listed in the following table with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - No.
+     - Fix in the plan
+     - Test or run
+     - Status
+   * - J1
+     - "Proven" is least over every ordering and orientation in the packed
+       arrangement and the arrangement with room, and the reports say that
+       other spreads are not tried. The enumeration routes each candidate in
+       the same two arrangements.
+     - Test: the enumeration of a22oi_1 and of nor4_1 (which routes only with
+       room) tries both and equals the solver.
+     - Exists. tests/test_enumerate.py requires the widths of a22oi_1 (5
+       sites) and nor4_1 (6 sites, 5 tries again with room) to equal the
+       generator's, both proven. a22oi_1's one failed try is an ordering that
+       the placement model's rim rule refuses, so it has no arrangement with
+       room to try, and the test counts such refusals beside the tries with
+       room. Of the generator's cases of eight fingers or fewer, all twelve
+       gave the generator's width in a run at 84c9217.
+   * - J2
+     - The track-density bound is judged on the failed tries of a22oi_1,
+       o22ai_1, a22oi_2, xor2_1 and mux2i_1.
+     - Run: the count of failed tries that the bound removes and the CPU
+       seconds saved.
+     - Run, bound not built. It removed none of the 14 failed arrangements
+       (section 7), so it would save nothing, and its pending row stays.
+   * - J3
+     - CI enumerates only cells of at most eight fingers; larger cells have
+       their own target.
+     - Run: CI with a22oi_2 in the library, the tests stage within its
+       budget.
+     - Exists, not yet run with a22oi_2 in cells/, which is step 7a's second
+       part. The make lists of ``enumerate`` and ``enumerate-cases`` are read
+       from the netlists' finger counts (ogtop.layout.fingers), and
+       tests/test_enumerate.py keeps a 16-finger and a 9-finger cell out of
+       CI's list and an 8-finger one in it.
+   * - J4
+     - At most 60 s of two cores a cell, measured on a22oi_2.
+     - Run: characterisation of a22oi_2 on two cores, timed in the CI log.
+     - J4_STATUS
+   * - J5
+     - The extraction loop first draws one variant of each key its box can
+       reach and stores their orderings.
+     - Run: the extraction loop's layout times, each under 10 s after the
+       seeding draws.
+     - Open. The extraction loop is step 7c's, and the row waits for it
+       (plan:study:extraction).
+

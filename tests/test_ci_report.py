@@ -7,7 +7,7 @@ from conftest import CASES, script
 
 ci = script("reports/ci.py")
 
-LOG = CASES / "ci" / "two_cores.log"
+LOG = CASES / "ci" / "two_cores.txt"
 ENUMERATED = CASES / "ci" / "enumerate"
 
 
