@@ -4,7 +4,6 @@
 import itertools
 import json
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -254,20 +253,16 @@ CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 
 
 def stand_in(monkeypatch, failing=None):
-    """Runs that record their cell, netlist and corner instead of simulating; the failing one raises.
-
-    The workers are threads of this process, so they call the stand-in.
-    """
+    """Runs that record their cell, netlist and corner instead of simulating; the failing one raises."""
     calls = []
 
-    def run(cell, schematic, extracted, lef, corner, folder, pdk_root, models):
+    def run(cell, schematic, extracted, lef, corner, folder, pdk_root, models, pins=None):
         calls.append((cell, Path(schematic), corner.name))
         if (cell, corner.name) == failing:
             raise CharlibError(f"{extracted} is missing; signoff extract writes it")
         return {"cell": cell, "corner": corner.name, "netlist": str(schematic)}
 
     monkeypatch.setattr("ogtop.charlib.__main__.characterise", run)
-    monkeypatch.setattr("ogtop.charlib.__main__.ProcessPoolExecutor", ThreadPoolExecutor)
     return calls
 
 

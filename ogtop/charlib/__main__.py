@@ -4,12 +4,10 @@
 import argparse
 import json
 import os
-import resource
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
-from concurrent.futures.process import BrokenProcessPool
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import ROOT
@@ -19,7 +17,8 @@ from ..errors import OgtopError
 from ..files import publish
 from ..layout.cell import models
 from .bench import Corner
-from .characterise import characterise
+from .characterise import characterise, part, session_of
+from .jobs import Workers
 
 LIMITS = ROOT / "signoff" / "ogtop.limits.toml"
 
@@ -48,20 +47,23 @@ def corners(path=LIMITS):
     return found
 
 
-def cpu():
-    """CPU seconds of this process and of its finished ngspice runs."""
-    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
-
-
-def job(cell, schematic, corner, out):
-    """One cell at one corner, as the text of its record and the CPU seconds it took."""
-    started = cpu()
+def job(workers, openers, cell, schematic, corner, out, extracted, lef):
+    """One cell at one corner as the text of its record, with its pins run by the workers."""
     rules = rule_table.load()
-    result = characterise(cell, schematic, ROOT / "build" / "extracted" / f"{cell}.spice",
-                          ROOT / "build" / "lef" / f"{cell}.lef", corner, out / "run" / corner.name / cell,
-                          os.environ.get("PDK_ROOT", ""), models(rules))
-    return json.dumps(result, indent=1, sort_keys=True) + "\n", cpu() - started
+    key = (cell, corner.name)
+    folder = out / "run" / corner.name / cell
+    netlist_path = extracted / f"{cell}.spice"
+
+    def pins(plan):
+        # one run folder a worker, as two workers may hold sessions of one cell and corner
+        openers[key] = lambda index: session_of(plan, netlist_path, corner, folder / f"worker{index}",
+                                                os.environ.get("PDK_ROOT", ""))
+        futures = [workers.submit(key, part, plan, pin) for pin in plan.inputs]
+        return [future.result() for future in futures]
+
+    result = characterise(cell, schematic, netlist_path, lef / f"{cell}.lef", corner, folder,
+                          os.environ.get("PDK_ROOT", ""), models(rules), pins=pins)
+    return json.dumps(result, indent=1, sort_keys=True) + "\n"
 
 
 def count(text):
@@ -87,26 +89,33 @@ def netlists(paths, rules):
     return [(cell, path) for _, cell, path in sorted(found)]
 
 
-def gather(tasks, jobs, out):
-    """The record of every task by its path, or an error naming the cell and corner of the first failure."""
-    records = {}
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(job, cell, path, corner, out): (cell, corner.name) for cell, path, corner in tasks}
+def gather(tasks, jobs, out, extracted, lef):
+    """The record of every task by its path, or an error naming the cell and corner of the first failure.
+
+    Each cell and corner waits on its pins in a thread of its own, jobs of them at once, and the pins are run by
+    jobs workers.
+    """
+    records, openers = {}, {}
+    with Workers(jobs, lambda key, index: openers[key](index)) as workers, \
+            ThreadPoolExecutor(max_workers=jobs) as cells:
+        futures = {cells.submit(job, workers, openers, cell, path, corner, out, extracted, lef): (cell, corner.name)
+                   for cell, path, corner in tasks}
         for future in as_completed(futures):
             cell, corner = futures[future]
             try:
-                text, seconds = future.result()
-            except (OgtopError, OSError, BrokenProcessPool) as error:
-                pool.shutdown(cancel_futures=True)
+                text = future.result()
+            except (OgtopError, OSError) as error:
+                workers.cancel()
+                for other in futures:
+                    other.cancel()
                 raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
             records[out / corner / f"{cell}.json"] = text
+            seconds = workers.seconds.get((cell, corner), 0.0)
             print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
     return records
 
 
 def cause(error):
-    if isinstance(error, BrokenProcessPool):
-        return "a worker process ended before its run did"
     if isinstance(error, OSError) and error.filename:
         return f"{error.filename}: {error.strerror}"
     return str(error)
@@ -116,7 +125,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogtop.charlib", description="Characterise cells with ngspice.")
     parser.add_argument("cells", nargs="+", help="cell netlists, cells/NAME.spice")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "charlib")
-    parser.add_argument("--jobs", type=count, default=2, help="ngspice processes at once")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
+                        help="folder of the extracted CELL.spice")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef", help="folder of CELL.lef")
+    parser.add_argument("--jobs", type=count, default=len(os.sched_getaffinity(0)),
+                        help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: every one)")
     options = parser.parse_args(argv)
     started = time.time()
@@ -128,12 +141,12 @@ def main(argv=None):
                 raise OgtopError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
             chosen = [corner for corner in chosen if corner.name in options.corner]
 
-        # cells of most transistors first, so two workers finish together
+        # cells of most transistors first, so the workers finish together
         tasks = [(cell, path, corner) for cell, path in netlists(options.cells, rule_table.load())
                  for corner in chosen]
 
         # Records are held until every run has ended, so a failure leaves the earlier ones in place.
-        publish(gather(tasks, options.jobs, options.out))
+        publish(gather(tasks, options.jobs, options.out, options.extracted, options.lef))
     except OgtopError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # bench.py          Resident ngspice bench of one cell at one corner
 # ------------------------------------------------------------------
+import struct
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,8 +21,17 @@ SELF_FARAD = 5e-15
 SETTLE_TAUS = 5
 SETTLED = 0.02  # share of the swing from the rail at the end of a half window
 WIDEN = 3  # windows tried, each twice the last, before an edge is refused
-STEPS_PER_EDGE = 20  # largest time step: the ramp over this, or the window over 20 times this
-FINEST_STEP = 0.5e-12
+
+# time step
+# The largest step is the half window over 200, which leaves a fast ramp into a large load with a few points.
+# Each ramp is therefore written as 4 equal segments, whose corners ngspice steps onto with a step cut to a tenth
+# of the segment, rather than holding the step to the ramp over the whole window. More segments add backward-Euler
+# steps at the corners: with 8 the rise energy of inv_1 at 0.19 ns and 100 fF moved by 0.054 fJ against the
+# committed figure, past the 0.05 fJ the speed-up was held to.
+STEPS_PER_HALF = 200
+RAMP_SEGMENTS  = 4
+FINEST_STEP    = 0.5e-12
+BISECTIONS     = 40     # halvings of the step around an output crossing
 
 
 @dataclass
@@ -66,7 +76,7 @@ class Session:
 
         # load, ending the process on a fault
         try:
-            self.command("echo loaded")
+            self.command("set filetype=binary", "echo loaded")
         except CharlibError:
             self.close()
             raise
@@ -77,6 +87,9 @@ class Session:
 
     def close(self):
         self.pipe.close()
+
+    def cpu(self):
+        return self.pipe.cpu()
 
     # ------------------------------------------------------------------
     # Static states
@@ -134,21 +147,18 @@ class Session:
         for attempt in range(WIDEN):
             start, back = half / 10, half / 10 + half
             stop = back + half
-            step = max(FINEST_STEP, min(ramp, half / STEPS_PER_EDGE) / STEPS_PER_EDGE)
+            step = max(FINEST_STEP, half / STEPS_PER_HALF)
             levels = dict(side, **{pin: 0})
             lines = self.set_levels(levels)
-            lines[self.inputs.index(pin)] = (f"alter @vin_{pin.lower()}[pwl] = [ 0 0 {start:.6e} 0 {start + ramp:.6e} "
-                                             f"{vdd} {back:.6e} {vdd} {back + ramp:.6e} 0 {stop + ramp:.6e} 0 ]")
-            data = self.folder / "edge.txt"
+            corners = [(0, 0), *ramped(start, ramp, 0, vdd), *ramped(back, ramp, vdd, 0), (stop + ramp, 0)]
+            lines[self.inputs.index(pin)] = (f"alter @vin_{pin.lower()}[pwl] = [ "
+                                             + " ".join(f"{time:.9e} {value:.9e}" for time, value in corners) + " ]")
+            data = self.folder / "edge.raw"
             data.unlink(missing_ok=True)
+            vectors = [f"v({pin})", f"v({self.output})", "i(vvpwr)", f"i(vin_{pin.lower()})"]
             self.command(*lines, f"alter cload = {load:.6e}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-                         f"wrdata edge.txt v({pin}) v({self.output}) i(vvpwr) i(vin_{pin.lower()})")
-            if not data.exists():
-                raise CharlibError(f"{self.cell} at {self.corner.name}: ngspice wrote no waveform")
-            wave = np.loadtxt(data)
-            if wave.ndim != 2 or wave.shape[1] != 8 or len(wave) < 10:
-                raise CharlibError(f"{self.cell} at {self.corner.name}: a waveform of {wave.shape} values")
-            time, source, output, supply, drive = wave[:, 0], wave[:, 1], wave[:, 3], wave[:, 5], wave[:, 7]
+                         f"write edge.raw {' '.join(vectors)}", "destroy all")
+            time, source, output, supply, drive = raw(data, len(vectors), f"{self.cell} at {self.corner.name}")
             ends = [np.interp(back, time, output), output[-1]]
             if all(min(abs(end), abs(end - vdd)) <= SETTLED * vdd for end in ends):
                 break
@@ -164,14 +174,61 @@ class Session:
         return halves
 
 
-def crossing(time, wave, level, rising, after):
-    """First time after 'after' at which wave crosses level in the given direction, linearly interpolated."""
+def ramped(start, ramp, low, high):
+    """Corners of a straight ramp from low to high, in equal segments."""
+    return [(start + ramp * k / RAMP_SEGMENTS, low + (high - low) * k / RAMP_SEGMENTS)
+            for k in range(RAMP_SEGMENTS + 1)]
+
+
+def raw(path, count, where):
+    """(time, vector, ...) of a binary raw file of count real vectors."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise CharlibError(f"{where}: ngspice wrote no waveform") from None
+    marker = data.find(b"Binary:\n")
+    header = data[:marker].decode("ascii", "replace") if marker >= 0 else ""
+    fields = dict(line.split(":", 1) for line in header.splitlines() if ":" in line)
+    try:
+        variables, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise CharlibError(f"{where}: the waveform {Path(path).name} has no readable header") from None
+    body = data[marker + len(b"Binary:\n"):]
+    if "real" not in fields.get("Flags", "") or variables != count + 1 or points < 10 or \
+            len(body) != variables * points * struct.calcsize("d"):
+        raise CharlibError(f"{where}: the waveform {Path(path).name} holds {variables} vectors of {points} points "
+                           f"in {len(body)} bytes, not {count + 1} real vectors")
+    return np.frombuffer(body, dtype="<f8").reshape(points, variables).T
+
+
+def crossing(time, wave, level, rising, after, smooth=False):
+    """First time after 'after' at which wave crosses level in the given direction.
+
+    The crossing is interpolated linearly between the two points around it, or on a smooth wave along the cubic
+    through the two points on either side.
+    """
     above = wave >= level if rising else wave <= level
-    for k in range(1, len(time)):
-        if time[k] >= after and above[k] and not above[k - 1]:
-            share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
-            return time[k - 1] + share * (time[k] - time[k - 1])
-    return None
+    found = np.flatnonzero((time[1:] >= after) & above[1:] & ~above[:-1])
+    if not len(found):
+        return None
+    k = found[0] + 1
+    earlier, later = time[k - 1], time[k]
+    if not smooth or len(time) < 4:
+        share = (level - wave[k - 1]) / (wave[k] - wave[k - 1])
+        return float(earlier + share * (later - earlier))
+
+    # bisection on the cubic in the interval's own scale, where it takes the wave's values at both ends
+    first = min(max(k - 2, 0), len(time) - 4)
+    span = later - earlier
+    cubic = np.polyfit((time[first:first + 4] - earlier) / span, wave[first:first + 4] - level, 3)
+    low, high = 0.0, 1.0
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if (np.polyval(cubic, middle) >= 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return float(earlier + (low + high) / 2 * span)
 
 
 def integral(time, values):
@@ -191,9 +248,9 @@ def measure(window, vdd, rising_input, static, cell, pin):
     if abs(output[-1] - output[0]) < (1 - 2 * SETTLED) * vdd:
         raise CharlibError(f"{cell}: the output did not switch when {pin} {'rose' if rising_input else 'fell'}")
     into = crossing(time, source, vdd / 2, rising_input, start)
-    out = crossing(time, output, vdd / 2, rising_output, start)
-    low = crossing(time, output, 0.2 * vdd, rising_output, start)
-    high = crossing(time, output, 0.8 * vdd, rising_output, start)
+    out = crossing(time, output, vdd / 2, rising_output, start, smooth=True)
+    low = crossing(time, output, 0.2 * vdd, rising_output, start, smooth=True)
+    high = crossing(time, output, 0.8 * vdd, rising_output, start, smooth=True)
     if None in (into, out, low, high):
         raise CharlibError(f"{cell}: a threshold of the edge after {pin} {'rose' if rising_input else 'fell'} "
                            f"was not crossed")

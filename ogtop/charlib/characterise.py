@@ -4,6 +4,7 @@
 import itertools
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import netlist
@@ -95,21 +96,26 @@ def lef_area(path):
     return round(float(match[1]) * float(match[2]), 6)
 
 
-def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, models):
-    """Every figure of one cell at one corner, in the units of the Liberty file (ns, pF, pJ, nW)."""
+@dataclass
+class Plan:
+    """A cell's logic, read from its schematic: every input, the one output and the truth table."""
+
+    cell: str
+    schematic: Path
+    kind: str
+    inputs: list = field(default_factory=list)
+    output: str = ""
+    table: dict = field(default_factory=dict)
+
+
+def plan(cell, schematic, models):
     circuit = netlist.read(Path(schematic), models, cell)
-    result = {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
-                                       "temp": corner.temp},
-              "area_um2": lef_area(lef), "netlist": str(extracted), "pg_pins": PG_PINS, "pins": {},
-              "leakage_nw": [], "arcs": []}
     if not circuit.devices:
         kind = cell.removeprefix("ogtop__").split("_")[0]
         if kind not in ("tap", "fill"):
             raise CharlibError(f"{schematic}: {cell} holds no transistor and is named as neither a tap nor a fill "
                                f"cell")
-        result["kind"] = kind
-        return result
-    result["kind"] = "logic"
+        return Plan(cell, Path(schematic), kind)
     signals = [port for port in circuit.ports if port not in logic.SUPPLIES]
     diffusions = {net for device in circuit.devices for net in (device.drain, device.source)}
     outputs = [port for port in signals if port in diffusions]
@@ -117,24 +123,75 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
     if len(outputs) != 1:
         raise CharlibError(f"{schematic}: {cell}: one output is characterised, not {len(outputs)} "
                            f"({', '.join(outputs) or 'none'})")
-    output = outputs[0]
-    table = logic.truth_table(circuit.devices, inputs, output, cell, schematic)
-    ports = extracted_ports(extracted, cell)
-    session = Session(cell, extracted, ports, inputs, output, corner, folder, pdk_root)
+    table = logic.truth_table(circuit.devices, inputs, outputs[0], cell, schematic)
+    return Plan(cell, Path(schematic), "logic", inputs, outputs[0], table)
+
+
+def session_of(plan, extracted, corner, folder, pdk_root):
+    """A resident session of the cell at one corner, on its extracted netlist."""
+    return Session(plan.cell, extracted, extracted_ports(extracted, plan.cell), plan.inputs, plan.output, corner,
+                   folder, pdk_root)
+
+
+def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, models, pins=None):
+    """Every figure of one cell at one corner, in the units of the Liberty file (ns, pF, pJ, nW).
+
+    pins(plan) gives the part of each input pin, as part() does in one session here by default.
+    """
+    cell_plan = plan(cell, schematic, models)
+    result = {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                       "temp": corner.temp},
+              "area_um2": lef_area(lef), "netlist": str(extracted), "pg_pins": PG_PINS, "pins": {},
+              "leakage_nw": [], "arcs": [], "kind": cell_plan.kind}
+    if cell_plan.kind != "logic":
+        return result
+    if pins is None:
+        parts = serial(cell_plan, extracted, corner, folder, pdk_root)
+    else:
+        parts = pins(cell_plan)
+    return assemble(result, cell_plan, parts)
+
+
+def serial(plan, extracted, corner, folder, pdk_root):
+    session = session_of(plan, extracted, corner, folder, pdk_root)
     try:
-        leakage = {}
-        for values in itertools.product((0, 1), repeat=len(inputs)):
-            levels = dict(zip(inputs, values))
-            leakage[values] = session.leakage(levels)
-            result["leakage_nw"].append({"when": logic.when(levels), "value": leakage[values] * 1e9})
-        result["pins"][output] = {"direction": "output", "function": logic.function(table, inputs)}
-        for pin in inputs:
-            arc, capacitance = characterise_pin(session, table, inputs, output, pin, leakage, schematic)
-            result["arcs"].append(arc)
-            result["pins"][pin] = {"direction": "input", **capacitance,
-                                   "hidden_power": hidden_power(session, table, inputs, pin, leakage)}
+        return [part(session, plan, pin) for pin in plan.inputs]
     finally:
         session.close()
+
+
+def leakage_of(session, inputs):
+    """Static power in W of every input state, in binary order."""
+    return {values: session.leakage(dict(zip(inputs, values)))
+            for values in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def part(session, plan, pin):
+    """The leakage of every state, and the arc, capacitance and hidden power of one input pin."""
+    leakage = leakage_of(session, plan.inputs)
+    arc, capacitance = characterise_pin(session, plan.table, plan.inputs, plan.output, pin, leakage, plan.schematic)
+    return {"pin": pin, "leakage": leakage, "arc": arc, "capacitance": capacitance,
+            "hidden_power": hidden_power(session, plan.table, plan.inputs, pin, leakage)}
+
+
+def assemble(result, plan, parts):
+    """The record of a logic cell from the parts of its pins, which must agree on every leakage state."""
+    if [entry["pin"] for entry in parts] != plan.inputs:
+        raise CharlibError(f"{plan.cell}: parts of {', '.join(entry['pin'] for entry in parts) or 'no pin'} for the "
+                           f"inputs {', '.join(plan.inputs)}")
+    leakage = parts[0]["leakage"]
+    for entry in parts[1:]:
+        if entry["leakage"] != leakage:
+            raise CharlibError(f"{plan.cell} at {result['corner']['name']}: the leakage of the run of "
+                               f"{entry['pin']} differs from that of {parts[0]['pin']}, so a run depends on what "
+                               f"its session ran before")
+    for values, power in leakage.items():
+        result["leakage_nw"].append({"when": logic.when(dict(zip(plan.inputs, values))), "value": power * 1e9})
+    result["pins"][plan.output] = {"direction": "output", "function": logic.function(plan.table, plan.inputs)}
+    for entry in parts:
+        result["arcs"].append(entry["arc"])
+        result["pins"][entry["pin"]] = {"direction": "input", **entry["capacitance"],
+                                        "hidden_power": entry["hidden_power"]}
     result["pins"] = {name: result["pins"][name] for name in sorted(result["pins"])}
     return result
 
@@ -164,14 +221,21 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     slews = [value * 1e-9 for value in geometric(*SLEW_RANGE_NS, POINTS)]
     loads = [value * 1e-12 for value in geometric(*LOAD_RANGE_PF, POINTS)]
 
-    def run(state, slew, load):
-        return session.edges(pin, state, slew, load, static(leakage, inputs, pin, state))
+    # A point met again, as a search point on the grid or a bend check among the added points, is taken from
+    # the first run, which a second run would repeat bit for bit.
+    runs = {}
+
+    def run(index, slew, load):
+        if (index, slew, load) not in runs:
+            state = states[index]
+            runs[index, slew, load] = session.edges(pin, state, slew, load, static(leakage, inputs, pin, state))
+        return runs[index, slew, load]
 
     # slowest side state of each output edge
     chosen = {"rise": 0, "fall": 0}
     if len(states) > 1:
         points = search_points(len(slews), len(loads))
-        found = [[run(state, slews[i], loads[j]) for i, j in points] for state in states]
+        found = [[run(index, slews[i], loads[j]) for i, j in points] for index in range(len(states))]
         for direction in chosen:
             chosen[direction] = slowest([[edges[direction].delay for edges in runs] for runs in found],
                                         f"{where} {direction}")
@@ -179,13 +243,13 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     # full grid, then the bends
     grids = {}
     for index in sorted(set(chosen.values())):
-        grids[index] = {(slew, load): run(states[index], slew, load) for slew in slews for load in loads}
+        grids[index] = {(slew, load): run(index, slew, load) for slew in slews for load in loads}
 
     def delays(slew, load):
         return (grids[chosen["rise"]][slew, load]["rise"].delay, grids[chosen["fall"]][slew, load]["fall"].delay)
 
     def simulate(slew, load):
-        edges = {index: run(states[index], slew, load) for index in sorted(set(chosen.values()))}
+        edges = {index: run(index, slew, load) for index in sorted(set(chosen.values()))}
         return edges[chosen["rise"]]["rise"].delay, edges[chosen["fall"]]["fall"].delay
 
     new_slews = bends(slews, loads, lambda i, j: delays(slews[i], loads[j]), lambda value, j: simulate(value, loads[j]))
@@ -195,7 +259,7 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
         for slew in slews:
             for load in loads:
                 if (slew, load) not in grids[index]:
-                    grids[index][slew, load] = run(states[index], slew, load)
+                    grids[index][slew, load] = run(index, slew, load)
 
     vdd = session.corner.vdd
     rise, fall = grids[chosen["rise"]], grids[chosen["fall"]]
