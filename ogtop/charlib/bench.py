@@ -30,6 +30,8 @@ WIDEN = 3  # windows tried, each twice the last, before an edge is refused
 # committed figure, past the 0.05 fJ the speed-up was held to.
 STEPS_PER_HALF = 200
 RAMP_SEGMENTS  = 4
+RESOLVED       = 20     # steps in a ramp that need no segments
+LEAD_STEPS     = 2      # steps at the operating point before the first ramp
 FINEST_STEP    = 0.5e-12
 BISECTIONS     = 40     # halvings of the step around an output crossing
 
@@ -69,6 +71,9 @@ class Session:
                  f'.lib "{models}" {corner.process}',
                  f'.include "{Path(netlist).resolve()}"',
                  f".temp {corner.temp}",
+                 # KLU factors the extracted RC network in about half the time of ngspice's default solver here,
+                 # with figures that agree to 5e-7
+                 ".option klu",
                  f"vvpwr VPWR 0 {corner.vdd}", "vvgnd VGND 0 0", f"vvpb VPB 0 {corner.vdd}", "vvnb VNB 0 0"]
         lines += [f"vin_{name.lower()} {name} 0 pwl(0 0 1 0)" for name in self.inputs]
         lines += [f"cload {output} 0 1f", f"xdut {' '.join(ports)} {cell}", ".end"]
@@ -114,14 +119,15 @@ class Session:
     # ------------------------------------------------------------------
     # Edges
     # ------------------------------------------------------------------
-    def edges(self, pin, side, slew, load, leak):
-        """The output edges that a rise then a fall of pin cause, with the other inputs at side.
+    def edges(self, pin, side, slew, load, leak, rise_only=False):
+        """The output edges that a rise then a fall of pin cause, with the other inputs at side, or that the rise
+        alone causes.
 
         Returns {"rise": Edge, "fall": Edge} keyed by the output's direction. leak holds the static power in W
         with pin high and with pin low, which the energy of the edge into that state leaves out.
         """
         found = {}
-        for window, rising_input, static in self.transient(pin, side, slew, load, leak):
+        for window, rising_input, static in self.transient(pin, side, slew, load, leak, rise_only):
             edge, direction = measure(window, self.corner.vdd, rising_input, static, self.cell, pin)
             found[direction] = edge
         return found
@@ -135,22 +141,26 @@ class Session:
                                                              self.cell, pin)
         return found
 
-    def transient(self, pin, side, slew, load, leak):
-        """One transient of a rise then a fall of pin, cut into the two half windows.
+    def transient(self, pin, side, slew, load, leak, rise_only=False):
+        """One transient of a rise then a fall of pin, cut into the two half windows, or of the rise alone.
 
         Each half is (time, input, output, supply current, input current), with its input direction and the
         static power of the state it enters. The window is doubled until the output rests at a rail at the end
-        of both halves.
+        of every half. A rise alone is the first half of the whole transient, stopped where the fall would begin.
+        A fall is never run alone: from the operating point with pin high, a22oi_1's B1 and B2 took up to 0.9 %
+        more input charge, and bends at other points, than after the rise and its half window.
         """
         vdd, ramp = self.corner.vdd, slew / SLEW_SHARE
         half = ramp + SETTLE_TAUS * DRIVE_OHM * (load + SELF_FARAD)
         for attempt in range(WIDEN):
-            start, back = half / 10, half / 10 + half
-            stop = back + half
             step = max(FINEST_STEP, half / STEPS_PER_HALF)
-            levels = dict(side, **{pin: 0})
-            lines = self.set_levels(levels)
-            corners = [(0, 0), *ramped(start, ramp, 0, vdd), *ramped(back, ramp, vdd, 0), (stop + ramp, 0)]
+            start = LEAD_STEPS * step
+            back = start + half
+            corners = [(0, 0), *ramped(start, ramp, step, 0, vdd), *ramped(back, ramp, step, vdd, 0),
+                       (back + half + ramp, 0)]
+            windows = [(start, back, True, leak[0]), (back, back + half, False, leak[1])][:1 if rise_only else 2]
+            stop = windows[-1][1]
+            lines = self.set_levels(dict(side, **{pin: 0}))
             lines[self.inputs.index(pin)] = (f"alter @vin_{pin.lower()}[pwl] = [ "
                                              + " ".join(f"{time:.9e} {value:.9e}" for time, value in corners) + " ]")
             data = self.folder / "edge.raw"
@@ -159,7 +169,7 @@ class Session:
             self.command(*lines, f"alter cload = {load:.6e}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
                          f"write edge.raw {' '.join(vectors)}", "destroy all")
             time, source, output, supply, drive = raw(data, len(vectors), f"{self.cell} at {self.corner.name}")
-            ends = [np.interp(back, time, output), output[-1]]
+            ends = [np.interp(last, time, output) for _, last, _, _ in windows]
             if all(min(abs(end), abs(end - vdd)) <= SETTLED * vdd for end in ends):
                 break
             half *= 2
@@ -167,17 +177,17 @@ class Session:
             raise CharlibError(f"{self.cell} at {self.corner.name}: {self.output} did not settle after {pin} "
                                f"switched at slew {slew:.4g} s and load {load:.4g} F")
         halves = []
-        for first, last, rising_input, static in ((start, back, True, leak[0]), (back, stop, False, leak[1])):
+        for first, last, rising_input, static in windows:
             inside = (time >= first) & (time <= last + 1e-18)
             halves.append(((time[inside], source[inside], output[inside], supply[inside], drive[inside]),
                            rising_input, static))
         return halves
 
 
-def ramped(start, ramp, low, high):
-    """Corners of a straight ramp from low to high, in equal segments."""
-    return [(start + ramp * k / RAMP_SEGMENTS, low + (high - low) * k / RAMP_SEGMENTS)
-            for k in range(RAMP_SEGMENTS + 1)]
+def ramped(start, ramp, step, low, high):
+    """Corners of a straight ramp from low to high, in equal segments where the step is too long for it."""
+    count = RAMP_SEGMENTS if ramp < RESOLVED * step else 1
+    return [(start + ramp * k / count, low + (high - low) * k / count) for k in range(count + 1)]
 
 
 def raw(path, count, where):

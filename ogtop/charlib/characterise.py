@@ -224,11 +224,13 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     # A point met again, as a search point on the grid or a bend check among the added points, is taken from
     # the first run, which a second run would repeat bit for bit.
     runs = {}
+    rise_only = set()
 
     def run(index, slew, load):
         if (index, slew, load) not in runs:
             state = states[index]
-            runs[index, slew, load] = session.edges(pin, state, slew, load, static(leakage, inputs, pin, state))
+            runs[index, slew, load] = session.edges(pin, state, slew, load, static(leakage, inputs, pin, state),
+                                                    rise_only=index in rise_only)
         return runs[index, slew, load]
 
     # slowest side state of each output edge
@@ -237,8 +239,14 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
         points = search_points(len(slews), len(loads))
         found = [[run(index, slews[i], loads[j]) for i, j in points] for index in range(len(states))]
         for direction in chosen:
-            chosen[direction] = slowest([[edges[direction].delay for edges in runs] for runs in found],
+            chosen[direction] = slowest([[edges[direction].delay for edges in results] for results in found],
                                         f"{where} {direction}")
+
+        # A state chosen only for the output edge that the pin's rise gives runs the rise alone.
+        for index in set(chosen.values()):
+            wanted = [direction for direction in chosen if chosen[direction] == index]
+            if len(wanted) == 1 and found[index][0][wanted[0]].input_rising:
+                rise_only.add(index)
 
     # full grid, then the bends
     grids = {}
