@@ -22,9 +22,9 @@ module ogtop__a22oi_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A1 => Y) = (0.3462680438, 0.2046746979);
-        (A2 => Y) = (0.3695457758, 0.1964674337);
-        (B1 => Y) = (0.3663293835, 0.2235266008);
-        (B2 => Y) = (0.2673931644, 0.1564621736);
+        (A1 => Y) = (0.3462437078, 0.2047089426);
+        (A2 => Y) = (0.3695224583, 0.1965485591);
+        (B1 => Y) = (0.3663342041, 0.2235193674);
+        (B2 => Y) = (0.2674049637, 0.1564642084);
     endspecify
 endmodule

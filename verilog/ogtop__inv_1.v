@@ -19,6 +19,6 @@ module ogtop__inv_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A => Y) = (0.2176760568, 0.1546258919);
+        (A => Y) = (0.2176919227, 0.1546053477);
     endspecify
 endmodule

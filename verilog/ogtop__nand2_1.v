@@ -20,7 +20,7 @@ module ogtop__nand2_1 (
     // cell_rise and cell_fall at the middle point of each table (index n // 2 of
     // slew and of load), the greatest over the when arcs of one input
     specify
-        (A => Y) = (0.2223596404, 0.1967429484);
-        (B => Y) = (0.2283433874, 0.186355439);
+        (A => Y) = (0.2223684847, 0.1967098007);
+        (B => Y) = (0.2283612978, 0.1863605667);
     endspecify
 endmodule
