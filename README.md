@@ -189,24 +189,39 @@ signoff/ogtop.limits.toml. Cells with transistors are extracted with resistance
 (`parasitics = "rc"` in signoff/ogtop.toml), because the C-only netlist was 8
 to 12% faster on the library's cells. Tap and fill keep C only, as Magic's
 resistance extraction is not made for cells with no MOS. signoff's model checks
-simulate the same netlists. `python -m ogtop.charlib NETLIST... --jobs N` runs one
-ngspice process in pipe mode for each cell and corner, which loads the models
-once and moves between grid points with `alter`. Each process has its own run
-folder under build/charlib/run/, one thread, and the kit's .spiceinit settings
-(`ngbehavior=hsa`). The runs are spread over N workers, and the result does not
-depend on N. The records are written only when every run has ended
-well, so a failed run leaves build/charlib/CORNER/ as it was.
+simulate the same netlists. `python -m ogtop.charlib NETLIST... --jobs N`
+characterises each input pin of a cell at a corner as one task, spread over N
+workers (by default the cores that the process may use). Each worker holds one
+ngspice process in pipe mode, which loads the models of a cell and corner once
+and moves between grid points with `alter`. A worker keeps to the cell and
+corner of its process while that has pins left, and loads another only where it
+would otherwise wait. Each process has its own run folder under
+build/charlib/run/CORNER/CELL/, one thread, the kit's .spiceinit settings
+(`ngbehavior=hsa`) and the KLU solver. A run gives the same figures bit for bit
+whatever its process ran before, so the result does not depend on N, and the
+leakage that each pin's task measures must agree exactly between the tasks of a
+cell. The records are written only when every run has ended well, so a failed
+run leaves build/charlib/CORNER/ as it was. The netlists and abstracts are read
+from build/extracted/ and build/lef/, or from the folders that `--extracted` and
+`--lef` name, as for a case cell.
 
 Each transient drives one input with a straight ramp, up and then down, with the
-other inputs at a side state. The window and the largest time step follow the
-input slew and the load, and a window whose output has not settled is doubled,
-three times at most, before the run fails. Delay is taken at 50% of VDD and
-slew from 20% to 80%. The slowest side state of each output edge is found at
-three grid points (both corners of the grid and its middle), and only that
-state runs on the full grid. The grid holds 7 slews from 0.01 to 1.5 ns and
-7 loads from 0.5 to 100 fF, in equal ratios. A midpoint whose delay strays from
-the straight line between its neighbours by more than 2% and 1 ps is added, at
-most three on each axis.
+other inputs at a side state. The window follows the input slew and the load,
+and a window whose output has not settled is doubled, three times at most,
+before the run fails. The largest time step is a 200th of the half window. A
+ramp shorter than 20 such steps is written as 4 equal segments, whose corners
+ngspice must step on, so that a fast ramp into a large load is resolved without
+a fine step over the whole window. Waveforms come back from ngspice as binary
+raw files. Delay is taken at 50% of VDD and slew from 20% to 80%, each output
+crossing on the cubic through the four nearest points. The slowest side state
+of each output edge is found at three grid points (both corners of the grid and
+its middle), and only that state runs on the full grid. A state that is chosen
+only for the output edge of the input's rise runs the rise alone. The grid holds
+7 slews from 0.01 to 1.5 ns and 7 loads from 0.5 to 100 fF, in equal ratios. A
+midpoint whose delay strays from the straight line between its neighbours by
+more than 2% and 1 ps is added, at most three on each axis. A point that is met
+again, such as a search point on the grid or a bend check that becomes a table
+point, is taken from its first run.
 
 Internal energy is the energy drawn from VPWR over the edge, less leakage, and
 less the load's C VDD^2 on a rising output. Pin capacitance is the input's charge
@@ -239,6 +254,10 @@ their middle point, and removes the models of cells that the Liberty no longer
 holds.
 Committed copies stand in lib/ and verilog/, and `signoff run` compares them
 with the ones just built.
+`python -m ogtop.charlib.compare REFERENCE FOUND` compares two Liberty files
+value by value and gives the largest difference of each kind. Delays and slews
+must agree within 0.5% or 0.5 ps, energies within 0.5% or 0.05 fJ and every
+other value within 0.5%, and a group or table in one file alone fails.
 
 ## 6 Block
 
