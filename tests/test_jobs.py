@@ -150,16 +150,39 @@ def test_a_session_that_cannot_open_fails_its_task():
 # ------------------------------------------------------------------
 # Parts of a cell
 # ------------------------------------------------------------------
+PLAN = characterise.Plan("ogtop__case_1", ROOT / "cells" / "ogtop__nand2_1.spice", "logic", ["A", "B"], "Y",
+                         {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0})
+LEAKAGE = {(0, 0): 1e-12, (0, 1): 2e-12, (1, 0): 3e-12, (1, 1): 4e-12}
+
+
+def parts(*pins):
+    return [{"pin": pin, "leakage": dict(LEAKAGE), "arc": {"related_pin": pin}, "capacitance": {},
+             "hidden_power": None} for pin in pins]
+
+
+def record():
+    return {"corner": {"name": "tt"}, "pins": {}, "leakage_nw": [], "arcs": []}
+
+
+def test_parts_make_the_record_of_the_cell():
+    found = characterise.assemble(record(), PLAN, parts("A", "B"))
+    assert [arc["related_pin"] for arc in found["arcs"]] == ["A", "B"]
+    assert found["leakage_nw"] == [{"when": "!A&!B", "value": 1e-3}, {"when": "!A&B", "value": 2e-3},
+                                   {"when": "A&!B", "value": 3e-3}, {"when": "A&B", "value": 4e-3}]
+    assert list(found["pins"]) == ["A", "B", "Y"]
+
+
 def test_parts_whose_leakage_differs_are_refused():
-    plan = characterise.Plan("ogtop__case_1", ROOT / "cells" / "ogtop__nand2_1.spice", "logic", ["A", "B"], "Y",
-                             {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0})
-    leakage = {(0, 0): 1e-12, (0, 1): 2e-12, (1, 0): 3e-12, (1, 1): 4e-12}
-    parts = [{"pin": pin, "leakage": dict(leakage), "arc": {}, "capacitance": {}, "hidden_power": None}
-             for pin in ("A", "B")]
-    parts[1]["leakage"][1, 1] = 4.000001e-12
+    given = parts("A", "B")
+    given[1]["leakage"][1, 1] = 4.000001e-12
     with pytest.raises(CharlibError, match=r"^ogtop__case_1 at tt: the leakage of the run of B differs from that "
                                            r"of A, so a run depends on what its session ran before$"):
-        characterise.assemble({"corner": {"name": "tt"}, "pins": {}, "leakage_nw": [], "arcs": []}, plan, parts)
+        characterise.assemble(record(), PLAN, given)
+
+
+def test_parts_of_other_pins_are_refused():
+    with pytest.raises(CharlibError, match=r"^ogtop__case_1: parts of A for the inputs A, B$"):
+        characterise.assemble(record(), PLAN, parts("A"))
 
 
 # ------------------------------------------------------------------
