@@ -34,6 +34,7 @@ RESOLVED       = 20     # steps in a ramp that need no segments
 LEAD_STEPS     = 2      # steps at the operating point before the first ramp
 FINEST_STEP    = 0.5e-12
 BISECTIONS     = 40     # halvings of the step around an output crossing
+STOPPED        = 0.8    # share of the swing after which a run for delays alone stops
 
 
 @dataclass
@@ -132,6 +133,54 @@ class Session:
             found[direction] = edge
         return found
 
+    def delays(self, pin, side, slew, load, rise_only, rising):
+        """Delays in s of the output edges of the transient that edges() runs, keyed by the output's direction,
+        with the run stopped once the output of its last half has passed 80 % of its swing.
+
+        rising tells whether that last output edge rises. The delays are those of edges() bit for bit, since
+        ngspice takes the same steps up to the stop. Returns None where the output did not get that far in the
+        first window, or where the stop came too soon after the 50 % crossing to take it the same way, so that
+        the caller runs the whole transient instead.
+        """
+        vdd, ramp = self.corner.vdd, slew / SLEW_SHARE
+        half = ramp + SETTLE_TAUS * DRIVE_OHM * (load + SELF_FARAD)
+        step = max(FINEST_STEP, half / STEPS_PER_HALF)
+        start = LEAD_STEPS * step
+        back = start + half
+        stop = back if rise_only else back + half
+        corners = [(0, 0), *ramped(start, ramp, step, 0, vdd), *ramped(back, ramp, step, vdd, 0),
+                   (back + half + ramp, 0)]
+        lines = self.set_levels(dict(side, **{pin: 0}))
+        lines[self.inputs.index(pin)] = (f"alter @vin_{pin.lower()}[pwl] = [ "
+                                         + " ".join(f"{time:.9e} {value:.9e}" for time, value in corners) + " ]")
+        level = (STOPPED if rising else 1 - STOPPED) * vdd
+        data = self.folder / "edge.raw"
+        data.unlink(missing_ok=True)
+        vectors = [f"v({pin})", f"v({self.output})"]
+        self.command(*lines, f"alter cload = {load:.6e}",
+                     f"stop when time > {start if rise_only else back:.9e} when v({self.output}) "
+                     f"{'gt' if rising else 'lt'} {level:.6e}",
+                     f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"write edge.raw {' '.join(vectors)}",
+                     "destroy all", "delete all")
+        time, source, output = raw(data, len(vectors), f"{self.cell} at {self.corner.name}", least=2)
+        if time[-1] >= stop * (1 - 1e-9):
+            return None
+        windows = [(start, back, True)] if rise_only else [(start, back, True), (back, stop, False)]
+        if not rise_only and min(abs(np.interp(back, time, output)), abs(np.interp(back, time, output) - vdd)) > \
+                SETTLED * vdd:
+            return None
+        found = {}
+        for first, last, rising_input in windows:
+            inside = (time >= first) & (time <= last + 1e-18)
+            into = crossing(time[inside], source[inside], vdd / 2, rising_input, first)
+            rising_output = output[inside][-1] > output[inside][0]
+            out = crossing(time[inside], output[inside], vdd / 2, rising_output, first, smooth=True)
+            beyond = np.flatnonzero(time[inside] > (out if out is not None else np.inf))
+            if into is None or out is None or len(beyond) < 2:
+                return None
+            found["rise" if rising_output else "fall"] = out - into
+        return found
+
     def hidden(self, pin, side, slew, load, leak):
         """Supply energy in J of a rise then a fall of pin that leave the output where it is, keyed by the input's
         direction, with the other inputs at side and leak as in edges."""
@@ -190,8 +239,8 @@ def ramped(start, ramp, step, low, high):
     return [(start + ramp * k / count, low + (high - low) * k / count) for k in range(count + 1)]
 
 
-def raw(path, count, where):
-    """(time, vector, ...) of a binary raw file of count real vectors."""
+def raw(path, count, where, least=10):
+    """(time, vector, ...) of a binary raw file of count real vectors, with at least least points."""
     try:
         data = Path(path).read_bytes()
     except FileNotFoundError:
@@ -204,7 +253,7 @@ def raw(path, count, where):
     except (KeyError, ValueError):
         raise CharlibError(f"{where}: the waveform {Path(path).name} has no readable header") from None
     body = data[marker + len(b"Binary:\n"):]
-    if "real" not in fields.get("Flags", "") or variables != count + 1 or points < 10 or \
+    if "real" not in fields.get("Flags", "") or variables != count + 1 or points < least or \
             len(body) != variables * points * struct.calcsize("d"):
         raise CharlibError(f"{where}: the waveform {Path(path).name} holds {variables} vectors of {points} points "
                            f"in {len(body)} bytes, not {count + 1} real vectors")

@@ -221,9 +221,8 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     slews = [value * 1e-9 for value in geometric(*SLEW_RANGE_NS, POINTS)]
     loads = [value * 1e-12 for value in geometric(*LOAD_RANGE_PF, POINTS)]
 
-    # A point met again, as a search point on the grid or a bend check among the added points, is taken from
-    # the first run, which a second run would repeat bit for bit.
-    runs = {}
+    # whole runs of the table points, and runs for delays alone of the search points and bend checks
+    runs, checks = {}, {}
     rise_only = set()
 
     def run(index, slew, load):
@@ -233,19 +232,36 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
                                                     rise_only=index in rise_only)
         return runs[index, slew, load]
 
+    def first_half(index, direction):
+        """Whether the pin's rise, rather than its fall, gives that output edge at the state."""
+        levels = [table[tuple(level if name == pin else states[index][name] for name in inputs)] for level in (0, 1)]
+        return direction == ("rise" if levels[1] > levels[0] else "fall")
+
+    def delay(index, slew, load, directions):
+        """Delays of the state's output edges in those directions, from a run that stops once the last edge it
+        needs has passed, or from the whole run where that one could not be measured."""
+        key = (index, slew, load)
+        if key not in runs and key not in checks:
+            rising = [direction == "rise" for direction in ("rise", "fall")
+                      if first_half(index, direction) == (index in rise_only)]
+            checks[key] = session.delays(pin, states[index], slew, load, index in rise_only, rising[0])
+        if key in runs or checks[key] is None:
+            return [run(*key)[direction].delay for direction in directions]
+        return [checks[key][direction] for direction in directions]
+
     # slowest side state of each output edge
     chosen = {"rise": 0, "fall": 0}
     if len(states) > 1:
         points = search_points(len(slews), len(loads))
-        found = [[run(index, slews[i], loads[j]) for i, j in points] for index in range(len(states))]
-        for direction in chosen:
-            chosen[direction] = slowest([[edges[direction].delay for edges in results] for results in found],
+        found = [[delay(index, slews[i], loads[j], chosen) for i, j in points] for index in range(len(states))]
+        for position, direction in enumerate(chosen):
+            chosen[direction] = slowest([[pair[position] for pair in results] for results in found],
                                         f"{where} {direction}")
 
         # A state chosen only for the output edge that the pin's rise gives runs the rise alone.
         for index in set(chosen.values()):
             wanted = [direction for direction in chosen if chosen[direction] == index]
-            if len(wanted) == 1 and found[index][0][wanted[0]].input_rising:
+            if len(wanted) == 1 and first_half(index, wanted[0]):
                 rise_only.add(index)
 
     # full grid, then the bends
@@ -257,8 +273,7 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
         return (grids[chosen["rise"]][slew, load]["rise"].delay, grids[chosen["fall"]][slew, load]["fall"].delay)
 
     def simulate(slew, load):
-        edges = {index: run(index, slew, load) for index in sorted(set(chosen.values()))}
-        return edges[chosen["rise"]]["rise"].delay, edges[chosen["fall"]]["fall"].delay
+        return (delay(chosen["rise"], slew, load, ["rise"])[0], delay(chosen["fall"], slew, load, ["fall"])[0])
 
     new_slews = bends(slews, loads, lambda i, j: delays(slews[i], loads[j]), lambda value, j: simulate(value, loads[j]))
     new_loads = bends(loads, slews, lambda i, j: delays(slews[j], loads[i]), lambda value, j: simulate(slews[j], value))

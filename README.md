@@ -219,9 +219,10 @@ its middle), and only that state runs on the full grid. A state that is chosen
 only for the output edge of the input's rise runs the rise alone. The grid holds
 7 slews from 0.01 to 1.5 ns and 7 loads from 0.5 to 100 fF, in equal ratios. A
 midpoint whose delay strays from the straight line between its neighbours by
-more than 2% and 1 ps is added, at most three on each axis. A point that is met
-again, such as a search point on the grid or a bend check that becomes a table
-point, is taken from its first run.
+more than 2% and 1 ps is added, at most three on each axis. The search and the
+bend checks need delays alone, so their runs stop once the output of the last
+half they need has passed 80% of its swing. ngspice takes the same steps up to
+there, so those delays equal a whole run's bit for bit.
 
 Internal energy is the energy drawn from VPWR over the edge, less leakage, and
 less the load's C VDD^2 on a rising output. Pin capacitance is the input's charge
