@@ -113,3 +113,28 @@ def test_a_stopped_run_gives_the_delays_of_the_whole_run_bit_for_bit(nand2, rise
 def test_a_run_whose_output_never_passes_is_left_to_the_whole_run(nand2):
     """With B low, Y stays high whatever A does."""
     assert nand2.delays("A", {"B": 0}, 50e-12, 10e-15, False, rising=True) is None
+
+
+# ------------------------------------------------------------------
+# Model library section written into the deck
+# ------------------------------------------------------------------
+def test_a_section_names_its_included_files_in_full(tmp_path):
+    (tmp_path / "models").mkdir()
+    (tmp_path / "models" / "fet.spice").write_text("* models\n")
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib ff\n.param corner=2\n.endl ff\n\n.LIB tt\n.param corner=1\n"
+                       ".include 'models/fet.spice'\n.endl tt\n")
+    assert bench.section(library, "tt") == [".param corner=1", f'.include "{tmp_path / "models" / "fet.spice"}"']
+    assert bench.section(library, "ff") == [".param corner=2"]
+
+
+@pytest.mark.parametrize("text", [
+    ".lib ff\n.endl ff\n",
+    ".lib tt\n.include missing.spice\n.endl tt\n",
+    ".lib tt\n.lib other.lib ff\n.endl tt\n",
+    ".lib tt\n.param corner=1\n",
+])
+def test_a_section_that_is_missing_calls_another_or_includes_a_missing_file_is_left_to_ngspice(tmp_path, text):
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(text)
+    assert bench.section(library, "tt") is None

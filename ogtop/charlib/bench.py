@@ -69,7 +69,7 @@ class Session:
         if not Path(netlist).exists():
             raise CharlibError(f"{netlist} is missing; signoff extract writes it")
         lines = [f"* ogtop characterisation of {cell} at {corner.name}",
-                 f'.lib "{models}" {corner.process}',
+                 *(section(models, corner.process) or [f'.lib "{models}" {corner.process}']),
                  f'.include "{Path(netlist).resolve()}"',
                  f".temp {corner.temp}",
                  # KLU factors the extracted RC network in about half the time of ngspice's default solver here,
@@ -231,6 +231,33 @@ class Session:
             halves.append(((time[inside], source[inside], output[inside], supply[inside], drive[inside]),
                            rising_input, static))
         return halves
+
+
+def section(path, name):
+    """The lines of one section of a model library, each included file named in full, or None where the section
+    is not there, calls another or includes a file that is missing.
+
+    ngspice's .lib takes about 6 s over the kit's library, against 0.4 s for the same lines in the deck, which
+    load the same models. Where this gives None, the .lib line stands, so that ngspice names the fault.
+    """
+    folder, found, inside = Path(path).absolute().parent, [], False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            inside = keyword == ".lib" and len(words) == 2 and words[1].lower() == name.lower()
+            continue
+        if keyword == ".endl":
+            return found
+        if keyword == ".lib":
+            return None
+        if keyword == ".include":
+            included = folder / " ".join(words[1:]).strip("\"'")
+            if not included.is_file():
+                return None
+            line = f'.include "{included}"'
+        found.append(line)
+    return None
 
 
 def ramped(start, ramp, step, low, high):

@@ -197,7 +197,11 @@ and moves between grid points with `alter`. A worker keeps to the cell and
 corner of its process while that has pins left, and loads another only where it
 would otherwise wait. Each process has its own run folder under
 build/charlib/run/CORNER/CELL/, one thread, the kit's .spiceinit settings
-(`ngbehavior=hsa`) and the KLU solver. A run gives the same figures bit for bit
+(`ngbehavior=hsa`) and the KLU solver. The deck holds the lines of the corner's
+section of the kit's model library, with each included file named in full,
+because ngspice's `.lib` takes about 6 s to read that library and the same lines
+load in about 0.4 s. The records of the library's cells are the same byte for
+byte either way. A run gives the same figures bit for bit
 whatever its process ran before, so the result does not depend on N, and the
 leakage that each pin's task measures must agree exactly between the tasks of a
 cell. The records are written only when every run has ended well, so a failed
