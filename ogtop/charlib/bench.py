@@ -24,10 +24,10 @@ WIDEN = 3  # windows tried, each twice the last, before an edge is refused
 
 # time step
 # The largest step is the half window over 200, which leaves a fast ramp into a large load with a few points.
-# Each ramp is therefore written as 4 equal segments, whose corners ngspice steps onto with a step cut to a tenth
-# of the segment, rather than holding the step to the ramp over the whole window. More segments add backward-Euler
-# steps at the corners: with 8 the rise energy of inv_1 at 0.19 ns and 100 fF moved by 0.054 fJ against the
-# committed figure, past the 0.05 fJ the speed-up was held to.
+# A ramp shorter than 20 such steps is therefore written as 4 equal segments, whose corners ngspice steps onto
+# with a step cut to a tenth of the segment, rather than holding the step to the ramp over the whole window. More
+# segments add backward-Euler steps at the corners: with 8, the rise energy of inv_1 at 0.19 ns and 100 fF moved
+# 0.054 fJ from the figure of the earlier runs, whose step followed the ramp, past the 0.05 fJ allowed.
 STEPS_PER_HALF = 200
 RAMP_SEGMENTS  = 4
 RESOLVED       = 20     # steps in a ramp that need no segments
