@@ -201,10 +201,9 @@ build/charlib/run/CORNER/CELL/, one thread, the kit's .spiceinit settings
 section of the kit's model library, with each included file named in full,
 because ngspice's `.lib` takes about 6 s to read that library and the same lines
 load in about 0.4 s. The records of the library's cells are the same byte for
-byte either way. A run gives the same figures bit for bit
-whatever its process ran before, so the result does not depend on N, and the
-leakage that each pin's task measures must agree exactly between the tasks of a
-cell. The records are written only when every run has ended well, so a failed
+byte either way. A run gives the same figures bit for bit whatever its process
+ran before, so the result does not depend on N, and the leakage that each pin's
+task measures must agree exactly between the tasks of a cell. The records are written only when every run has ended well, so a failed
 run leaves build/charlib/CORNER/ as it was. The netlists and abstracts are read
 from build/extracted/ and build/lef/, or from the folders that `--extracted` and
 `--lef` name, as for a case cell.
