@@ -104,11 +104,14 @@ def gather(tasks, jobs, out, extracted, lef):
             cell, corner = futures[future]
             try:
                 text = future.result()
-            except (OgtopError, OSError) as error:
+            except BaseException as error:
+                # the runs not yet begun are dropped, so the pool ends with the runs under way
                 workers.cancel()
                 for other in futures:
                     other.cancel()
-                raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
+                if isinstance(error, (OgtopError, OSError)):
+                    raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
+                raise
             records[out / corner / f"{cell}.json"] = text
             seconds = workers.seconds.get((cell, corner), 0.0)
             print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
