@@ -4,6 +4,7 @@
 import itertools
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import netlist
@@ -95,21 +96,26 @@ def lef_area(path):
     return round(float(match[1]) * float(match[2]), 6)
 
 
-def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, models):
-    """Every figure of one cell at one corner, in the units of the Liberty file (ns, pF, pJ, nW)."""
+@dataclass
+class Plan:
+    """A cell's logic, read from its schematic: every input, the one output and the truth table."""
+
+    cell: str
+    schematic: Path
+    kind: str
+    inputs: list = field(default_factory=list)
+    output: str = ""
+    table: dict = field(default_factory=dict)
+
+
+def plan(cell, schematic, models):
     circuit = netlist.read(Path(schematic), models, cell)
-    result = {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
-                                       "temp": corner.temp},
-              "area_um2": lef_area(lef), "netlist": str(extracted), "pg_pins": PG_PINS, "pins": {},
-              "leakage_nw": [], "arcs": []}
     if not circuit.devices:
         kind = cell.removeprefix("ogtop__").split("_")[0]
         if kind not in ("tap", "fill"):
             raise CharlibError(f"{schematic}: {cell} holds no transistor and is named as neither a tap nor a fill "
                                f"cell")
-        result["kind"] = kind
-        return result
-    result["kind"] = "logic"
+        return Plan(cell, Path(schematic), kind)
     signals = [port for port in circuit.ports if port not in logic.SUPPLIES]
     diffusions = {net for device in circuit.devices for net in (device.drain, device.source)}
     outputs = [port for port in signals if port in diffusions]
@@ -117,24 +123,75 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
     if len(outputs) != 1:
         raise CharlibError(f"{schematic}: {cell}: one output is characterised, not {len(outputs)} "
                            f"({', '.join(outputs) or 'none'})")
-    output = outputs[0]
-    table = logic.truth_table(circuit.devices, inputs, output, cell, schematic)
-    ports = extracted_ports(extracted, cell)
-    session = Session(cell, extracted, ports, inputs, output, corner, folder, pdk_root)
+    table = logic.truth_table(circuit.devices, inputs, outputs[0], cell, schematic)
+    return Plan(cell, Path(schematic), "logic", inputs, outputs[0], table)
+
+
+def session_of(plan, extracted, corner, folder, pdk_root):
+    """A resident session of the cell at one corner, on its extracted netlist."""
+    return Session(plan.cell, extracted, extracted_ports(extracted, plan.cell), plan.inputs, plan.output, corner,
+                   folder, pdk_root)
+
+
+def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, models, pins=None):
+    """Every figure of one cell at one corner, in the units of the Liberty file (ns, pF, pJ, nW).
+
+    pins(plan) gives the part of each input pin, as part() does in one session here by default.
+    """
+    cell_plan = plan(cell, schematic, models)
+    result = {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                                       "temp": corner.temp},
+              "area_um2": lef_area(lef), "netlist": str(extracted), "pg_pins": PG_PINS, "pins": {},
+              "leakage_nw": [], "arcs": [], "kind": cell_plan.kind}
+    if cell_plan.kind != "logic":
+        return result
+    if pins is None:
+        parts = serial(cell_plan, extracted, corner, folder, pdk_root)
+    else:
+        parts = pins(cell_plan)
+    return assemble(result, cell_plan, parts)
+
+
+def serial(plan, extracted, corner, folder, pdk_root):
+    session = session_of(plan, extracted, corner, folder, pdk_root)
     try:
-        leakage = {}
-        for values in itertools.product((0, 1), repeat=len(inputs)):
-            levels = dict(zip(inputs, values))
-            leakage[values] = session.leakage(levels)
-            result["leakage_nw"].append({"when": logic.when(levels), "value": leakage[values] * 1e9})
-        result["pins"][output] = {"direction": "output", "function": logic.function(table, inputs)}
-        for pin in inputs:
-            arc, capacitance = characterise_pin(session, table, inputs, output, pin, leakage, schematic)
-            result["arcs"].append(arc)
-            result["pins"][pin] = {"direction": "input", **capacitance,
-                                   "hidden_power": hidden_power(session, table, inputs, pin, leakage)}
+        return [part(session, plan, pin) for pin in plan.inputs]
     finally:
         session.close()
+
+
+def leakage_of(session, inputs):
+    """Static power in W of every input state, in binary order."""
+    return {values: session.leakage(dict(zip(inputs, values)))
+            for values in itertools.product((0, 1), repeat=len(inputs))}
+
+
+def part(session, plan, pin):
+    """The leakage of every state, and the arc, capacitance and hidden power of one input pin."""
+    leakage = leakage_of(session, plan.inputs)
+    arc, capacitance = characterise_pin(session, plan.table, plan.inputs, plan.output, pin, leakage, plan.schematic)
+    return {"pin": pin, "leakage": leakage, "arc": arc, "capacitance": capacitance,
+            "hidden_power": hidden_power(session, plan.table, plan.inputs, pin, leakage)}
+
+
+def assemble(result, plan, parts):
+    """The record of a logic cell from the parts of its pins, which must agree on every leakage state."""
+    if [entry["pin"] for entry in parts] != plan.inputs:
+        raise CharlibError(f"{plan.cell}: parts of {', '.join(entry['pin'] for entry in parts) or 'no pin'} for the "
+                           f"inputs {', '.join(plan.inputs)}")
+    leakage = parts[0]["leakage"]
+    for entry in parts[1:]:
+        if entry["leakage"] != leakage:
+            raise CharlibError(f"{plan.cell} at {result['corner']['name']}: the leakage of the run of "
+                               f"{entry['pin']} differs from that of {parts[0]['pin']}, so a run depends on what "
+                               f"its session ran before")
+    for values, power in leakage.items():
+        result["leakage_nw"].append({"when": logic.when(dict(zip(plan.inputs, values))), "value": power * 1e9})
+    result["pins"][plan.output] = {"direction": "output", "function": logic.function(plan.table, plan.inputs)}
+    for entry in parts:
+        result["arcs"].append(entry["arc"])
+        result["pins"][entry["pin"]] = {"direction": "input", **entry["capacitance"],
+                                        "hidden_power": entry["hidden_power"]}
     result["pins"] = {name: result["pins"][name] for name in sorted(result["pins"])}
     return result
 
@@ -164,29 +221,59 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
     slews = [value * 1e-9 for value in geometric(*SLEW_RANGE_NS, POINTS)]
     loads = [value * 1e-12 for value in geometric(*LOAD_RANGE_PF, POINTS)]
 
-    def run(state, slew, load):
-        return session.edges(pin, state, slew, load, static(leakage, inputs, pin, state))
+    # whole runs of the table points, and runs for delays alone of the search points and bend checks
+    runs, checks = {}, {}
+    rise_only = set()
+
+    def run(index, slew, load):
+        if (index, slew, load) not in runs:
+            state = states[index]
+            runs[index, slew, load] = session.edges(pin, state, slew, load, static(leakage, inputs, pin, state),
+                                                    rise_only=index in rise_only)
+        return runs[index, slew, load]
+
+    def first_half(index, direction):
+        """Whether the pin's rise, rather than its fall, gives that output edge at the state."""
+        levels = [table[tuple(level if name == pin else states[index][name] for name in inputs)] for level in (0, 1)]
+        return direction == ("rise" if levels[1] > levels[0] else "fall")
+
+    def delay(index, slew, load, directions):
+        """Delays of the state's output edges in those directions, from a run that stops once the last edge it
+        needs has passed, or from the whole run where that one could not be measured."""
+        key = (index, slew, load)
+        if key not in runs and key not in checks:
+            rising = [direction == "rise" for direction in ("rise", "fall")
+                      if first_half(index, direction) == (index in rise_only)]
+            checks[key] = session.delays(pin, states[index], slew, load, index in rise_only, rising[0])
+        if key in runs or checks[key] is None:
+            return [run(*key)[direction].delay for direction in directions]
+        return [checks[key][direction] for direction in directions]
 
     # slowest side state of each output edge
     chosen = {"rise": 0, "fall": 0}
     if len(states) > 1:
         points = search_points(len(slews), len(loads))
-        found = [[run(state, slews[i], loads[j]) for i, j in points] for state in states]
-        for direction in chosen:
-            chosen[direction] = slowest([[edges[direction].delay for edges in runs] for runs in found],
+        found = [[delay(index, slews[i], loads[j], chosen) for i, j in points] for index in range(len(states))]
+        for position, direction in enumerate(chosen):
+            chosen[direction] = slowest([[pair[position] for pair in results] for results in found],
                                         f"{where} {direction}")
+
+        # A state chosen only for the output edge that the pin's rise gives runs the rise alone.
+        for index in set(chosen.values()):
+            wanted = [direction for direction in chosen if chosen[direction] == index]
+            if len(wanted) == 1 and first_half(index, wanted[0]):
+                rise_only.add(index)
 
     # full grid, then the bends
     grids = {}
     for index in sorted(set(chosen.values())):
-        grids[index] = {(slew, load): run(states[index], slew, load) for slew in slews for load in loads}
+        grids[index] = {(slew, load): run(index, slew, load) for slew in slews for load in loads}
 
     def delays(slew, load):
         return (grids[chosen["rise"]][slew, load]["rise"].delay, grids[chosen["fall"]][slew, load]["fall"].delay)
 
     def simulate(slew, load):
-        edges = {index: run(states[index], slew, load) for index in sorted(set(chosen.values()))}
-        return edges[chosen["rise"]]["rise"].delay, edges[chosen["fall"]]["fall"].delay
+        return (delay(chosen["rise"], slew, load, ["rise"])[0], delay(chosen["fall"], slew, load, ["fall"])[0])
 
     new_slews = bends(slews, loads, lambda i, j: delays(slews[i], loads[j]), lambda value, j: simulate(value, loads[j]))
     new_loads = bends(loads, slews, lambda i, j: delays(slews[j], loads[i]), lambda value, j: simulate(slews[j], value))
@@ -195,7 +282,7 @@ def characterise_pin(session, table, inputs, output, pin, leakage, schematic):
         for slew in slews:
             for load in loads:
                 if (slew, load) not in grids[index]:
-                    grids[index][slew, load] = run(states[index], slew, load)
+                    grids[index][slew, load] = run(index, slew, load)
 
     vdd = session.corner.vdd
     rise, fall = grids[chosen["rise"]], grids[chosen["fall"]]
