@@ -61,7 +61,7 @@ TYPICAL := $(firstword $(CORNERS))
 extract: build/extracted/.stamp
 
 build/extracted/.stamp: $(GDS) $(CONFIG)
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) -j $(JOBS)
 	touch $@
 
 charlib: build/charlib/.stamp
@@ -69,6 +69,17 @@ charlib: build/charlib/.stamp
 build/charlib/.stamp: build/extracted/.stamp $(LEF) $(wildcard ogtop/charlib/*.py) signoff/ogtop.limits.toml | env
 	$(PY) -m ogtop.charlib $(CELLS) --jobs $(JOBS)
 	touch $@
+
+# a22oi_2, the largest cell of step 7a, drawn from its case, extracted with resistance and characterised at both
+# corners, timed against its line of 60 s on two cores; its last line is read by reports/ci.py
+.PHONY: charlib-speed
+
+charlib-speed: build/cases/report/ogtop__a22oi_2.json $(CELL_STAMP) | env
+	signoff extract bench/charlib.toml ogtop__a22oi_2 -j $(JOBS) --out build/charlib-speed/log --to build/charlib-speed/extracted
+	$(PY) -m ogtop.charlib tests/cases/cells/ogtop__a22oi_2.spice --jobs $(JOBS) \
+	  --extracted build/charlib-speed/extracted --lef build/cases/lef --out build/charlib-speed \
+	  | tee build/charlib-speed/run.txt
+	echo "charlib-speed: $$(tail -n 1 build/charlib-speed/run.txt)"
 
 # Liberty at each corner, and Verilog models timed from the typical one
 libs: build/lib/.stamp
@@ -215,7 +226,7 @@ check:
 	echo "ci: commit $$(git rev-parse --short HEAD) on $(JOBS) cores" | tee -a build/stages.txt; \
 	stage environment 120 $(MAKE) env; \
 	stage layout 240 $(MAKE) cells; \
-	stage characterisation 1080 $(MAKE) libs; \
+	stage characterisation 1080 $(MAKE) libs charlib-speed; \
 	stage cases 300 $(MAKE) -j$(JOBS) cases; \
 	stage block 480 $(MAKE) block; \
 	stage tests 300 $(MAKE) -j$(JOBS) test; \

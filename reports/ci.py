@@ -34,6 +34,7 @@ GROWTH = {"layout": "drawing", "characterisation": "characterisation", "tests": 
           "signoff": "cells"}
 LINE = 60 * 60  # s, CI's line on two cores
 AIM = 55 * 60  # s, the projection's aim
+LARGEST = ("ogtop__a22oi_2", 60)  # the cell whose characterisation is timed, and its line in s on two cores
 
 STAGE = re.compile(r"^stage (?P<name>[a-z-]+): (?P<seconds>\d+) s of a (?P<budget>\d+) s budget\s*$")
 HEADER = re.compile(r"^ci: commit (?P<commit>[0-9a-f]{7,40}) on (?P<cores>\d+) cores\s*$")
@@ -41,6 +42,7 @@ TOTAL = re.compile(r"^ci: total (?P<seconds>\d+) s\s*$")
 DRAWN = re.compile(r"^(?P<cell>ogtop__\w+): [0-9.]+ um \(\d+ sites\) .*?, (?P<fingers>\d+) fingers, \d+ tries, "
                    r"(?P<seconds>[0-9.]+) s,")
 CHARACTERISED = re.compile(r"^(?P<cell>ogtop__\w+) at (?P<corner>\w+): (?P<seconds>[0-9.]+) s of CPU with ngspice")
+TIMED = re.compile(r"^charlib-speed: characterisation: (?P<seconds>[0-9.]+) s on (?P<workers>\d+) workers\s*$")
 
 
 class ReportError(Exception):
@@ -97,6 +99,14 @@ def characterisation_seconds(lines):
     for match in filter(None, map(CHARACTERISED.match, lines)):
         found[match["cell"]] = found.get(match["cell"], 0.0) + float(match["seconds"])
     return found
+
+
+def timed_characterisation(lines):
+    """Wall seconds and workers of the timed characterisation of the largest cell."""
+    found = [match for match in map(TIMED.match, lines) if match]
+    if len(found) != 1:
+        raise ReportError(f"stage characterisation holds {len(found)} 'charlib-speed:' lines, not one")
+    return float(found[0]["seconds"]), int(found[0]["workers"])
 
 
 def enumeration_seconds(folder):
@@ -197,9 +207,15 @@ def report(run, library, enumerated, command):
         seconds, basis = projected.get(name, (stage["seconds"], "as measured"))
         over = " (over budget)" if stage["seconds"] > stage["budget"] else ""
         lines.append(f"| {name}{over} | {stage['budget']} | {stage['seconds']} | {seconds:.0f} | {basis} |")
+    seconds, workers = timed_characterisation(stages["characterisation"]["lines"])
+    cell, line = LARGEST
+    told = "within" if seconds <= line else "over"
     lines += [f"| outside the stages | | {rest} | {rest} | as measured |",
               f"| total | {LINE} | {run['total']} | {later:.0f} | {minutes(later)} min against the aim of "
-              f"{AIM // 60} |", ""]
+              f"{AIM // 60} |", "",
+              f"{cell}, the largest cell of the build order so far, was characterised at both corners in "
+              f"{seconds:.1f} s on {workers} workers (`make charlib-speed`, in the characterisation stage), "
+              f"{told} its line of {line} s on two cores.", ""]
     lines += ["A cell that this run did not draw, characterise or enumerate is costed as a stand-in of at least "
               "its fingers and inputs, as the following table gives, or else as the costliest cell of the run. "
               "The x4 drives are taken to be an inverter and a buffer. Cells of more than "

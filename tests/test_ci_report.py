@@ -31,12 +31,13 @@ def test_the_case_log_is_read_whole():
     assert ci.drawing_seconds(run["stages"]["layout"]["lines"]) == {
         "ogtop__a22oi_1": 10.0, "ogtop__inv_1": 0.5, "ogtop__nand2_1": 3.5}
     assert ci.characterisation_seconds(run["stages"]["characterisation"]["lines"]) == {
-        "ogtop__a22oi_1": 90.0, "ogtop__nand2_1": 20.0, "ogtop__inv_1": 10.0, "ogtop__tap_1": 0.0}
+        "ogtop__a22oi_1": 90.0, "ogtop__nand2_1": 20.0, "ogtop__inv_1": 10.0, "ogtop__tap_1": 0.0,
+        "ogtop__a22oi_2": 110.0}
 
 
 @pytest.mark.parametrize("old, new, told", [
     ("stage block: 140 s of a 480 s budget\n", "", "no time for stage block"),
-    ("stage block: 140 s of a 480 s budget", "stage block: 140 s of 480", "line 23: a stage line that cannot be read"),
+    ("stage block: 140 s of a 480 s budget", "stage block: 140 s of 480", "line 27: a stage line that cannot be read"),
     ("stage block: 140 s", "stage block: 14x s", "a stage line that cannot be read"),
     ("stage cases: 150 s of a 300 s budget", "stage block: 150 s of a 300 s budget", "stage block is timed twice"),
     ("ci: commit 0123abc on 2 cores\n", "", "no 'ci: commit"),
@@ -93,10 +94,11 @@ def test_the_case_log_projects_as_worked_by_hand():
     assert later == 167
     assert projected["layout"][0] == pytest.approx(16 * 167 / 14, rel=1e-9)
 
-    # characterisation: 120 s now; step 9 has eight cells at a22oi_1's 90 s (a22oi_2 and buf_4 fall to the
-    # costliest), nor2_1 20 and tie 10
-    assert projected["characterisation"][0] == pytest.approx(120 * (120 + 9 * 90 + 20 + 10) / 120, rel=1e-9)
-    assert costed["characterisation"]["ogtop__a22oi_2"] == "ogtop__a22oi_1"
+    # characterisation: 120 s now; step 9 adds seven cells at a22oi_1's 90 s, a22oi_2 and buf_4 at a22oi_2's
+    # 110 s, nor2_1 20 and tie 10
+    assert projected["characterisation"][0] == pytest.approx(120 * (120 + 7 * 90 + 2 * 110 + 20 + 10) / 120,
+                                                             rel=1e-9)
+    assert costed["characterisation"]["ogtop__buf_4"] == "ogtop__a22oi_2"
 
     # tests: nand2_2, a21oi_1, o21ai_1, buf_2, o22ai_1, a211oi_1, inv_4 at 6 s, nor2_1 1.5 and tie 0.5 over two cores
     assert projected["tests"][0] == pytest.approx(301 + (7 * 6 + 1.5 + 0.5) / 2, rel=1e-9)
@@ -122,6 +124,28 @@ def test_a_stage_just_past_its_budget_is_marked_and_one_at_it_is_not(tmp_path):
     assert "| block | 480 | 140 |" in text
     at = ci.read_log(edited(tmp_path, "stage tests: 301 s", "stage tests: 300 s"))
     assert "| tests | 300 | 300 |" in ci.report(at, library, enumerated, "run")
+
+
+@pytest.mark.parametrize("seconds, told", [("60.0", "within"), ("60.1", "over")])
+def test_the_largest_cell_is_timed_against_its_line(tmp_path, seconds, told):
+    run = ci.read_log(edited(tmp_path, "charlib-speed: characterisation: 56.0 s", f"charlib-speed: characterisation: "
+                                                                               f"{seconds} s"))
+    text = ci.report(run, ["ogtop__a22oi_1", "ogtop__inv_1", "ogtop__nand2_1"], ci.enumeration_seconds(ENUMERATED),
+                     "run")
+    assert f"both corners in {seconds} s on 2 workers (`make charlib-speed`" in text
+    assert f"{told} its line of 60 s on two cores" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("charlib-speed: characterisation: 56.0 s on 2 workers\n", ""),
+    ("charlib-speed: characterisation: 56.0 s on 2 workers\n", "charlib-speed: characterisation: 56.0 s on 2 workers\n"
+                                                               "charlib-speed: characterisation: 57.0 s on 2 workers\n"),
+    ("charlib-speed: characterisation: 56.0 s on 2 workers", "charlib-speed: characterisation: 56.0 s"),
+])
+def test_the_timed_characterisation_must_be_there_once(tmp_path, old, new):
+    run = ci.read_log(edited(tmp_path, old, new))
+    with pytest.raises(ci.ReportError, match="'charlib-speed:' lines, not one"):
+        ci.timed_characterisation(run["stages"]["characterisation"]["lines"])
 
 
 def test_the_command_line_writes_the_report(capsys):

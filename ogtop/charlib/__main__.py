@@ -15,10 +15,10 @@ from .. import netlist
 from .. import rules as rule_table
 from ..errors import OgtopError
 from ..files import publish
+from ..jobs import available, count
 from ..layout.cell import models
 from .bench import Corner
 from .characterise import characterise, part, session_of
-from .jobs import Workers
 
 LIMITS = ROOT / "signoff" / "ogtop.limits.toml"
 
@@ -47,33 +47,37 @@ def corners(path=LIMITS):
     return found
 
 
-def job(workers, openers, cell, schematic, corner, out, extracted, lef):
-    """One cell at one corner as the text of its record, with its pins run by the workers."""
+def pin_part(plan, pin, extracted, corner, folder, pdk_root):
+    """One input pin's part, in a session and run folder of its own, with the CPU seconds of its ngspice."""
+    session = session_of(plan, extracted, corner, folder, pdk_root)
+    try:
+        found = part(session, plan, pin)
+        return found, session.cpu()
+    finally:
+        session.close()
+
+
+def job(pool, cell, schematic, corner, out, extracted, lef):
+    """One cell at one corner as the text of its record and the CPU seconds of its runs, its pins run by pool."""
     rules = rule_table.load()
-    key = (cell, corner.name)
     folder = out / "run" / corner.name / cell
     netlist_path = extracted / f"{cell}.spice"
+    pdk_root = os.environ.get("PDK_ROOT", "")
+    seconds = []
 
     def pins(plan):
-        # one run folder a worker, as two workers may hold sessions of one cell and corner
-        openers[key] = lambda index: session_of(plan, netlist_path, corner, folder / f"worker{index}",
-                                                os.environ.get("PDK_ROOT", ""))
-        futures = [workers.submit(key, part, plan, pin) for pin in plan.inputs]
-        return [future.result() for future in futures]
+        futures = [pool.submit(pin_part, plan, pin, netlist_path, corner, folder / pin, pdk_root)
+                   for pin in plan.inputs]
+        parts = []
+        for future in futures:
+            found, cpu = future.result()
+            parts.append(found)
+            seconds.append(cpu)
+        return parts
 
-    result = characterise(cell, schematic, netlist_path, lef / f"{cell}.lef", corner, folder,
-                          os.environ.get("PDK_ROOT", ""), models(rules), pins=pins)
-    return json.dumps(result, indent=1, sort_keys=True) + "\n"
-
-
-def count(text):
-    try:
-        value = int(text)
-    except ValueError:
-        value = 0
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a count of one or more")
-    return value
+    result = characterise(cell, schematic, netlist_path, lef / f"{cell}.lef", corner, folder, pdk_root,
+                          models(rules), pins=pins)
+    return json.dumps(result, indent=1, sort_keys=True) + "\n", sum(seconds)
 
 
 def netlists(paths, rules):
@@ -92,28 +96,26 @@ def netlists(paths, rules):
 def gather(tasks, jobs, out, extracted, lef):
     """The record of every task by its path, or an error naming the cell and corner of the first failure.
 
-    Each cell and corner waits on its pins in a thread of its own, jobs of them at once, and the pins are run by
-    jobs workers.
+    Each input pin of a cell at a corner runs in a session of its own, so the records are the same at any count
+    of jobs. Cells wait on their pins in threads of their own, jobs of them at once.
     """
-    records, openers = {}, {}
-    with Workers(jobs, lambda key, index: openers[key](index)) as workers, \
-            ThreadPoolExecutor(max_workers=jobs) as cells:
-        futures = {cells.submit(job, workers, openers, cell, path, corner, out, extracted, lef): (cell, corner.name)
+    records = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pins, ThreadPoolExecutor(max_workers=jobs) as cells:
+        futures = {cells.submit(job, pins, cell, path, corner, out, extracted, lef): (cell, corner.name)
                    for cell, path, corner in tasks}
         for future in as_completed(futures):
             cell, corner = futures[future]
             try:
-                text = future.result()
+                text, seconds = future.result()
             except BaseException as error:
-                # the runs not yet begun are dropped, so the pool ends with the runs under way
-                workers.cancel()
+                # the runs not yet begun are dropped, so the pools end with the runs under way
                 for other in futures:
                     other.cancel()
+                pins.shutdown(wait=False, cancel_futures=True)
                 if isinstance(error, (OgtopError, OSError)):
                     raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
                 raise
             records[out / corner / f"{cell}.json"] = text
-            seconds = workers.seconds.get((cell, corner), 0.0)
             print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
     return records
 
@@ -131,7 +133,7 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted",
                         help="folder of the extracted CELL.spice")
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef", help="folder of CELL.lef")
-    parser.add_argument("--jobs", type=count, default=len(os.sched_getaffinity(0)),
+    parser.add_argument("--jobs", type=count, default=available(),
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: every one)")
     options = parser.parse_args(argv)

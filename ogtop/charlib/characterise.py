@@ -183,11 +183,11 @@ def assemble(result, plan, parts):
     for entry in parts[1:]:
         if entry["leakage"] != leakage:
             raise CharlibError(f"{plan.cell} at {result['corner']['name']}: the leakage of the run of "
-                               f"{entry['pin']} differs from that of {parts[0]['pin']}, so a run depends on what "
-                               f"its session ran before")
+                               f"{entry['pin']} differs from that of {parts[0]['pin']}, so the runs do not repeat")
     for values, power in leakage.items():
         result["leakage_nw"].append({"when": logic.when(dict(zip(plan.inputs, values))), "value": power * 1e9})
-    result["pins"][plan.output] = {"direction": "output", "function": logic.function(plan.table, plan.inputs)}
+    function = logic.function(plan.table, plan.inputs, plan.cell, plan.schematic)
+    result["pins"][plan.output] = {"direction": "output", "function": function}
     for entry in parts:
         result["arcs"].append(entry["arc"])
         result["pins"][entry["pin"]] = {"direction": "input", **entry["capacitance"],

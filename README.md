@@ -57,6 +57,7 @@ Other targets are listed in the following table.
 | `make extract` | the netlists that `signoff extract` writes, in build/extracted/ |
 | `make charlib` | ngspice characterisation of every cell at every corner, in build/charlib/ |
 | `make libs` | Liberty of each corner in build/lib/, and Verilog models in build/verilog/ |
+| `make charlib-speed` | a22oi_2, drawn from its case, extracted with resistance and characterised at both corners on JOBS workers, with its time; CI runs it in the characterisation stage |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, and removes from them every view that the build no longer writes |
 | `make block` | the block of section 6, synthesised, placed and routed into build/block/ |
 | `make datasheet` | doc/datasheet.rst, from the committed views and the kit's |
@@ -237,22 +238,20 @@ to 12% faster on the library's cells. Tap and fill keep C only, as Magic's
 resistance extraction is not made for cells with no MOS. signoff's model checks
 simulate the same netlists. `python -m ogtop.charlib NETLIST... --jobs N`
 characterises each input pin of a cell at a corner as one task, spread over N
-workers (by default the cores that the process may use). Each worker holds one
-ngspice process in pipe mode, which loads the models of a cell and corner once
-and moves between grid points with `alter`. A worker keeps to the cell and
-corner of its process while that has pins left, and loads another only where it
-would otherwise wait. Each process has its own run folder under
-build/charlib/run/CORNER/CELL/, one thread, the kit's .spiceinit settings
-(`ngbehavior=hsa`) and the KLU solver. The deck holds the lines of the corner's
-section of the kit's model library, with each included file named in full,
-because ngspice's `.lib` takes about 6 s to read that library and the same lines
-load in about 0.4 s. The records of the library's cells are the same byte for
-byte either way. A run gives the same figures bit for bit whatever its process
-ran before, so the result does not depend on N, and the leakage that each pin's
-task measures must agree exactly between the tasks of a cell. The records are written only when every run has ended well, so a failed
-run leaves build/charlib/CORNER/ as it was. The netlists and abstracts are read
-from build/extracted/ and build/lef/, or from the folders that `--extracted` and
-`--lef` name, as for a case cell.
+workers (by default the cores that the process may use). Each task runs one
+ngspice process in pipe mode, which loads the models once and moves between grid
+points with `alter`, in a run folder of its own under
+build/charlib/run/CORNER/CELL/PIN/, with one thread, the kit's .spiceinit
+settings (`ngbehavior=hsa`) and the KLU solver. The deck holds the lines of the
+corner's section of the kit's model library, with each included file named in
+full, because ngspice's `.lib` takes about 6 s to read that library and the same
+lines load in about 0.4 s. The records of the library's cells are the same byte
+for byte either way. No task depends on another, so the result does not depend
+on N, and the leakage that each pin's task measures must agree exactly between
+the tasks of a cell. The records are written only when every run has ended well,
+so a failed run leaves build/charlib/CORNER/ as it was. The netlists and
+abstracts are read from build/extracted/ and build/lef/, or from the folders
+that `--extracted` and `--lef` name, as for a case cell.
 
 Each transient drives one input with a straight ramp, up and then down, with the
 other inputs at a side state. The window follows the input slew and the load,
