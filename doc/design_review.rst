@@ -913,7 +913,13 @@ The findings are listed in the following table with their state.
    * - J4
      - At most 60 s of two cores a cell, measured on a22oi_2.
      - Run: characterisation of a22oi_2 on two cores, timed in the CI log.
-     - J4_STATUS
+     - Run in CI. ``make charlib-speed`` draws a22oi_2 from its case,
+       extracts it with resistance and characterises it at both corners, and
+       CI runs it in its characterisation stage. Before the change a22oi_2
+       took 551.7 s on two cores (a0140e5). After it, five runs on two cores
+       of this machine took 49.9 to 72.0 s, median 53.8 s, and CI's run of
+       reports/ci.md gives the figure that stands. Section 9 gives where the
+       time went and what changed.
    * - J5
      - The extraction loop first draws one variant of each key its box can
        reach and stores their orderings.
