@@ -928,3 +928,105 @@ The findings are listed in the following table with their state.
      - Open. The extraction loop is step 7c's, and the row waits for it
        (plan:study:extraction).
 
+
+9 Characterisation at 60 s of two cores a cell
+==============================================
+
+The plan's section 9 asks that characterisation cost at most 60 s of two cores
+a cell, measured on a22oi_2, before step 8. A profile of the code at a0140e5,
+one session a cell and corner on one core each, gave the following figures in
+seconds of CPU, with the count of transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Part
+     - a22oi_1 at tt
+     - a22oi_2 at tt
+     - a22oi_2 at ss
+   * - Whole session (wall)
+     - 293
+     - 593
+     - 520
+   * - Model load
+     - 7.3
+     - 6.3
+     - 6.5
+   * - Side-state search
+     - 36 runs, 7.0
+     - 36 runs, 16.3
+     - 36 runs, 16.3
+   * - Full grid
+     - 294 runs, 118.5
+     - 294 runs, 269.7
+     - 294 runs, 245.2
+   * - Bend checks
+     - 216 runs, 94.9
+     - 216 runs, 193.7
+     - 216 runs, 189.2
+   * - Added points
+     - 192 runs, 52.9
+     - 152 runs, 86.1
+     - 87 runs, 43.5
+   * - Hidden power
+     - 28 runs, 5.5
+     - 28 runs, 11.8
+     - 28 runs, 13.1
+
+The time went into time points, not into fixed costs: an ``alter`` took 2 ms,
+an operating point 4 ms, and a transient of 860 points 86 ms. A grid transient
+averaged 2600 points, and a 0.01 ns ramp into 100 fF took 33,000, because the
+largest step followed the ramp over a window that the load set. Several copies
+of the cell at different loads in one transient would therefore save little,
+and would need the finest step over the longest window, so that lead was not
+built. Reading the text waveforms took 3 s a cell and corner.
+
+The runs were changed as follows, with every table, arc, side-state search,
+bend check, hidden-power group and leakage state kept and no tolerance changed.
+The largest step is a 200th of the half window, and a ramp shorter than 20 such
+steps is written as 4 equal segments whose corners ngspice steps onto. Output
+crossings are taken on the cubic through the four nearest points. Waveforms
+return as binary raw files, and the KLU solver is used (about 1.5 times faster
+on a22oi_2, with figures equal to 5e-7). A side state chosen only for the
+output edge of the input's rise runs the rise alone. The search and the bend
+checks need delays alone, and their runs stop once the last edge they need has
+passed 80% of its swing, which gives the same delays as a whole run bit for bit.
+The deck holds the corner's section of the kit's model library with its files
+named in full, which loads in 0.4 s against 6 s through ``.lib``. Each input
+pin of a cell at a corner is a task with a session of its own, so two workers
+stay busy to the end and the result does not depend on their count.
+
+Tried and not taken: runs of the input's fall alone from the operating point
+(pin charge moved 0.9% and new bend points appeared on a22oi_1's B1 and B2),
+a coarse step with ngspice's error control alone (slews off by 1 to 4%), ramps
+of 8 segments (one energy moved 0.054 fJ), and a step of a 100th of the half
+window (slews off by 0.33% on one arc).
+
+Every Liberty value after the change agrees with the committed one of a0140e5
+within 0.5%, or 0.5 ps of delay and slew, or 0.05 fJ of energy
+(``python -m ogtop.charlib.compare``). The largest differences are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Kind
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - Delay and slew
+     - 1.117 ps (0.175%), inv_1 fall_transition at 1.5 ns and 100 fF
+     - 0.622 ps (0.095%)
+   * - Energy
+     - 0.0427 fJ (0.325%), nand2_1 B rise_power at 0.186 ns and 100 fF
+     - 0.0301 fJ (0.393%)
+   * - Other values
+     - 0.020%
+     - 0.010%
+
+On two cores (taskset) of this machine, a22oi_2 at both corners took 551.7 s at
+a0140e5, and 49.9 to 72.0 s over five runs after the change (median 53.8 s);
+the ngspice CPU of the same runs moved from 94 to 138 s. The library's three
+logic cells with tap and fill took 348.8 s before and 46.7 to 54.9 s after.
+
