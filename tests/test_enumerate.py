@@ -12,6 +12,7 @@ from ogtop.layout import LayoutError, solver
 from ogtop.layout import enumerate as enumeration
 from ogtop.layout import fingers as finger_counts
 from ogtop.layout.cell import load
+from ogtop.layout.common import internal_nets
 from ogtop.layout.fold import FoldError
 from ogtop.layout.place import Model, PlaceError
 from ogtop.layout.plan import describe
@@ -35,7 +36,7 @@ def source(name, rules, folder=HAND):
 
 def row(cell, side):
     fingers = [finger for finger in cell.fingers if finger.row == side]
-    return fingers, enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
+    return fingers, internal_nets(cell.fingers, set(cell.circuit.ports))
 
 
 def listed(cell, side, rules):
@@ -219,7 +220,7 @@ def test_an_inverter_packs_into_two_sites(rules):
     """One shared column at the edge margin, 0.475 um, and Y crossing right of its pad: 0.95 um."""
     cell = source("ogtop__inv_1", rules, ROOT / "cells")
     orderings = {side: listed(cell, side, rules)[0][1] for side in ("p", "n")}
-    fingers, internal = cell.fingers, enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
+    fingers, internal = cell.fingers, internal_nets(cell.fingers, set(cell.circuit.ports))
     arithmetic = enumeration.Arithmetic(rules)
 
     def packing():
@@ -263,7 +264,7 @@ def spread(rules, texts, sites, cell=None):
     cell = cell or source("ogtop__twins_1", rules)
     orderings = pair(cell, rules, texts)
     arithmetic = enumeration.Arithmetic(rules)
-    internal = enumeration.shared_nets(cell.fingers, set(cell.circuit.ports))
+    internal = internal_nets(cell.fingers, set(cell.circuit.ports))
     nets = enumeration.through_nets(cell.fingers)
     path = enumeration.Packing(cell.fingers, orderings, arithmetic, internal, nets).least(sites * rules.site)[1]
     packed = enumeration.place(cell.fingers, orderings, path, sites, rules, arithmetic)

@@ -27,6 +27,7 @@ from ..files import publish
 from . import LayoutError
 from . import plan as planning
 from .cell import load, same_places
+from .common import internal_nets
 from .place import Model, Placed, Placement, PlaceError, columns
 from .plan import describe
 from .route import Router
@@ -123,16 +124,6 @@ class Arithmetic:
         if left.width != right.width:
             least = max(least, self.jog)
         return least
-
-
-def shared_nets(fingers, ports):
-    """Nets on exactly two diffusion terminals and on nothing else, which a shared diffusion joins uncontacted."""
-    terminals = {}
-    for finger in fingers:
-        for net in (finger.drain, finger.source):
-            terminals[net] = terminals.get(net, 0) + 1
-    gates = {finger.gate for finger in fingers}
-    return {net for net, count in terminals.items() if count == 2 and net not in gates and net not in ports}
 
 
 def through_nets(fingers):
@@ -313,7 +304,7 @@ def least_width(source, rules, limits=None):
     started = time.process_time()
     arithmetic = Arithmetic(rules)
     fingers, ports = source.fingers, set(source.circuit.ports)
-    internal, nets = shared_nets(fingers, ports), through_nets(fingers)
+    internal, nets = internal_nets(fingers, ports), through_nets(fingers)
     members = {row: [k for k, finger in enumerate(fingers) if finger.row == row] for row in ("p", "n")}
     if source.kind != "logic":
         raise EnumerationError(f"{source.path}: {source.name} is a {source.kind} cell, which has no fingers to order")
