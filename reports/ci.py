@@ -36,6 +36,9 @@ LINE = 60 * 60  # s, CI's line on two cores
 AIM = 55 * 60  # s, the projection's aim
 LARGEST = ("ogtop__a22oi_2", 60)  # the cell whose characterisation is timed, and its line in s on two cores
 
+# Other tools print lines that begin with "stage" too (the block flow's "stage 3_place written"), so a line is
+# taken for CI's own once it begins as one.
+STAGE_START = re.compile(r"^stage [a-z-]+: ")
 STAGE = re.compile(r"^stage (?P<name>[a-z-]+): (?P<seconds>\d+) s of a (?P<budget>\d+) s budget\s*$")
 HEADER = re.compile(r"^ci: commit (?P<commit>[0-9a-f]{7,40}) on (?P<cores>\d+) cores\s*$")
 TOTAL = re.compile(r"^ci: total (?P<seconds>\d+) s\s*$")
@@ -60,7 +63,7 @@ def read_log(path):
         raise ReportError(f"{path}: cannot be read ({error.strerror or error})") from None
     stages, header, total, held = {}, None, None, []
     for number, line in enumerate(lines, 1):
-        if line.startswith("stage "):
+        if STAGE_START.match(line):
             match = STAGE.match(line)
             if not match:
                 raise ReportError(f"{path}: line {number}: a stage line that cannot be read: {line.strip()}")
@@ -149,7 +152,10 @@ def project(run, library, enumerated):
     """
     stages, cores = run["stages"], run["cores"]
     drawn = drawing_seconds(stages["layout"]["lines"])
-    cases = drawing_seconds(stages["cases"]["lines"])
+    cases = {}
+    for name, stage in stages.items():
+        if name != "layout":
+            cases.update(drawing_seconds(stage["lines"]))
     characterised = characterisation_seconds(stages["characterisation"]["lines"])
     for name, table in (("layout", drawn), ("characterisation", characterised), ("enumeration", enumerated)):
         absent = sorted(set(library) - set(table))
@@ -159,11 +165,13 @@ def project(run, library, enumerated):
     for name in FIXED:
         projected[name] = (stages[name]["seconds"], "as measured; the stage does not grow with the library")
 
-    # drawing and characterisation grow with the sum of the cells' costs
-    for name, table in (("layout", {**cases, **drawn}), ("characterisation", characterised)):
-        now = sum(table[cell] for cell in library)
+    # Drawing and characterisation grow with the sum of the cells' costs. A cell characterised beside the library,
+    # such as the timed largest one, is taken to run again at step 9.
+    for name, table, extra in (("layout", {**cases, **drawn}, []),
+                               ("characterisation", characterised, sorted(set(characterised) - set(library)))):
+        now = sum(table[cell] for cell in (*library, *extra))
         found = {cell: cost(cell, stand_in, table) for cell, _, stand_in in STEP9}
-        later = sum(seconds for seconds, _ in found.values())
+        later = sum(seconds for seconds, _ in found.values()) + sum(table[cell] for cell in extra)
         costed[name] = {cell: used for cell, (_, used) in found.items()}
         projected[name] = (scaled(stages[name]["seconds"], now, later),
                            f"{later:.0f} s of CPU at step 9 against {now:.0f} s now")

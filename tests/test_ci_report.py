@@ -49,6 +49,12 @@ def test_a_garbled_or_short_log_is_refused(tmp_path, old, new, told):
         ci.read_log(edited(tmp_path, old, new))
 
 
+def test_another_tool_s_stage_line_is_no_ci_stage(tmp_path):
+    run = ci.read_log(edited(tmp_path, "stage block: 140 s", "stage 3_place written\nstage block: 140 s"))
+    assert "stage 3_place written" in run["stages"]["block"]["lines"]
+    assert run["stages"]["block"]["seconds"] == 140
+
+
 def test_a_missing_log_is_refused(tmp_path):
     with pytest.raises(ci.ReportError, match="cannot be read"):
         ci.read_log(tmp_path / "none.log")
@@ -93,10 +99,11 @@ def test_the_case_log_projects_as_worked_by_hand():
     later = 14 + 3 * 10 + 40 + 3.5 + 5 + 0.5 + 22 + 7 + 5 + 40
     assert later == 167
     assert projected["layout"][0] == pytest.approx(16 * 167 / 14, rel=1e-9)
+    assert costed["layout"]["ogtop__a22oi_2"] == "ogtop__a22oi_2"
 
-    # characterisation: 120 s now; step 9 adds seven cells at a22oi_1's 90 s, a22oi_2 and buf_4 at a22oi_2's
-    # 110 s, nor2_1 20 and tie 10
-    assert projected["characterisation"][0] == pytest.approx(120 * (120 + 7 * 90 + 2 * 110 + 20 + 10) / 120,
+    # characterisation: the library's 120 s and the timed a22oi_2's 110 s now; step 9 adds seven cells at
+    # a22oi_1's 90 s, a22oi_2 and buf_4 at a22oi_2's 110 s, nor2_1 20 and tie 10, and times a22oi_2 again
+    assert projected["characterisation"][0] == pytest.approx(120 * (120 + 7 * 90 + 2 * 110 + 20 + 10 + 110) / 230,
                                                              rel=1e-9)
     assert costed["characterisation"]["ogtop__buf_4"] == "ogtop__a22oi_2"
 
