@@ -182,7 +182,7 @@ report: cells enumerate enumerate-cases $(CI_DRAWN)
 	mv build/cells.md reports/cells.md
 
 signoff: cells libs block
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # generator cases, drawn apart from the library, one process a case
@@ -214,7 +214,7 @@ build/cases/report/ogtop__a22oi_2.json: tests/cases/cells/ogtop__a22oi_2.spice $
 
 # drawn checks of the cases, beside the library's tap
 signoff-cases: cases cells
-	signoff run $(CASES_CONFIG) --only drc,lvs,lef,abutment | tee build/cases/signoff.log
+	signoff run $(CASES_CONFIG) -j $(JOBS) --only drc,lvs,lef,abutment | tee build/cases/signoff.log
 	tail -n 1 build/cases/signoff.log | grep -Eq '^SIGNOFF PARTIAL'
 
 # CI: every stage timed against its budget on two cores, as the plan's budget table gives them
