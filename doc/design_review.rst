@@ -192,7 +192,10 @@ section 2 as row S2.
        time of the whole run. On the RC netlists, with the hidden-power runs,
        the stage took 457 s of its 900 s line in a run of ``.ci/run`` at
        a454715 on two workers, against 293 s on the C-only netlists at
-       3e181ee.
+       3e181ee. Since the changes of section 9 the whole stage, with the
+       timed characterisation of a22oi_2, took 144 s of its 1080 s budget on
+       two cores (reports/ci.md, 3851424), against 276 s for the library
+       alone at a0140e5.
    * - S2
      - The kit's DRC allows an nfet of 0.36 um under areaid.sc, but the
        combined models have no nfet_01v8 bin below 0.42 um, so a 0.36 um nfet
@@ -673,7 +676,8 @@ relaxation. It proved a22oi_1's best route in 11.4 s of CPU against 22 s, with
 the same 16 licons, but its route left A1 rather than A2 one met1 crossing
 short, and the block's detailed route on the new drawings still had 5
 violations in its seventh iteration after 15 minutes, where today's drawings
-reach none in the fourth. It was not taken, and a22oi_1 stays over its aim.
+reach none in the fourth. It was not taken, and a22oi_1 stayed over its aim
+in the bench run at 90227c4.
 
 The upper pad row stands at 1.615 um, not at the 1.66 um of finding H5. H5 set
 the licon 0.19 um from a 1.12 um p finger, which licon.14 allows, but Magic's
@@ -849,8 +853,13 @@ CPU seconds moved by a third between two bench runs of the same drawing code on
 this machine, each drawing alone on its core (other cores drew other cells in the
 first run and were idle in the second): a22oi_1
 took 19.8 s at 0b37347 and 23.1 s at 90227c4, a31oi_1 15.6 s and 25.6 s,
-nand3_1 20.0 s and 25.3 s, and a22oi_2 65.8 s and 97.6 s. The committed report
-is the later run, and the aims it misses stand in signoff/pending.
+nand3_1 20.0 s and 25.3 s, and a22oi_2 65.8 s and 97.6 s. A third bench run,
+at 3851424 on core 7 of the machine that ran reports/ci.md, took about half as
+long: a22oi_1 10.9 s, a31oi_1 8.7 s, nand3_1 10.4 s, o22ai_1 17.3 s and a22oi_2
+37.3 s, each within its aim. The committed report is that run. Only the floor
+variant (18.4 s against 10 s) and maj3_1 miss their aims there, and both stand
+in signoff/pending. The aims of 20 s and 120 s therefore hold on that machine
+and not on the one of the earlier runs.
 
 
 8 The width proof's scope and CI on two cores
@@ -916,10 +925,11 @@ The findings are listed in the following table with their state.
      - Run in CI. ``make charlib-speed`` draws a22oi_2 from its case,
        extracts it with resistance and characterises it at both corners, and
        CI runs it in its characterisation stage. Before the change a22oi_2
-       took 551.7 s on two cores (a0140e5). After it, five runs on two cores
-       of this machine took 49.9 to 72.0 s, median 53.8 s, and CI's run of
-       reports/ci.md gives the figure that stands. Section 9 gives where the
-       time went and what changed.
+       took 551.7 s on two cores (a0140e5). After it, CI's run of
+       reports/ci.md at 3851424 took 57.4 s on two workers, within the 60 s.
+       Five runs on two cores of a machine that other runs shared took 49.9
+       to 72.0 s (median 53.8 s), so the margin is thin and the figure moves
+       with the load. Section 9 gives where the time went and what changed.
    * - J5
      - The extraction loop first draws one variant of each key its box can
        reach and stores their orderings.

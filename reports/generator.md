@@ -8,11 +8,11 @@ The run is described in the following table.
 
 | Item | Value |
 |---|---|
-| Command | `.venv/bin/python bench/generator.py --core 3 --timeout 1200` |
-| Commit | 90227c4 |
+| Command | `.venv/bin/python bench/generator.py --core 7 --timeout 1200` |
+| Commit | 3851424 |
 | nproc | 8 |
 | OR-Tools | 9.15.6755 |
-| Core of each drawing | core 3 (taskset -c 3) |
+| Core of each drawing | core 7 (taskset -c 7) |
 | Wall-clock limit of each drawing | 1200 s |
 
 ## 2 Cells
@@ -21,23 +21,27 @@ The following table gives each cell's drawing statistics as the generator report
 
 | Cell | Fingers | Sites | Width | Start | Tries | CPU s (drawing) | CPU s (process) | Licons drawn / fit | Pin crossings | Result |
 |---|--:|--:|---|---|--:|--:|--:|--:|---|---|
-| ogtop__a22oi_1 | 8 | 5 | proven | search | 1 | 21.7 | 23.1 | 16 / 21 | A1 2, A2 1, B1 2, B2 2, Y 5 | drawn, over the 20 s aim |
-| ogtop__inv_1 | 2 | 2 | proven | search | 1 | 0.9 | 2.2 | 10 / 10 | A 2, Y 4 | drawn, within the 20 s aim |
-| ogtop__nand2_1 | 4 | 3 | proven | search | 1 | 7.0 | 8.3 | 12 / 13 | A 2, B 2, Y 5 | drawn, within the 20 s aim |
-| ogtop__a211oi_1 | 8 | 5 | proven | search | 1 | 12.8 | 14.0 | 18 / 20 | A1 2, A2 2, B1 1, C1 2, Y 4 | drawn, within the 20 s aim |
-| ogtop__a222oi_1 | 12 | 8 | proven | search | 1 | 37.6 | 39.1 | 15 / 34 | A1 1, A2 1, B1 1, B2 2, C1 1, C2 1, Y 11 | drawn, within the 120 s aim |
-| ogtop__a22oi_2 | 16 | 10 | proven | search | 3 | 96.1 | 97.6 | 21 / 45 | A1 5, A2 1, B1 4, B2 1, Y 25 | drawn, within the 120 s aim |
-| ogtop__a31oi_1 | 8 | 5 | proven | search | 1 | 24.0 | 25.6 | 9 / 21 | A1 2, A2 1, A3 2, B1 1, Y 2 | drawn, over the 20 s aim |
-| ogtop__inv_4 | 8 | 5 | proven | seed | 1 | 10.7 | 11.8 | 25 / 25 | A 1, Y 11 | drawn, within the 20 s aim |
-| ogtop__mux2i_1 | 10 | 7 | proven | search | 3 | 34.7 | 35.9 | 13 / 25 | A0 1, A1 1, S 1, Y 9 | drawn, within the 120 s aim |
-| ogtop__nand3_1 | 6 | 4 | proven | search | 1 | 24.1 | 25.3 | 14 / 16 | A 1, B 2, C 2, Y 5 | drawn, over the 20 s aim |
-| ogtop__nor3_1 | 6 | 4 | proven | search | 1 | 17.5 | 18.6 | 13 / 14 | A 2, B 2, C 1, Y 6 | drawn, within the 20 s aim |
-| ogtop__o211ai_1 | 8 | 5 | proven | search | 1 | 11.8 | 13.1 | 18 / 20 | A1 3, A2 2, B1 2, C1 2, Y 3 | drawn, within the 20 s aim |
-| ogtop__o22ai_1 | 8 | 6 | proven | search | 3 | 39.7 | 40.9 | 10 / 22 | A1 1, A2 1, B1 2, B2 2, Y 12 | drawn, over the 20 s aim |
-| ogtop__xor2_1 | 10 | 7 | proven | search | 3 | 96.8 | 98.1 | 15 / 27 | A 4, B 4, Y 3 | drawn, within the 120 s aim |
-| ogtop__a22oi_out_floor | 8 | 6 | proven | search | 2 | 38.9 | 40.1 | 8 / 8 | A1 7, A2 1, B1 1, B2 1, Y 14 | drawn, over the 10 s aim |
-| ogtop__a22oi_out_largest | 8 | 6 | not proven | cached | 1 | 4.9 | 6.1 | 14 / 26 | A1 1, A2 2, B1 1, B2 3, Y 2 | drawn, within the 10 s aim |
-| ogtop__a22oi_out_mixed | 8 | 6 | not proven | cached | 1 | 4.7 | 5.9 | 13 / 18 | A1 1, A2 4, B1 1, B2 2, Y 2 | drawn, within the 10 s aim |
+| ogtop__a22oi_1 | 8 | 5 | proven | search | 1 | 10.1 | 10.9 | 16 / 21 | A1 2, A2 1, B1 2, B2 2, Y 5 | drawn, within the 20 s aim |
+| ogtop__inv_1 | 2 | 2 | proven | search | 1 | 0.5 | 1.1 | 10 / 10 | A 2, Y 4 | drawn, within the 20 s aim |
+| ogtop__nand2_1 | 4 | 3 | proven | search | 1 | 3.6 | 4.3 | 12 / 13 | A 2, B 2, Y 5 | drawn, within the 20 s aim |
+| ogtop__a211oi_1 | 8 | 5 | proven | search | 1 | 4.6 | 5.2 | 18 / 20 | A1 2, A2 2, B1 1, C1 2, Y 4 | drawn, within the 20 s aim |
+| ogtop__a222oi_1 | 12 | 8 | proven | search | 1 | 14.9 | 15.5 | 15 / 34 | A1 1, A2 1, B1 1, B2 2, C1 1, C2 1, Y 11 | drawn, within the 120 s aim |
+| ogtop__a22oi_2 | 16 | 10 | proven | search | 3 | 36.7 | 37.3 | 21 / 45 | A1 5, A2 1, B1 4, B2 1, Y 25 | drawn, within the 120 s aim |
+| ogtop__a31oi_1 | 8 | 5 | proven | search | 1 | 8.0 | 8.7 | 9 / 21 | A1 2, A2 1, A3 2, B1 1, Y 2 | drawn, within the 20 s aim |
+| ogtop__a32oi_1 | 10 | 6 | proven | search | 1 | 13.4 | 14.1 | 17 / 24 | A1 1, A2 1, A3 1, B1 2, B2 2, Y 7 | drawn, within the 120 s aim |
+| ogtop__buf_2 | 6 | 4 | proven | search | 1 | 4.6 | 5.3 | 15 / 16 | A 1, X 2 | drawn, within the 20 s aim |
+| ogtop__inv_4 | 8 | 5 | proven | seed | 1 | 6.2 | 7.0 | 25 / 25 | A 1, Y 11 | drawn, within the 20 s aim |
+| ogtop__maj3_1 | 10 |  |  |  |  |  | 177.4 |  |  | not drawn (exit 1: error: /work/main/tests/cases/cells/ogtop__maj3_1.spice: ogtop__maj3_1: no placement routed in 32 tries), 120 s aim not met |
+| ogtop__mux2i_1 | 10 | 7 | proven | search | 3 | 14.4 | 15.0 | 13 / 25 | A0 1, A1 1, S 1, Y 9 | drawn, within the 120 s aim |
+| ogtop__nand3_1 | 6 | 4 | proven | search | 1 | 9.8 | 10.4 | 14 / 16 | A 1, B 2, C 2, Y 5 | drawn, within the 20 s aim |
+| ogtop__nor3_1 | 6 | 4 | proven | search | 1 | 7.2 | 7.8 | 13 / 14 | A 2, B 2, C 1, Y 6 | drawn, within the 20 s aim |
+| ogtop__nor4_1 | 8 | 6 | proven | search | 5 | 10.0 | 10.7 | 17 / 18 | A 1, B 1, C 1, D 2, Y 12 | drawn, within the 20 s aim |
+| ogtop__o211ai_1 | 8 | 5 | proven | search | 1 | 4.7 | 5.3 | 18 / 20 | A1 3, A2 2, B1 2, C1 2, Y 3 | drawn, within the 20 s aim |
+| ogtop__o22ai_1 | 8 | 6 | proven | search | 3 | 16.7 | 17.3 | 10 / 22 | A1 1, A2 1, B1 2, B2 2, Y 12 | drawn, within the 20 s aim |
+| ogtop__xor2_1 | 10 | 7 | proven | search | 3 | 48.5 | 49.1 | 15 / 27 | A 4, B 4, Y 3 | drawn, within the 120 s aim |
+| ogtop__a22oi_out_floor | 8 | 6 | proven | search | 2 | 17.7 | 18.4 | 8 / 8 | A1 7, A2 1, B1 1, B2 1, Y 14 | drawn, over the 10 s aim |
+| ogtop__a22oi_out_largest | 8 | 6 | not proven | cached | 1 | 3.1 | 3.9 | 14 / 26 | A1 1, A2 2, B1 1, B2 3, Y 2 | drawn, within the 10 s aim |
+| ogtop__a22oi_out_mixed | 8 | 6 | not proven | cached | 1 | 2.2 | 3.0 | 13 / 18 | A1 1, A2 4, B1 1, B2 2, Y 2 | drawn, within the 10 s aim |
 
 ## 3 Aims
 
