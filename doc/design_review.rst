@@ -81,7 +81,7 @@ section 2 as row S2.
        routed check of signoff.
      - Exists. flow/block.tcl calls none of buffer_ports, repair_design,
        repair_timing and repair_tie_fanout, and each stands as a row of
-       signoff/pending (plan:block:*) that names buf_2 or the tie cell.
+       signoff/pending (``plan:block:*``) that names buf_2 or the tie cell.
        Synthesis maps with ABC's ``map``, because ABC's ``&nf`` mapper stops
        on a library without a buffer.
    * - 4
