@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from ogtop.layout.fingers import CI_MOST
+
 # Library of step 9 of the build order: (cell, fingers, stand-in). A cell not yet drawn or characterised is
 # costed as its stand-in, a drawn cell of at least its fingers and inputs. The x4 drives are taken to be an
 # inverter and a buffer.
@@ -26,7 +28,6 @@ STEP9 = [
     ("ogtop__inv_4",    8, "ogtop__a22oi_1"),
     ("ogtop__buf_4",   12, "ogtop__a22oi_2"),
 ]
-ENUMERATED_FINGERS = 8  # CI enumerates cells of at most this many fingers
 
 # how each stage grows with the library
 FIXED = ("environment", "cases", "block", "signoff-cases")
@@ -178,7 +179,7 @@ def project(run, library, enumerated):
 
     # the tests grow by the enumeration of each new cell of at most eight fingers, spread over the cores
     found = {cell: cost(cell, stand_in, enumerated) for cell, fingers, stand_in in STEP9
-             if fingers <= ENUMERATED_FINGERS}
+             if fingers <= CI_MOST}
     costed["tests"] = {cell: used for cell, (_, used) in found.items()}
     added = sum(seconds for cell, (seconds, _) in found.items() if cell not in library)
     projected["tests"] = (stages["tests"]["seconds"] + added / cores,
@@ -227,7 +228,7 @@ def report(run, library, enumerated, command):
     lines += ["A cell that this run did not draw, characterise or enumerate is costed as a stand-in of at least "
               "its fingers and inputs, as the following table gives, or else as the costliest cell of the run. "
               "The x4 drives are taken to be an inverter and a buffer. Cells of more than "
-              f"{ENUMERATED_FINGERS} fingers are not enumerated in CI. Sign-off is scaled by the count of logic "
+              f"{CI_MOST} fingers are not enumerated in CI. Sign-off is scaled by the count of logic "
               "cells, although its block and fault checks grow less.", "",
               "| Cell | Fingers | Drawing costed as | Characterisation costed as | Enumeration costed as |",
               "|---|---:|---|---|---|"]
