@@ -44,7 +44,7 @@ create the Python environment in .venv on their first run.
 Every stage runs as many workers as the cores that the run may use (`nproc`,
 which taskset narrows), or `JOBS=N` on the make command line. The drawings,
 Liberty and routed block are the same at any count. `make check` prints each
-stage's time against its budget, and `python reports/ci.py LOG --build FOLDER`
+stage's time against its budget, and `.venv/bin/python reports/ci.py LOG --build FOLDER`
 turns the log and build folder of one run into reports/ci.md, with each stage
 projected to the library of step 9 of the build order. The committed report is
 a run on two cores.
