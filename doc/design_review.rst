@@ -193,9 +193,9 @@ section 2 as row S2.
        the stage took 457 s of its 900 s line in a run of ``.ci/run`` at
        a454715 on two workers, against 293 s on the C-only netlists at
        3e181ee. Since the changes of section 9 the whole stage, with the
-       timed characterisation of a22oi_2, took 144 s of its 1080 s budget on
-       two cores (reports/ci.md, 3851424), against 276 s for the library
-       alone at a0140e5.
+       timed characterisation of a22oi_2, took 144 s (3851424) and 187 s
+       (23ce1f8, reports/ci.md) of its 1080 s budget on two cores, against
+       276 s for the library alone at a0140e5.
    * - S2
      - The kit's DRC allows an nfet of 0.36 um under areaid.sc, but the
        combined models have no nfet_01v8 bin below 0.42 um, so a 0.36 um nfet
@@ -925,11 +925,14 @@ The findings are listed in the following table with their state.
      - Run in CI. ``make charlib-speed`` draws a22oi_2 from its case,
        extracts it with resistance and characterises it at both corners, and
        CI runs it in its characterisation stage. Before the change a22oi_2
-       took 551.7 s on two cores (a0140e5). After it, CI's run of
-       reports/ci.md at 3851424 took 57.4 s on two workers, within the 60 s.
-       Five runs on two cores of a machine that other runs shared took 49.9
-       to 72.0 s (median 53.8 s), so the margin is thin and the figure moves
-       with the load. Section 9 gives where the time went and what changed.
+       took 551.7 s on two cores (a0140e5). After it, CI's run at 3851424
+       took 57.4 s on two workers and that of reports/ci.md at 23ce1f8 took
+       70.7 s, with 108 s and 132 s of ngspice CPU for the same work. Five
+       runs on two cores of a machine that other runs shared took 49.9 to
+       72.0 s (median 53.8 s). The line is therefore met in some runs only,
+       and stands as a row of signoff/pending
+       (plan:charlib:speed:ogtop__a22oi_2). Section 9 gives where the time
+       went and what changed.
    * - J5
      - The extraction loop first draws one variant of each key its box can
        reach and stores their orderings.
@@ -1038,5 +1041,8 @@ following table.
 On two cores (taskset) of this machine, a22oi_2 at both corners took 551.7 s at
 a0140e5, and 49.9 to 72.0 s over five runs after the change (median 53.8 s);
 the ngspice CPU of the same runs moved from 94 to 138 s. The library's three
-logic cells with tap and fill took 348.8 s before and 46.7 to 54.9 s after.
+logic cells with tap and fill took 348.8 s before and 46.7 to 54.9 s after. In
+two CI runs on a clean clone, a22oi_2 took 57.4 s (3851424) and 70.7 s
+(23ce1f8), so the 60 s line is met in some runs only and stays a row of
+signoff/pending.
 
