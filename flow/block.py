@@ -15,7 +15,7 @@ from pathlib import Path
 from ogtop import ROOT
 from ogtop import rules as rule_table
 from ogtop.block import library as liberty_cells
-from ogtop.errors import OgtopError
+from ogtop.errors import OgtopError, failed
 
 # the pin access script beside this one reads the library's LEF
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -245,13 +245,8 @@ def main(argv=None):
             raise PinAccessError("FLOW_HOME is not set, so the kit's platform cannot be read")
         variables = platform(options.out, flow_home, rule_table.load(), config=options.config,
                              lef_folder=options.lef, gds_folder=options.gds)
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        told = f"{error.filename}: {error.strerror}" if error.filename else str(error)
-        print(f"error: {told}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     print(f"{options.out}: {len(variables['cell_lefs'])} cells, tap {variables['tap_cell']}, "
           f"fill {' '.join(variables['fill_cells'])}")
     return 0

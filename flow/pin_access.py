@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ogtop import ROOT
 from ogtop import rules as rule_table
-from ogtop.errors import OgtopError
+from ogtop.errors import OgtopError, failed
 
 OUT          = ROOT / "build" / "pin_access"
 CELL_LEFS    = ROOT / "build" / "lef"
@@ -344,8 +344,7 @@ def main(argv=None):
         print(f"error: {error}".replace("\n", "\nerror: "), file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"error: {error.filename}: {error.strerror}", file=sys.stderr)
-        return 1
+        return failed(error)
     for warning, times in Counter(warnings).items():
         print(f"note: OpenROAD warned{f' {times} times' if times > 1 else ''}: {warning}")
     print("\n".join(summary(entries)))

@@ -6,7 +6,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ogtop.errors import OgtopError
+from ogtop.errors import OgtopError, failed
 from ogtop.files import publish
 
 
@@ -63,13 +63,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         removed = update([(group[0], group[1:]) for group in args.into])
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        told = f"{error.filename}: {error.strerror}" if error.filename else str(error)
-        print(f"error: {told}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     for group in args.into:
         print(f"{group[0]}: {len(group) - 1} built views")
     for path in removed:

@@ -13,7 +13,7 @@ from pathlib import Path
 from .. import ROOT
 from .. import netlist
 from .. import rules as rule_table
-from ..errors import OgtopError
+from ..errors import OgtopError, failed, told
 from ..files import publish
 from ..jobs import available, count
 from ..layout.cell import models
@@ -113,17 +113,11 @@ def gather(tasks, jobs, out, extracted, lef):
                     other.cancel()
                 pins.shutdown(wait=False, cancel_futures=True)
                 if isinstance(error, (OgtopError, OSError)):
-                    raise OgtopError(f"{cell} at {corner}: {cause(error)}") from None
+                    raise OgtopError(f"{cell} at {corner}: {told(error)}") from None
                 raise
             records[out / corner / f"{cell}.json"] = text
             print(f"{cell} at {corner}: {seconds:.1f} s of CPU with ngspice")
     return records
-
-
-def cause(error):
-    if isinstance(error, OSError) and error.filename:
-        return f"{error.filename}: {error.strerror}"
-    return str(error)
 
 
 def main(argv=None):
@@ -152,12 +146,8 @@ def main(argv=None):
 
         # Records are held until every run has ended, so a failure leaves the earlier ones in place.
         publish(gather(tasks, options.jobs, options.out, options.extracted, options.lef))
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"error: {cause(error)}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     print(f"characterisation: {time.time() - started:.1f} s on {options.jobs} workers")
     return 0
 

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 from .. import ROOT
-from ..errors import OgtopError
+from ..errors import OgtopError, failed
 from ..files import publish
 from ..layout import PREFIX
 from . import CharlibError
@@ -571,13 +571,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         cells, corner = build(options.folder, options.out)
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        message = f"{error.filename}: {error.strerror}" if error.filename else str(error)
-        print(f"error: {message}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     print(f"{options.out}: {len(cells)} cells at {corner['name']}")
     return 0
 

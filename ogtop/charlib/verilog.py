@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import OgtopError
+from ..errors import OgtopError, failed
 from ..files import publish
 from ..layout import PREFIX
 from . import CharlibError
@@ -399,13 +399,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         listed, removed = build(options.liberty, options.out)
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        message = f"{error.filename}: {error.strerror}" if error.filename else str(error)
-        print(f"error: {message}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     print(f"{options.out}: {len(listed)} models from {options.liberty}")
     if removed:
         print(f"{options.out}: removed {', '.join(removed)}, of cells the library no longer holds")

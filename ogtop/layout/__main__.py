@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import jobs
 from .. import rules as rule_table
-from ..errors import OgtopError
+from ..errors import OgtopError, failed
 from ..files import publish
 from . import LayoutError, gds, lef, order
 from .cell import draw, load
@@ -52,13 +52,8 @@ def main(argv=None):
         if args.report:
             views[Path(args.report)] = json.dumps({cell.name: cell.stats for cell in cells}, indent=1) + "\n"
         publish(views)
-    except OgtopError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        told = f"{error.filename}: {error.strerror}" if error.filename else str(error)
-        print(f"error: {told}", file=sys.stderr)
-        return 1
+    except (OgtopError, OSError) as error:
+        return failed(error)
     for cell in cells:
         print(f"{cell.name}: {cell.width / rule_table.NM:g} um ({cell.width // rules.site} sites) {summary(cell.stats)}".rstrip())
     return 0
