@@ -9,7 +9,8 @@ import pytest
 from ogtop import netlist
 from ogtop import rules as rule_table
 from ogtop.layout import solver
-from ogtop.layout.cell import LayoutError, generate, models
+from ogtop.layout.cell import LayoutError, generate
+from ogtop.layout.common import models
 from ogtop.layout.fold import Finger, fold
 from ogtop.layout.place import Model, PlaceError, internal_nets, pitch
 from ogtop.netlist import NetlistError

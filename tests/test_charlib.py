@@ -13,7 +13,7 @@ from ogtop import netlist
 from ogtop.charlib import CharlibError, bench, characterise, logic
 from ogtop.charlib.__main__ import corners, main
 from ogtop.errors import OgtopError
-from ogtop.layout.cell import models
+from ogtop.layout.common import models
 from ogtop.netlist import Device
 
 from conftest import CASES, ROOT

@@ -14,7 +14,7 @@ from ogtop import netlist
 from ogtop.charlib import CharlibError, bench, characterise, logic
 from ogtop.charlib.__main__ import corners
 from ogtop.charlib.verilog import read_liberty
-from ogtop.layout.cell import models
+from ogtop.layout.common import models
 
 from conftest import ROOT
 

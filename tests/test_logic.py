@@ -9,7 +9,7 @@ import pytest
 
 from ogtop import netlist
 from ogtop.charlib import CharlibError, logic
-from ogtop.layout.cell import models
+from ogtop.layout.common import models
 from ogtop.netlist import Device
 
 from conftest import CASES

@@ -4,7 +4,7 @@
 import pytest
 
 from ogtop import netlist
-from ogtop.layout.cell import models
+from ogtop.layout.common import models
 from ogtop.netlist import NetlistError
 
 from conftest import CASES, ROOT

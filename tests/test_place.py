@@ -8,7 +8,8 @@ from ortools.sat.python import cp_model
 
 from ogtop import netlist
 from ogtop.layout import solver
-from ogtop.layout.cell import load, models
+from ogtop.layout.cell import load
+from ogtop.layout.common import models
 from ogtop.layout.fold import Finger, fold
 from ogtop.layout.place import Model, crossing_nets
 

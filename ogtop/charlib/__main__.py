@@ -16,7 +16,7 @@ from .. import rules as rule_table
 from ..errors import OgtopError, failed, told
 from ..files import publish
 from ..jobs import available, count
-from ..layout.cell import models
+from ..layout.common import models
 from .bench import Corner
 from .characterise import characterise, part, session_of
 

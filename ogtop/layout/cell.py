@@ -13,6 +13,7 @@ from .. import netlist
 from . import PREFIX, LayoutError
 from . import order
 from . import plan as planning
+from .common import models
 from .fold import FoldError, fold
 from .place import BODY, GROUND, POWER, WELL_PORTS, Model
 from .plan import Shape
@@ -97,10 +98,6 @@ class Source:
     circuit: object
     fingers: list = field(default_factory=list)
     sites: int = 0  # of a tap or fill cell
-
-
-def models(rules):
-    return {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
 
 
 def supply_labels(rules, width):

@@ -8,6 +8,11 @@ GROUND, POWER = "VGND", "VPWR"
 SHIFTS = (-1, 0, 1)  # gate pad offsets, in pad_shift steps
 
 
+def models(rules):
+    """The kit's device models by the row each belongs in."""
+    return {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}
+
+
 class PlanError(LayoutError):
     pass
 

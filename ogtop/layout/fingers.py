@@ -8,6 +8,7 @@ from pathlib import Path
 from .. import netlist
 from .. import rules as rule_table
 from ..errors import OgtopError
+from .common import models
 from .fold import FoldError, fold
 
 # CI enumerates cells of up to this many fingers; a larger cell's branch and bound runs past the tests stage
@@ -17,7 +18,7 @@ CI_MOST = 8
 def count(path, rules):
     """Fingers of a netlist's devices once folded, read without the placement and routing models."""
     path = Path(path)
-    circuit = netlist.read(path, {rules.devices["nfet"]: "n", rules.devices["pfet"]: "p"}, path.stem)
+    circuit = netlist.read(path, models(rules), path.stem)
     total = 0
     for device in circuit.devices:
         try:
