@@ -62,6 +62,8 @@ def read_log(path):
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ReportError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except UnicodeDecodeError:
+        raise ReportError(f"{path}: not a text log") from None
     stages, header, total, held = {}, None, None, []
     for number, line in enumerate(lines, 1):
         if STAGE_START.match(line):

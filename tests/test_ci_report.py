@@ -60,6 +60,13 @@ def test_a_missing_log_is_refused(tmp_path):
         ci.read_log(tmp_path / "none.log")
 
 
+def test_a_log_that_is_not_text_is_refused(tmp_path):
+    path = tmp_path / "ci.log"
+    path.write_bytes(b"stage layout: \xff\xfe")
+    with pytest.raises(ci.ReportError, match="not a text log"):
+        ci.read_log(path)
+
+
 def test_an_enumeration_report_without_seconds_is_refused(tmp_path):
     (tmp_path / "ogtop__inv_1.json").write_text('{"ogtop__inv_1": {"sites": 2}}')
     with pytest.raises(ci.ReportError, match="not an enumeration report with seconds"):

@@ -18,7 +18,7 @@ from ..files import publish
 from ..jobs import available, count
 from ..layout.common import models
 from .bench import Corner
-from .characterise import characterise, part, session_of
+from .characterise import characterise, pin_part
 
 LIMITS = ROOT / "signoff" / "ogtop.limits.toml"
 
@@ -45,16 +45,6 @@ def corners(path=LIMITS):
                 raise OgtopError(f"{path}: corner {index} lacks {key}, or it is not a {'name' if kind is str else 'number'}")
         found.append(Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"]))
     return found
-
-
-def pin_part(plan, pin, extracted, corner, folder, pdk_root):
-    """One input pin's part, in a session and run folder of its own, with the CPU seconds of its ngspice."""
-    session = session_of(plan, extracted, corner, folder, pdk_root)
-    try:
-        found = part(session, plan, pin)
-        return found, session.cpu()
-    finally:
-        session.close()
 
 
 def job(pool, cell, schematic, corner, out, extracted, lef):

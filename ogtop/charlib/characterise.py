@@ -136,7 +136,8 @@ def session_of(plan, extracted, corner, folder, pdk_root):
 def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, models, pins=None):
     """Every figure of one cell at one corner, in the units of the Liberty file (ns, pF, pJ, nW).
 
-    pins(plan) gives the part of each input pin, as part() does in one session here by default.
+    pins(plan) gives the part of each input pin, which by default runs the pins in turn, each in a session and
+    run folder of its own, as the command line runs them side by side.
     """
     cell_plan = plan(cell, schematic, models)
     result = {"cell": cell, "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
@@ -146,16 +147,19 @@ def characterise(cell, schematic, extracted, lef, corner, folder, pdk_root, mode
     if cell_plan.kind != "logic":
         return result
     if pins is None:
-        parts = serial(cell_plan, extracted, corner, folder, pdk_root)
+        parts = [pin_part(cell_plan, pin, extracted, corner, Path(folder) / pin, pdk_root)[0]
+                 for pin in cell_plan.inputs]
     else:
         parts = pins(cell_plan)
     return assemble(result, cell_plan, parts)
 
 
-def serial(plan, extracted, corner, folder, pdk_root):
+def pin_part(plan, pin, extracted, corner, folder, pdk_root):
+    """One input pin's part, in a session and run folder of its own, with the CPU seconds of its ngspice."""
     session = session_of(plan, extracted, corner, folder, pdk_root)
     try:
-        return [part(session, plan, pin) for pin in plan.inputs]
+        found = part(session, plan, pin)
+        return found, session.cpu()
     finally:
         session.close()
 
